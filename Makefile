@@ -1,0 +1,51 @@
+# ==============================================================================
+# Makefile: build, column bench at tt, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+BUILD   := build
+
+.PHONY: all setup rtl column test pytest signoff pending clean
+
+all: rtl column
+
+# ---- set-up ------------------------------------------------------------------
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: requirements.txt
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(BUILD) && touch $@
+
+# ---- search logic for co-simulation ------------------------------------------
+rtl: $(BUILD)/rtl/sar_trim_cosim.vvp
+
+$(BUILD)/rtl/sar_trim_cosim.vvp: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/sar_trim_cosim.sv rtl/sar_trim.sv
+
+# ---- column bench at tt ------------------------------------------------------
+column: setup rtl
+	$(SIGNOFF) sim signoff/column.toml column --corner tt
+
+# ---- tests and sign-off ------------------------------------------------------
+# The pending list is printed whatever the verdict; make test then exits with
+# the verdict's status.
+test: setup rtl pytest
+	@status=0; $(SIGNOFF) run signoff/column.toml || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
+pytest: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	$(SIGNOFF) run signoff/column.toml
+
+pending:
+	@echo "---- signoff/pending: open rows, cells and faults ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

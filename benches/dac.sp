@@ -1,0 +1,172 @@
+dac: sa_core offset against trim code, transient bisection
+* ==============================================================================
+* dac.sp: offset of sa_core at every trim code
+* ==============================================================================
+* One bisection of v(dl)-v(dlb) per code, each trial one short transient from
+* precharge through one evaluation. Entries 0..30 are codes -15..+15, entry 31
+* is hp alone and entry 32 hn alone.
+
+.param vcm = {vdd-0.05}
+
+* ---- Supply ------------------------------------------------------------------
+vsup  vdd   0     {vdd}
+
+* ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
+vcm   cm    0     {vcm}
+vdp   sp    cm    dc 0
+vdn   sn    cm    dc 0
+rsp   sp    dl    2k                                      $ bitline and mux
+rsn   sn    dlb   2k                                      $ bitline and mux
+cbl   dl    0     40f                                     $ bitline and mux estimate
+cblb  dlb   0     40f                                     $ bitline and mux estimate
+
+* ---- Sense enable ------------------------------------------------------------
+vse   ses   0     pulse(0 {vdd} 300p 40p 40p 10n 20n)
+rse   ses   se    200                                     $ sae_chain last stage
+
+* ---- Trim code lines: set at 20 ps, settled long before se -------------------
+vtp3  tp3s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtp2  tp2s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtp1  tp1s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtp0  tp0s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtn3  tn3s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtn2  tn2s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtn1  tn1s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vtn0  tn0s  0     pulse(0 0 20p 40p 40p 100n 200n)
+vhp   hps   0     pulse(0 0 20p 40p 40p 100n 200n)
+vhn   hns   0     pulse(0 0 20p 40p 40p 100n 200n)
+rtp3  tp3s  tp3   1k                                      $ logic output
+rtp2  tp2s  tp2   1k                                      $ logic output
+rtp1  tp1s  tp1   1k                                      $ logic output
+rtp0  tp0s  tp0   1k                                      $ logic output
+rtn3  tn3s  tn3   1k                                      $ logic output
+rtn2  tn2s  tn2   1k                                      $ logic output
+rtn1  tn1s  tn1   1k                                      $ logic output
+rtn0  tn0s  tn0   1k                                      $ logic output
+rhp   hps   hp    1k                                      $ logic output
+rhn   hns   hn    1k                                      $ logic output
+
+* ---- Device under test and its load ------------------------------------------
+xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd 0 sa_core
+xlat  out outb dout vdd 0 outlatch
+
+.control
+set num_threads=1
+option noinit
+save v(out) v(outb) v(vdd)
+
+* Vectors live in the const plot; each analysis's own plot is destroyed after
+* its result has been copied out through a variable.
+op
+let vnow = v(vdd)
+set supply = "$&vnow"
+destroy all
+let vsup  = $supply
+let swing = vsup/2
+
+* ---- Bisection of every entry ------------------------------------------------
+let vos   = vector(33)*0
+let entry = 0
+while entry lt 33
+  let code = entry - 15
+  let hpon = 0
+  let hnon = 0
+  if entry gt 30
+    let code = 0
+    let hpon = entry eq 31
+    let hnon = entry eq 32
+  end
+  let pos  = code*(code gt 0)
+  let neg  = -code*(code lt 0)
+  let lvl = vsup*(floor(neg/8) - 2*floor(neg/16))
+  alter @vtp3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(floor(neg/4) - 2*floor(neg/8))
+  alter @vtp2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(floor(neg/2) - 2*floor(neg/4))
+  alter @vtp1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(neg - 2*floor(neg/2))
+  alter @vtp0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(floor(pos/8) - 2*floor(pos/16))
+  alter @vtn3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(floor(pos/4) - 2*floor(pos/8))
+  alter @vtn2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(floor(pos/2) - 2*floor(pos/4))
+  alter @vtn1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*(pos - 2*floor(pos/2))
+  alter @vtn0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*hpon
+  alter @vhp[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let lvl = vsup*hnon
+  alter @vhn[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+
+* A trial decides fully when one output is below vdd/2 and the other above.
+* Every bisection must see a full decision of each sign, else the SA never
+* decided or the offset lies outside the bracket.
+  let lo = -0.128
+  let hi = 0.128
+  let dmax = 0
+  let dmin = 0
+  let trial = 0
+  while trial lt 12
+    let mid = (lo + hi)/2
+    let half = mid/2
+    let nhalf = -half
+    alter vdp dc = $&half
+    alter vdn dc = $&nhalf
+    tran 5p 1.5n
+    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+    set result = "$&final"
+    destroy all
+    let dmid = $result
+    if dmid gt dmax
+      let dmax = dmid
+    end
+    if dmid lt dmin
+      let dmin = dmid
+    end
+    if dmid gt 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let trial = trial + 1
+  end
+  if dmax lt swing
+    echo "dac: error: no full out decision, entry $&entry"
+    quit 1
+  end
+  if dmin gt -swing
+    echo "dac: error: no full outb decision, entry $&entry"
+    quit 1
+  end
+  let vos[entry] = 1000*(lo + hi)/2
+  let value = vos[entry]
+  echo "dac entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
+  let entry = entry + 1
+end
+
+* ---- Figures -----------------------------------------------------------------
+let stepmax = 0
+let entry = 1
+while entry lt 31
+  let delta = abs(vos[entry] - vos[entry - 1])
+  if delta gt stepmax
+    let stepmax = delta
+  end
+  let entry = entry + 1
+end
+let vos0    = vos[15]
+let spanpos = vos[30] - vos[15]
+let spanneg = vos[0] - vos[15]
+let halfpos = vos[32] - vos[15]
+let halfneg = vos[31] - vos[15]
+echo "vos0_mv = $&vos0"
+echo "span_pos_mv = $&spanpos"
+echo "span_neg_mv = $&spanneg"
+echo "step_max_mv = $&stepmax"
+echo "half_pos_mv = $&halfpos"
+echo "half_neg_mv = $&halfneg"
+quit 0
+.endc
+
+.end

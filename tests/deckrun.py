@@ -1,0 +1,65 @@
+# ==============================================================================
+# deckrun.py: run a bench deck around stand-in cells for tests
+# ==============================================================================
+"""Runs a bench deck in plain ngspice with cells of the test's choosing.
+
+The tests of the benches' own measurement code (bisections, crossings, error
+counts) replace a block by a stand-in with a known answer, so the deck's
+measurement is checked without the block's own spread."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# Typical-corner model files, in the order the kit's combined library loads them
+TT_MODELS = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def header(vdd=1.8, temp=27, models=True):
+    lines = ["* test run", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    if models:
+        lines += [f".include {PDK / m}" for m in TT_MODELS]
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, cells=(), vdd=1.8, temp=27, models=True, timeout=600):
+    """Returns (exit code, {figure: value}, log text)."""
+    body = Path(deck).read_text().replace("$ROOT", str(ROOT))
+    title, rest = body.split("\n", 1)
+    text = header(vdd, temp, models)
+    for cell in cells:
+        text += Path(cell).read_text().replace("$ROOT", str(ROOT)) + "\n"
+    text += rest
+    with tempfile.TemporaryDirectory() as work:
+        path = Path(work) / "run.sp"
+        path.write_text(text)
+        proc = subprocess.run(["ngspice", "-b", str(path)], cwd=work,
+                              capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return proc.returncode, figures, log

@@ -1,0 +1,83 @@
+# ==============================================================================
+# test_read_post.py: read bench's access time and sense margin
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+
+
+def ramp(t, t0, v0, v1, edge=50e-12):
+    if t <= t0:
+        return v0
+    if t >= t0 + edge:
+        return v1
+    return v0 + (v1 - v0) * (t - t0) / edge
+
+
+def write(path, dv, access, margin, wrong_edge=False):
+    """access and margin: {cycle: value} for cycles 1 and 3."""
+    first, period = 5e-9, 10e-9
+    bits = {0: 1 - dv, 1: dv, 2: dv, 3: 1 - dv}
+    times = [i * 10e-12 for i in range(int(45e-9 / 10e-12) + 1)]
+    lines = ["time v(vdd) v(xdut.wl0) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.se)"]
+    for t in times:
+        cycle = min(int((t - first) // period), 3) if t >= first else -1
+        start = first + cycle * period
+        wl = 0.0
+        dout = VDD * (1 - bits[0])
+        for k in range(0, 4):
+            s = first + k * period
+            bit = bits[k] if not (wrong_edge and k == 1) else 1 - bits[k]
+            delay = access.get(k, 1e-9)
+            dout = ramp(t, s + 0.3e-9 + delay - 25e-12, dout, VDD * bit)
+        if cycle in (1, 3):
+            wl = ramp(t, start + 0.3e-9 - 25e-12, 0, VDD) - ramp(t, start + 4e-9, 0, VDD)
+        se = ramp(t, start + 1.0e-9 - 25e-12, 0, VDD) if cycle >= 0 else 0
+        sign = 1 if bits.get(cycle, 1) else -1
+        diff = margin.get(cycle, 0.1) * sign
+        lines.append(" ".join(f"{x:.6e}" for x in (t, VDD, wl, dout, VDD - 0.05 + diff / 2,
+                                                   VDD - 0.05 - diff / 2, se)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    proc = subprocess.run([sys.executable, str(ROOT / "benches/read_post.py"), str(folder)],
+                          capture_output=True, text=True)
+    out = {}
+    for line in proc.stdout.splitlines():
+        name, value = line.split(" = ")
+        out.setdefault(name, []).append(float(value))
+    return proc.returncode, out
+
+
+def test_four_reads_in_order(tmp_path):
+    write(tmp_path / "read_dv1.dat", 1, {1: 0.8e-9, 3: 1.6e-9}, {1: 0.17, 3: 0.09})
+    write(tmp_path / "read_dv0.dat", 0, {1: 1.6e-9, 3: 0.8e-9}, {1: 0.09, 3: 0.17})
+    code, out = run(tmp_path)
+    assert code == 0
+    assert out["access_ns"] == pytest.approx([0.8, 1.6, 1.6, 0.8], abs=0.02)
+    assert out["margin_mv"] == pytest.approx([170, 90, 90, 170], abs=1)
+
+
+def test_margin_of_the_wrong_sign_is_negative(tmp_path):
+    write(tmp_path / "read_dv1.dat", 1, {1: 0.8e-9, 3: 0.8e-9}, {1: -0.02, 3: 0.1})
+    write(tmp_path / "read_dv0.dat", 0, {1: 0.8e-9, 3: 0.8e-9}, {1: 0.1, 3: 0.1})
+    out = run(tmp_path)[1]
+    assert out["margin_mv"][0] == pytest.approx(-20, abs=1)
+
+
+def test_dout_moving_the_wrong_way_fails(tmp_path):
+    write(tmp_path / "read_dv1.dat", 1, {1: 0.8e-9, 3: 0.8e-9}, {}, wrong_edge=True)
+    write(tmp_path / "read_dv0.dat", 0, {1: 0.8e-9, 3: 0.8e-9}, {})
+    assert run(tmp_path)[0] != 0
+
+
+def test_missing_run_fails(tmp_path):
+    write(tmp_path / "read_dv1.dat", 1, {1: 0.8e-9, 3: 0.8e-9}, {})
+    assert run(tmp_path)[0] != 0
