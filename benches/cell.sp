@@ -113,6 +113,8 @@ xtq   vdd vdd vdd vdd 0 bitcell
 xtqb  vdd vdd vdd vdd 0 bitcell
 
 * ---- stored data -------------------------------------------------------------
+* column 0 starts discharged: cycle 0 measures its precharge charge
+.ic v(bl0)=0 v(blb0)=0 v(dl)=0 v(dlb)=0
 .ic v(xcell.q)=0   v(xcell.qb)={vdd} v(xhalf.q)=0 v(xhalf.qb)={vdd}
 .ic v(xrd0.q)=0    v(xrd0.qb)={vdd}  v(xrd1.q)={vdd} v(xrd1.qb)=0
 .ic v(xw0.q)={vdd} v(xw0.qb)=0       v(xw1.q)=0   v(xw1.qb)={vdd}
@@ -134,8 +136,8 @@ let sup  = v(vdd)[0]
 let half = sup/2
 let near = sup - 0.05
 foreach name t_en2 t_wl1 t_wl2 t_wl3 t_wl4 t_flip1 t_flip0 t_pre1 t_pre3
-+ t_rec1 t_rec3 t_off3 dl2 dlb2 dl4 dlb4 bump1 bump0 q1 qb1 q2 qb2 q3 qb3 q4 qb4
-+ trip_w0 trip_w1 trip_q trip_qb i_rbl0 i_rblb0 i_rbl1 i_rblb1 q_pre bl_low blb_low
++ t_rec1 t_rec3 dl2 dlb2 dl4 dlb4 bump1 bump0 q1 qb1 q2 qb2 q3 qb3 q4 qb4
++ trip_w0 trip_w1 trip_q trip_qb i_rbl0 i_rblb0 i_rbl1 i_rblb1 q_pre
   let $name = -1e3
 end
 
@@ -175,12 +177,8 @@ meas tran t_pre3 when v(pre_b)=$&half fall=1 from=34n to=40n
 meas tran t_rec1 when v(blb0)=$&near rise=1 from=15n to=20n
 meas tran t_rec3 when v(bl0)=$&near  rise=1 from=35n to=40n
 
-* precharge charge after the write of 0, once the wordline and driver are
-* off; the flip draws blb0 down a little too
-meas tran t_off3 when v(wl)=$&half fall=1 from=34n to=40n
-meas tran bl_low  find v(bl0)  at=$&t_off3
-meas tran blb_low find v(blb0) at=$&t_off3
-meas tran q_pre integ i(vpre0) from=$&t_off3 to=40n
+* precharge charge in cycle 0, both lines of column 0 rising from 0 V
+meas tran q_pre integ i(vpre0) from=0 to=9n
 
 * static cells
 meas tran trip_w0 find v(ramp) when v(xw0.q)=v(xw0.qb) cross=1
@@ -195,8 +193,8 @@ meas tran i_rblb1 avg i(vrblb1) from=2n to=8n
 * ---- checks ------------------------------------------------------------------
 let failed = 0
 foreach name t_en2 t_wl1 t_wl2 t_wl3 t_wl4 t_flip1 t_flip0 t_pre1 t_pre3
-+ t_rec1 t_rec3 t_off3 dl2 dlb2 dl4 dlb4 bump1 bump0 q1 qb1 q2 qb2 q3 qb3 q4 qb4
-+ trip_w0 trip_w1 trip_q trip_qb i_rbl0 i_rblb0 i_rbl1 i_rblb1 q_pre bl_low blb_low
++ t_rec1 t_rec3 dl2 dlb2 dl4 dlb4 bump1 bump0 q1 qb1 q2 qb2 q3 qb3 q4 qb4
++ trip_w0 trip_w1 trip_q trip_qb i_rbl0 i_rblb0 i_rbl1 i_rblb1 q_pre
   if $name < -999
     echo "error: measurement $name failed"
     let failed = failed + 1
@@ -255,7 +253,7 @@ let recover_ps = (t_rec1 - t_pre1)*1e12
 if (t_rec3 - t_pre3)*1e12 > recover_ps
   let recover_ps = (t_rec3 - t_pre3)*1e12
 end
-let cbl_ff = q_pre/(2*sup - bl_low - blb_low)*1e15
+let cbl_ff = q_pre/(2*sup)*1e15
 
 echo "wl_rise_ps = $&wl_rise_ps"
 echo "write_ps = $&write_ps"

@@ -99,16 +99,21 @@ while entry lt 33
   let lvl = vsup*hnon
   alter @vhn[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
 
-* A trial decides fully when one output is below vdd/2 and the other above.
-* Every bisection must see a full decision of each sign, else the SA never
-* decided or the offset lies outside the bracket.
+* Each trial's sign is taken from the outputs at the end of the transient,
+* even if not yet fully apart. After the search, trials 2 mV either side of
+* the result must give full, opposite decisions: else the SA never decided or
+* the offset lies outside the bracket.
   let lo = -0.128
   let hi = 0.128
-  let dmax = 0
-  let dmin = 0
   let trial = 0
-  while trial lt 12
+  while trial lt 14
     let mid = (lo + hi)/2
+    if trial eq 12
+      let mid = (lo + hi)/2 + 0.002
+    end
+    if trial eq 13
+      let mid = (lo + hi)/2 - 0.002
+    end
     let half = mid/2
     let nhalf = -half
     alter vdp dc = $&half
@@ -118,26 +123,26 @@ while entry lt 33
     set result = "$&final"
     destroy all
     let dmid = $result
-    if dmid gt dmax
-      let dmax = dmid
+    if trial lt 12
+      if dmid gt 0
+        let hi = mid
+      else
+        let lo = mid
+      end
     end
-    if dmid lt dmin
-      let dmin = dmid
+    if trial eq 12
+      if dmid lt swing
+        echo "dac: error: no full out decision 2 mV above the offset, entry $&entry"
+        quit 1
+      end
     end
-    if dmid gt 0
-      let hi = mid
-    else
-      let lo = mid
+    if trial eq 13
+      if dmid gt -swing
+        echo "dac: error: no full outb decision 2 mV below the offset, entry $&entry"
+        quit 1
+      end
     end
     let trial = trial + 1
-  end
-  if dmax lt swing
-    echo "dac: error: no full out decision, entry $&entry"
-    quit 1
-  end
-  if dmin gt -swing
-    echo "dac: error: no full outb decision, entry $&entry"
-    quit 1
   end
   let vos[entry] = 1000*(lo + hi)/2
   let value = vos[entry]

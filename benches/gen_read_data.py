@@ -23,7 +23,7 @@ def main():
     for r in range(ROWS):
         for c in range(2):
             bit = "dv" if (r == 0) == (c == 0) else "(1-dv)"
-            cell = f"xdut.xarr.xc{r}_{c}"
+            cell = f"xdut.xcore.xarr.xc{r}_{c}"
             lines.append(f".ic v({cell}.q)={{vdd*{bit}}} v({cell}.qb)={{vdd*(1-{bit})}}")
     out = Path(__file__).resolve().parent / "read_data.spice"
     out.write_text("\n".join(lines) + "\n")

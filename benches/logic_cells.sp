@@ -7,7 +7,7 @@ logic_cells: ctrl truth table, sae_chain and outlatch delays
 * Part B: ctrl + sae_chain in their loop with estimated loads: a calibration
 *         fire, two reads and a write; delays of sae_in, se, wl_en, pre_b, eq_b.
 * Part C: outlatch set and reset by SA-like edges, 5 fF load.
-* Prints ctrl_errors, chain_rise_ps, chain_fall_ps, wle_se_ps, wle_wl_en_ps,
+* Prints ctrl_errors, chain_rise_ps, chain_fall_ps, chain_cal_ps, wle_se_ps, wle_wl_en_ps,
 * se_wl_off_ps, wle_pre_ps, wle_eq_ps, latch_set_ps, latch_reset_ps.
 
 vdd   vdd  0  {vdd}

@@ -68,7 +68,9 @@ cdl   dl   0     20f
 cdlb  dlb  0     20f
 
 * ---- sar_trim in Icarus ------------------------------------------------------
-.model sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"]
+* delay: clock to output of a sky130hd flop (d_cosim's default is 1 ns)
+.model sar_cosim d_cosim simulation="ivlng" delay=300p
++     sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"]
 .model to_bit   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_lvl   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 ain   [clk rst_n dout] [clk_d rst_n_d dec_d] to_bit

@@ -74,12 +74,12 @@ rhn   low hn   {rsrc}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.wl0) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.se)
+save v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)
 tran 20p 45n
-wrdata read_dv1.dat v(vdd) v(xdut.wl0) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.se)
+wrdata read_dv1.dat v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)
 alterparam dv=0
 reset
 tran 20p 45n
-wrdata read_dv0.dat v(vdd) v(xdut.wl0) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.se)
+wrdata read_dv0.dat v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)
 .endc
 .end

@@ -33,13 +33,13 @@ def measure(data, dv):
         start = FIRST + cycle * PERIOD
         stop = start + PERIOD
         bit = expected(dv, cycle)
-        t_wl = first_crossing(times, data["v(xdut.wl0)"], half, "rise", start, stop)
+        t_wl = first_crossing(times, data["v(xdut.xcore.wl0)"], half, "rise", start, stop)
         t_out = first_crossing(times, data["v(dout)"], half, "rise" if bit else "fall", t_wl, stop)
         end = value_at(times, data["v(dout)"], stop - 0.1e-9)
         if (end > half) != bool(bit):
             raise MeasureError(f"cycle {cycle}: dout ends at {end:.3f} V, expected {bit}")
-        t_se = first_crossing(times, data["v(xdut.se)"], half, "rise", start, stop)
-        diff = value_at(times, data["v(xdut.dl)"], t_se) - value_at(times, data["v(xdut.dlb)"], t_se)
+        t_se = first_crossing(times, data["v(xdut.xcore.se)"], half, "rise", start, stop)
+        diff = value_at(times, data["v(xdut.xcore.dl)"], t_se) - value_at(times, data["v(xdut.xcore.dlb)"], t_se)
         results.append(((t_out - t_wl) * 1e9, diff * 1e3 * (1 if bit else -1)))
     return results
 

@@ -38,7 +38,8 @@ xtgb1_p   blb1  csel_b  dlb   vdd  sky130_fd_pr__pfet_01v8
 + w=1.00 l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- write driver ------------------------------------------------------------
-* stack 2x the gate: bitline below the cell's trip well inside the pulse
+* stacks at 2x the gate: the cell flips within 150 ps of the wordline at
+* fs_hot, 1.62 V
 xwr_dl    dl    wr_en  mid_dl   vss  sky130_fd_pr__nfet_01v8
 + w=2.00 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwd_dl    mid_dl  din_b  vss    vss  sky130_fd_pr__nfet_01v8

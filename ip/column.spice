@@ -5,6 +5,17 @@
 .subckt column vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12
 + rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn
 + dout
+xcore vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
++ rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
++ bl0 blb0 bl1 blb1 column_core
+.ends column
+
+* ---- the column with its read bitlines brought out ----------------------------
+* Only the trim bench reaches the bitlines, to apply a differential through a
+* source impedance in read-like cycles.
+.subckt column_core vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11
++ rs12 rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp
++ hn dout bl0 blb0 bl1 blb1
 
 * ---- timing and control ------------------------------------------------------
 xctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd vss ctrl
@@ -66,4 +77,4 @@ xlat out outb dout vdd vss outlatch
 cw_dl  dl  vss 2f
 cw_dlb dlb vss 2f
 
-.ends column
+.ends column_core

@@ -7,7 +7,7 @@
 * Loads (bench or column): pre_b 17 x 2 PMOS gates W ~1 um (~55 fF), eq_b
 * 17 PMOS gates (~28 fF), wl_en 16 NAND inputs (~25 fF), wr_en the write
 * driver (~6 fF), sae_in the chain's first gate; wire estimates below.
-* Output drivers are sized for ~60 ps edges into those loads at tt.
+* Output drivers: about 1 um of driver width for each 15 fF of load.
 
 .subckt ctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd vss
 

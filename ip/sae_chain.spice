@@ -5,10 +5,10 @@
 * pull down through a long NMOS into a gate load, so that edge's delay is set
 * by NMOS current, as the cell's bitline discharge is: the margin tracks fs/sf.
 * Stages 2, 4 and 6 rise fast through wide PMOS, and the falling edge of se
-* (SA reset) passes every stage fast.
-* Delay: 3 x (C_load x vdd/2 / I_dly) + 3 fast stages; C_load (next gate plus
-* a cap NMOS) about 4 fF, I_dly (0.42/ldly NMOS in saturation) about 20 uA
-* at ldly = 1 um, gives 3 x ~0.18 + 3 x ~0.02 ns = ~0.6 ns at tt.
+* (SA reset) passes the slow stages through their PMOS, about twice as fast.
+* Delay: 3 slow falls of C_load x vdd/2 / I_dly, C_load (next gate, cap NMOS,
+* junctions) ~4 fF, I_dly of a 0.42/0.65 NMOS ~30 uA: ~0.15 ns each, plus
+* 3 fast rises of ~0.05 ns: ~0.6 ns from sae_in to se at tt.
 * Tune with ldly (all delay stages), wcap (extra gate load), or by adding pairs.
 
 .subckt sae_chain in se vdd vss

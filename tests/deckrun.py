@@ -33,6 +33,18 @@ TT_MODELS = [
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def inline(text):
+    """Puts the project's own included files in place, as sign-off does."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+            lines.append(inline(Path(words[1]).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def header(vdd=1.8, temp=27, models=True):
     lines = ["* test run", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1",
@@ -43,13 +55,22 @@ def header(vdd=1.8, temp=27, models=True):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, cells=(), vdd=1.8, temp=27, models=True, timeout=600):
-    """Returns (exit code, {figure: value}, log text)."""
-    body = Path(deck).read_text().replace("$ROOT", str(ROOT))
+def run(deck, cells=(), vdd=1.8, temp=27, models=True, timeout=600, includes=None):
+    """Returns (exit code, {figure: value}, log text).
+
+    includes maps a project file that the deck includes (such as
+    "ip/column.spice") to a stand-in file, or to None to drop the include."""
+    body = Path(deck).read_text()
+    for original, stand_in in (includes or {}).items():
+        line = f".include $ROOT/{original}"
+        if line not in body:
+            raise ValueError(f"{deck} does not include {original}")
+        body = body.replace(line, f".include {ROOT / stand_in}" if stand_in else "")
+    body = inline(body)
     title, rest = body.split("\n", 1)
     text = header(vdd, temp, models)
     for cell in cells:
-        text += Path(cell).read_text().replace("$ROOT", str(ROOT)) + "\n"
+        text += inline(Path(cell).read_text()) + "\n"
     text += rest
     with tempfile.TemporaryDirectory() as work:
         path = Path(work) / "run.sp"

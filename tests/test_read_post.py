@@ -25,7 +25,7 @@ def write(path, dv, access, margin, wrong_edge=False):
     first, period = 5e-9, 10e-9
     bits = {0: 1 - dv, 1: dv, 2: dv, 3: 1 - dv}
     times = [i * 10e-12 for i in range(int(45e-9 / 10e-12) + 1)]
-    lines = ["time v(vdd) v(xdut.wl0) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.se)"]
+    lines = ["time v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)"]
     for t in times:
         cycle = min(int((t - first) // period), 3) if t >= first else -1
         start = first + cycle * period

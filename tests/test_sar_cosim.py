@@ -103,10 +103,16 @@ def test_dead_clock_prints_nothing(vvp, tmp_path):
 
 
 def test_missing_logic_fails(vvp, tmp_path):
+    # ngspice 45 prints "Unable to open input file" and then waits forever
+    # for the Icarus thread: a missing build must not pass, so it is timed out
     deck = tmp_path / "no_vvp.sp"
     deck.write_text(COSIM.read_text().replace("sar_trim_cosim.vvp", "missing.vvp"))
-    rc, fig, log = cosim("sar_sa_model.spice", deck)
-    assert rc != 0 or not fig
+    try:
+        rc, fig, log = deckrun.run(deck, [CASES / "sar_sa_model.spice"],
+                                   models=False, timeout=20)
+    except subprocess.TimeoutExpired:
+        return
+    assert rc != 0 or not any(k.startswith("code_") for k in fig)
 
 
 # ---- ctrl, sae_chain, outlatch on transistors at tt --------------------------
@@ -147,13 +153,15 @@ def test_cells_catch_equalize_fault(tmp_path):
 
 
 def test_cells_catch_inverted_latch(tmp_path):
-    # dout buffered from q instead of qb: its level is wrong at all 3 holds
+    # dout buffered from q instead of qb: dout falls where it must rise, so
+    # the reset delay comes out negative and the deck prints no figure
     latch = faulty(tmp_path, "outlatch.spice",
                    "xpo   dout qb   vdd", "xpo   dout q    vdd")
     latch.write_text(latch.read_text().replace("xno   dout qb   vss",
                                                "xno   dout q    vss"))
     rc, fig, log = deckrun.run(CELLS, cells(latch=latch))
-    assert fig.get("ctrl_errors", 0) >= 3 or not fig, log
+    assert "ctrl_errors" not in fig and "latch_set_ps" not in fig, log
+    assert "error: a delay measure failed" in log
 
 
 def test_cells_dead_chain_prints_nothing(tmp_path):

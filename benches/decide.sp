@@ -1,0 +1,175 @@
+decide: sa_core decision time at trim codes 0, +15 and -15
+* ==============================================================================
+* decide.sp: decision time 50 mV either side of the offset
+* ==============================================================================
+* At each code the offset is found first by bisection, then the input is set
+* 50 mV above and below it; the time runs from se at 50% to the falling
+* output at 50%.
+
+.param vcm = {vdd-0.05}
+
+* ---- Supply ------------------------------------------------------------------
+vsup  vdd   0     {vdd}
+
+* ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
+vcm   cm    0     {vcm}
+vdp   sp    cm    dc 0
+vdn   sn    cm    dc 0
+rsp   sp    dl    2k                                      $ bitline and mux
+rsn   sn    dlb   2k                                      $ bitline and mux
+cbl   dl    0     40f                                     $ bitline and mux estimate
+cblb  dlb   0     40f                                     $ bitline and mux estimate
+
+* ---- Sense enable ------------------------------------------------------------
+vse   ses   0     pulse(0 {vdd} 300p 40p 40p 10n 20n)
+rse   ses   se    200                                     $ sae_chain last stage
+
+* ---- Trim code lines: codes +15 and -15 turn on one whole side ---------------
+vtn   tns   0     pulse(0 0 20p 40p 40p 100n 200n)
+vtp   tps   0     pulse(0 0 20p 40p 40p 100n 200n)
+vhalf hs    0     dc 0
+rtp3  tps   tp3   1k                                      $ logic output
+rtp2  tps   tp2   1k                                      $ logic output
+rtp1  tps   tp1   1k                                      $ logic output
+rtp0  tps   tp0   1k                                      $ logic output
+rtn3  tns   tn3   1k                                      $ logic output
+rtn2  tns   tn2   1k                                      $ logic output
+rtn1  tns   tn1   1k                                      $ logic output
+rtn0  tns   tn0   1k                                      $ logic output
+rhp   hs    hp    1k                                      $ logic output
+rhn   hs    hn    1k                                      $ logic output
+
+* ---- Device under test and its load ------------------------------------------
+xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd 0 sa_core
+xlat  out outb dout vdd 0 outlatch
+
+.control
+set num_threads=1
+option noinit
+save v(out) v(outb) v(se) v(vdd)
+
+* Vectors live in the const plot; each analysis's own plot is destroyed after
+* its result has been copied out through a variable.
+op
+let vnow = v(vdd)
+set supply = "$&vnow"
+destroy all
+let vsup  = $supply
+let swing = vsup/2
+
+let pass = 0
+while pass lt 3
+  let code = 0
+  let lvlp = 0
+  let lvln = 0
+  if pass eq 1
+    let code = 15
+    let lvln = vsup
+  end
+  if pass eq 2
+    let code = -15
+    let lvlp = vsup
+  end
+  alter @vtn[pulse] = [ 0 $&lvln 20p 40p 40p 100n 200n ]
+  alter @vtp[pulse] = [ 0 $&lvlp 20p 40p 40p 100n 200n ]
+
+* ---- Offset at this code -----------------------------------------------------
+* Each trial's sign is taken from the outputs at the end of the transient.
+* After the search, trials 2 mV either side of the result must give full,
+* opposite decisions: else the SA never decided or the offset lies outside the
+* bracket.
+  let lo = -0.128
+  let hi = 0.128
+  let trial = 0
+  while trial lt 14
+    let mid = (lo + hi)/2
+    if trial eq 12
+      let mid = (lo + hi)/2 + 0.002
+    end
+    if trial eq 13
+      let mid = (lo + hi)/2 - 0.002
+    end
+    let half = mid/2
+    let nhalf = -half
+    alter vdp dc = $&half
+    alter vdn dc = $&nhalf
+    tran 5p 1.5n
+    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+    set result = "$&final"
+    destroy all
+    let dmid = $result
+    if trial lt 12
+      if dmid gt 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    if trial eq 12
+      if dmid lt swing
+        echo "decide: error: no full out decision 2 mV above the offset, code $&code"
+        quit 1
+      end
+    end
+    if trial eq 13
+      if dmid gt -swing
+        echo "decide: error: no full outb decision 2 mV below the offset, code $&code"
+        quit 1
+      end
+    end
+    let trial = trial + 1
+  end
+  let vos = (lo + hi)/2
+  let vosmv = 1000*vos
+  echo "decide code $&code vos_mv $&vosmv"
+
+* ---- Decision time, 50 mV above then below the offset ------------------------
+* A measure that fails keeps the value set before it, so -1 marks a miss.
+  let sign = 1
+  while sign gt -2
+    let mid = vos + sign*0.05
+    let half = mid/2
+    let nhalf = -half
+    alter vdp dc = $&half
+    alter vdn dc = $&nhalf
+    tran 2p 1.5n
+    let tse = -1
+    let tfall = -1
+    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+    meas tran tse when v(se)=$&swing rise=1
+    if sign gt 0
+      meas tran tfall when v(out)=$&swing fall=1
+    else
+      meas tran tfall when v(outb)=$&swing fall=1
+    end
+    let delay = 1e12*(tfall - tse)
+    set result = "$&delay"
+    set decided = "$&final"
+    set tsevalue = "$&tse"
+    set tfallvalue = "$&tfall"
+    destroy all
+    if $tsevalue lt 0
+      echo "decide: error: se never crossed vdd/2, code $&code"
+      quit 1
+    end
+    if $tfallvalue lt 0
+      echo "decide: error: the output never fell, code $&code"
+      quit 1
+    end
+    if sign*$decided lt swing
+      echo "decide: error: wrong or partial decision, code $&code"
+      quit 1
+    end
+    if $result le 0
+      echo "decide: error: output fell before se, code $&code"
+      quit 1
+    end
+    echo "decision_ps = $result"
+    let sign = sign - 2
+  end
+  let pass = pass + 1
+end
+quit 0
+.endc
+
+.end
