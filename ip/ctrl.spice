@@ -42,13 +42,13 @@ xneb  eq_b eqn  vss  vss  sky130_fd_pr__nfet_01v8 w=1.20 l=0.15 ad=0.348 as=0.34
 * ---- rd_ok = we | !se = !(web & se) ------------------------------------------
 xpr1  rdok web  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
 xpr2  rdok se   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
-xnr1  rdok se   nr   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.210 pd=2.58 ps=2.42  $ se ends wordline
-xnr2  nr   web  vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.210 as=0.290 pd=2.42 ps=2.58  $ stack of 2
+xnr1  rdok se   nr   vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.420 pd=4.58 ps=4.42  $ se ends wordline
+xnr2  nr   web  vss  vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.420 as=0.580 pd=4.42 ps=4.58  $ stack of 2
 
 * ---- wl_en = wle & calb & rd_ok ----------------------------------------------
 xpl1  wln  wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand3
 xpl2  wln  calb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand3
-xpl3  wln  rdok vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand3, wl end
+xpl3  wln  rdok vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ nand3, wl end: bitline swing
 xnl1  wln  wle  nl1  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42  $ stack of 3, wl start
 xnl2  nl1  calb nl2  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.315 pd=3.42 ps=3.42  $ stack of 3
 xnl3  nl2  rdok vss  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.435 pd=3.42 ps=3.58  $ stack of 3

@@ -5,11 +5,12 @@
 .subckt precharge bl blb pre_b eq_b vdd
 
 * ---- precharge ---------------------------------------------------------------
-* a written 40 fF line to within 50 mV of vdd in about 1.2 ns at ss_cold
+* a written 40 fF line to within 50 mV of vdd in about 2 ns at ss_cold, well
+* inside the 5 ns low half cycle; no wider, since pre_b drives seventeen pairs
 xpre_bl   bl    pre_b  vdd   vdd  sky130_fd_pr__pfet_01v8
-+ w=1.00 l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
++ w=0.60 l=0.15  ad=0.17 as=0.17 pd=1.78 ps=1.78
 xpre_blb  blb   pre_b  vdd   vdd  sky130_fd_pr__pfet_01v8
-+ w=1.00 l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
++ w=0.60 l=0.15  ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * ---- equalize ----------------------------------------------------------------
 * half width: it only evens out what the precharge leaves

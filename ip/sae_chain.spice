@@ -12,7 +12,7 @@
 * Tune with ldly (all delay stages), wcap (extra gate load), or by adding pairs.
 
 .subckt sae_chain in se vdd vss
-.param ldly = 0.65  wcap = 1.0
+.param ldly = 0.25  wcap = 1.0
 
 * ---- Stage 1: slow fall ------------------------------------------------------
 xp1   n1   in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fast reset

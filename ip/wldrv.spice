@@ -20,7 +20,8 @@ xnand_pb  wlb   rs     vdd   vdd  sky130_fd_pr__pfet_01v8
 * 120 ps from wl_en at ss_cold
 xout_p    wl    wlb    vdd   vdd  sky130_fd_pr__pfet_01v8
 + w=3.00 l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pull-down: the wordline's fall ends the bitlines' swing
 xout_n    wl    wlb    vss   vss  sky130_fd_pr__nfet_01v8
-+ w=1.00 l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
++ w=2.00 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends wldrv
