@@ -4,7 +4,8 @@ decide: sa_core decision time at trim codes 0, +15 and -15
 * ==============================================================================
 * At each code the offset is found first by bisection, then the input is set
 * 50 mV above and below it; the time runs from se at 50% to the falling
-* output at 50%.
+* output at 50%. Last, memory_mv: how far the flip point at code 0 moves with
+* the decision before it.
 
 .param vcm = {vdd-0.05}
 
@@ -12,9 +13,12 @@ decide: sa_core decision time at trim codes 0, +15 and -15
 vsup  vdd   0     {vdd}
 
 * ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
-vcm   cm    0     {vcm}
-vdp   sp    cm    dc 0
-vdn   sn    cm    dc 0
+* The differential steps at 3 ns (used by the memory check only); rcm is
+* raised to 1 Mohm there to let the common mode float.
+vcm   cm0   0     {vcm}
+rcm   cm0   cm    1
+vdp   sp    cm    pulse(0 0 3n 100p 100p 1u 2u)
+vdn   sn    cm    pulse(0 0 3n 100p 100p 1u 2u)
 rsp   sp    dl    2k                                      $ bitline and mux
 rsn   sn    dlb   2k                                      $ bitline and mux
 cbl   dl    0     40f                                     $ bitline and mux estimate
@@ -91,8 +95,8 @@ while pass lt 3
     end
     let half = mid/2
     let nhalf = -half
-    alter vdp dc = $&half
-    alter vdn dc = $&nhalf
+    alter @vdp[pulse] = [ $&half $&half 3n 100p 100p 1u 2u ]
+    alter @vdn[pulse] = [ $&nhalf $&nhalf 3n 100p 100p 1u 2u ]
     tran 5p 1.5n
     let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
     set result = "$&final"
@@ -121,6 +125,9 @@ while pass lt 3
   end
   let vos = (lo + hi)/2
   let vosmv = 1000*vos
+  if pass eq 0
+    let vos0 = vos
+  end
   echo "decide code $&code vos_mv $&vosmv"
 
 * ---- Decision time, 50 mV above then below the offset ------------------------
@@ -130,8 +137,8 @@ while pass lt 3
     let mid = vos + sign*0.05
     let half = mid/2
     let nhalf = -half
-    alter vdp dc = $&half
-    alter vdn dc = $&nhalf
+    alter @vdp[pulse] = [ $&half $&half 3n 100p 100p 1u 2u ]
+    alter @vdn[pulse] = [ $&nhalf $&nhalf 3n 100p 100p 1u 2u ]
     tran 2p 1.5n
     let tse = -1
     let tfall = -1
@@ -169,6 +176,106 @@ while pass lt 3
   end
   let pass = pass + 1
 end
+
+* ---- Memory: flip point at code 0 after a decision of each sign -------------
+* As in calibration: common mode at vdd, code 0, two decisions 5 ns apart.
+* The first, 50 mV either side of the offset, leaves its state; the flip
+* point of the second is bisected. Once with the data lines driven through
+* 2 kohm each, once with the common mode floating behind 1 Mohm, as the
+* equalized bitlines float in calibration. memory_mv is the larger change of
+* the flip point between the two signs of the first decision. Each first
+* decision must be full and of its sign, and trials 2 mV either side of each
+* flip point must give full, opposite decisions.
+alter @vtn[pulse] = [ 0 0 20p 40p 40p 100n 200n ]
+alter @vtp[pulse] = [ 0 0 20p 40p 40p 100n 200n ]
+alter vcm dc = $&vsup
+alter @vse[pulse] = [ 0 $&vsup 300p 40p 40p 2.5n 5n ]
+let memory = 0
+let net = 0
+while net lt 2
+  if net eq 0
+    alter rcm = 1
+  else
+    alter rcm = 1e6
+  end
+  let flip = vector(2)
+  let prior = 0
+  while prior lt 2
+    let first = vos0 + (2*prior - 1)*0.05
+    let lo = vos0 - 0.048
+    let hi = vos0 + 0.048
+    let trial = 0
+    while trial lt 14
+      let mid = (lo + hi)/2
+      if trial eq 12
+        let mid = (lo + hi)/2 + 0.002
+      end
+      if trial eq 13
+        let mid = (lo + hi)/2 - 0.002
+      end
+      let a = first/2
+      let na = -a
+      let b = mid/2
+      let nb = -b
+      alter @vdp[pulse] = [ $&a $&b 3n 100p 100p 1u 2u ]
+      alter @vdn[pulse] = [ $&na $&nb 3n 100p 100p 1u 2u ]
+      tran 5p 6.8n
+      let out1 = -1
+      let outb1 = -1
+      meas tran out1 find v(out) at=2.7n
+      meas tran outb1 find v(outb) at=2.7n
+      let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+      set result = "$&final"
+      set o1 = "$&out1"
+      set ob1 = "$&outb1"
+      destroy all
+      let dmid = $result
+      let d1 = $ob1 - $o1
+      if $o1 lt 0
+        echo "decide: error: no output level after the first decision"
+        quit 1
+      end
+      if $ob1 lt 0
+        echo "decide: error: no output level after the first decision"
+        quit 1
+      end
+      if (2*prior - 1)*d1 lt swing
+        echo "decide: error: the first decision was not full or of its sign"
+        quit 1
+      end
+      if trial lt 12
+        if dmid gt 0
+          let hi = mid
+        else
+          let lo = mid
+        end
+      end
+      if trial eq 12
+        if dmid lt swing
+          echo "decide: error: no full out decision 2 mV above the flip point after a decision"
+          quit 1
+        end
+      end
+      if trial eq 13
+        if dmid gt -swing
+          echo "decide: error: no full outb decision 2 mV below the flip point after a decision"
+          quit 1
+        end
+      end
+      let trial = trial + 1
+    end
+    let flip[prior] = 1000*(lo + hi)/2
+    let value = flip[prior]
+    echo "decide memory net $&net first $&prior vos_mv $&value"
+    let prior = prior + 1
+  end
+  let change = abs(flip[1] - flip[0])
+  if change gt memory
+    let memory = change
+  end
+  let net = net + 1
+end
+echo "memory_mv = $&memory"
 quit 0
 .endc
 

@@ -1,36 +1,48 @@
 * ==============================================================================
 * sa_core.spice: current-latched sense amplifier with offset trim
 * ==============================================================================
-* Trim cells hang from an internal node to the tail, so they conduct only while
-* se is high. Current device above, code switch below: the internal node sees
-* the same device capacitance at every code, since a capacitance difference of
-* 1 fF between the internal nodes moves the offset by about 25 mV.
+* Trim current must reach x/xb as current, not as channel charge: a current
+* device that turns on at se gives up part of its channel charge through its
+* drain, which lifts the node it should pull down. With units of ~0.3 uA that
+* charge outweighs the current unless the channel transit time is a few ps.
+* Nor may a code change turn a current device on or off: its gate charge then
+* moves vbt, which settles in ~10 ns, longer than the search gives it. So every
+* current device conducts all the time, and its bit only steers it between the
+* two sides (cascode switches: either side sees the same capacitance at every
+* code). A step moves one unit from one side to the other: 2 x I_unit.
+* The steered current lands on ma/mb, fed from vdd in precharge and from x/xb
+* in evaluation.
 * Diffusions: contacted 0.29 um long, shared stack node 0.21 um long.
 
-* ---- Trim unit: two current devices, each its own mismatch draw --------------
-.subckt sa_core_unit node tail bit vbt vss
-xc1   node vbt  mid  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ short: no transit lag; sigma(Vt) 58 mV
-xc2   node vbt  mid  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ short: no transit lag; sigma(Vt) 58 mV
-xs    mid  bit  tail vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ minimum switch
+* ---- Trim unit: current device, steered to own side when bit is high --------
+.subckt sa_core_unit own other bit bitb vbt vss
+xc    d     vbt  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ always on: sigma(Vt) 6.2 mV, I ~11%
+xso   own   bit  d    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ steer, cascode: own side
+xsx   other bitb d    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ steer, cascode: other side
 .ends sa_core_unit
 
-* ---- Trim half unit: one current device --------------------------------------
-.subckt sa_core_half node tail bit vbt vss
-xc1   node vbt  mid  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ one of the unit's two devices
-xs    mid  bit  tail vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ minimum switch
+* ---- Trim half unit: one device of twice the length --------------------------
+.subckt sa_core_half own other bit bitb vbt vss
+xc    d     vbt  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ half the unit current
+xso   own   bit  d    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ steer, cascode: own side
+xsx   other bitb d    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ steer, cascode: other side
 .ends sa_core_half
 
 .subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd vss
 
 * ---- Precharge ---------------------------------------------------------------
+* x/xb are reset too: left where the last decision put them, they biased the
+* next decision by ~1 mV each way (2 mV change in the flip point).
 xpc1  sa   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ off in evaluation: speed only
 xpc2  sab  se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ off in evaluation: speed only
+xpx1  x    se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ resets x: no memory
+xpx2  xb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ resets xb: no memory
 
 * ---- Latch -------------------------------------------------------------------
 xpl1  sa   sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV, conducts only after split
 xpl2  sab  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV, conducts only after split
-xnl1  sa   sab  x    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ widened: 10 mV, cut by input gain
-xnl2  sab  sa   xb   vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ widened: 10 mV, cut by input gain
+xnl1  sa   sab  x    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ widened: 18 mV, x 0.7 at input
+xnl2  sab  sa   xb   vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ widened: 18 mV, x 0.7 at input
 
 * ---- Input pair and tail -----------------------------------------------------
 xin1  x    dl   tail vss  sky130_fd_pr__nfet_01v8     w=1.40 l=0.70 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ long: sigma(Vt) 4.7 mV, I var ~ W/L^3, 9 fF
@@ -52,56 +64,114 @@ xbn4  outb sabi vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=
 xbp4  outb sabi vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ drives one NAND input
 
 * ---- Trim bias ---------------------------------------------------------------
-xr1   vdd  r1   vss       sky130_fd_pr__res_high_po   w=0.35 l=80.0                                   $ 4 x 80 um: ~330 kohm, ~3 uA
-xr2   r1   r2   vss       sky130_fd_pr__res_high_po   w=0.35 l=80.0                                   $ 4 x 80 um: ~330 kohm, ~3 uA
-xr3   r2   r3   vss       sky130_fd_pr__res_high_po   w=0.35 l=80.0                                   $ 4 x 80 um: ~330 kohm, ~3 uA
-xr4   r3   vbt  vss       sky130_fd_pr__res_high_po   w=0.35 l=80.0                                   $ 4 x 80 um: ~330 kohm, ~3 uA
-xrep  vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ diode replica of the unit
-xdec  vss  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=10.0 l=10.0 ad=2.900 as=2.900 pd=20.6 ps=20.6  $ ~0.9 pF, holds vbt in evaluation
+* The step is 2 x I_unit times the offset per unit current of the pair, which
+* is highest hot (fs_hot). Two legs share the PMOS diode. An input replica
+* (gate at vdd) rises with vdd and falls with heat; a threshold over a
+* resistor (lvt stack near 2 Vt, lvt follower, one Vt across ~0.5 Mohm) is
+* nearly flat over vdd but grows with a slow NMOS. Either alone left the steps
+* 2.2:1 apart over the corners, the sum 1.7:1. Mirrored 1:2 into five unit
+* replicas. No loop: nothing to start.
+xfd1  fd   vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=10.0 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ stack feed, ~0.5 uA
+xfd2  st2  vss  fd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=10.0 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ stack feed, ~0.5 uA
+xst2  st2  st2  st1  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ diode, near Vt
+xst1  st1  st1  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.00 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ diode, near Vt
+xfol  rm   st2  fs   vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=1.00 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ follower: Vt across the resistor
+xrf1  fs   rf1  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0                                   $ 6 x 84 um: ~0.5 Mohm
+xrf2  rf1  rf2  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0                                   $ 6 x 84 um: ~0.5 Mohm
+xrf3  rf2  rf3  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0                                   $ 6 x 84 um: ~0.5 Mohm
+xrf4  rf3  rf4  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0                                   $ 6 x 84 um: ~0.5 Mohm
+xrf5  rf4  rf5  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0                                   $ 6 x 84 um: ~0.5 Mohm
+xrf6  rf5  vss  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0                                   $ 6 x 84 um: ~0.5 Mohm
+xra1  ra1  vdd  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=11.5 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ input replica, 3 x 11.5 um
+xra2  ra2  vdd  ra1  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=11.5 ad=0.088 as=0.088 pd=1.26 ps=1.26  $ input replica, 3 x 11.5 um
+xra3  rm   vdd  ra2  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=11.5 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ input replica, 3 x 11.5 um
+xpa1  rm   rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ mirror input, half one
+xpa2  rm   rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ mirror input, half two
+xpb   vbt  rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ mirror output, 1:2
+xrep1 vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ unit replica: I/5 each
+xrep2 vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ unit replica: I/5 each
+xrep3 vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ unit replica: I/5 each
+xrep4 vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ unit replica: I/5 each
+xrep5 vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ unit replica: I/5 each
+* The unit gates hold ~175 fF on vbt, which 1 uA alone would take ~100 ns to
+* charge: a cap to vdd lifts vbt near its value as the supply ramps.
+xcup  vdd  vbt            sky130_fd_pr__cap_mim_m3_1  w=7.00 l=7.00                                   $ ~100 fF: vbt ~0.6 V at power-up
+
+* ---- Trim drains: fed from vdd in precharge, from x/xb in evaluation --------
+xsbn  seb  se   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ se inverter
+xsbp  seb  se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ se inverter
+xfa   ma   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
+xfb   mb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
+xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ evaluation feed: passes vdd
+xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ evaluation feed: passes vdd
+
+* ---- Code complements --------------------------------------------------------
+xitp0n tp0b tp0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitp0p tp0b tp0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitp1n tp1b tp1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitp1p tp1b tp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitp2n tp2b tp2  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitp2p tp2b tp2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitp3n tp3b tp3  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitp3p tp3b tp3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitn0n tn0b tn0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitn0p tn0b tn0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitn1n tn1b tn1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitn1p tn1b tn1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitn2n tn2b tn2  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitn2p tn2b tn2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xitn3n tn3b tn3  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xitn3p tn3b tn3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xihpn  hpb  hp   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xihpp  hpb  hp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
+xihnn  hnb  hn   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
+xihnp  hnb  hn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ complement
 
 * ---- Trim array, dl side, moves the offset down ------------------------------
-xtp0   x    tail tp0  vbt  vss  sa_core_unit
-xtp1a  x    tail tp1  vbt  vss  sa_core_unit
-xtp1b  x    tail tp1  vbt  vss  sa_core_unit
-xtp2a  x    tail tp2  vbt  vss  sa_core_unit
-xtp2b  x    tail tp2  vbt  vss  sa_core_unit
-xtp2c  x    tail tp2  vbt  vss  sa_core_unit
-xtp2d  x    tail tp2  vbt  vss  sa_core_unit
-xtp3a  x    tail tp3  vbt  vss  sa_core_unit
-xtp3b  x    tail tp3  vbt  vss  sa_core_unit
-xtp3c  x    tail tp3  vbt  vss  sa_core_unit
-xtp3d  x    tail tp3  vbt  vss  sa_core_unit
-xtp3e  x    tail tp3  vbt  vss  sa_core_unit
-xtp3f  x    tail tp3  vbt  vss  sa_core_unit
-xtp3g  x    tail tp3  vbt  vss  sa_core_unit
-xtp3h  x    tail tp3  vbt  vss  sa_core_unit
-xhp    x    tail hp  vbt  vss  sa_core_half
+xtp0   ma   mb   tp0  tp0b  vbt  vss  sa_core_unit
+xtp1a  ma   mb   tp1  tp1b  vbt  vss  sa_core_unit
+xtp1b  ma   mb   tp1  tp1b  vbt  vss  sa_core_unit
+xtp2a  ma   mb   tp2  tp2b  vbt  vss  sa_core_unit
+xtp2b  ma   mb   tp2  tp2b  vbt  vss  sa_core_unit
+xtp2c  ma   mb   tp2  tp2b  vbt  vss  sa_core_unit
+xtp2d  ma   mb   tp2  tp2b  vbt  vss  sa_core_unit
+xtp3a  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3b  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3c  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3d  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3e  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3f  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3g  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xtp3h  ma   mb   tp3  tp3b  vbt  vss  sa_core_unit
+xhp    ma   mb   hp   hpb   vbt  vss  sa_core_half
 
 * ---- Trim array, dlb side, moves the offset up -------------------------------
-xtn0   xb   tail tn0  vbt  vss  sa_core_unit
-xtn1a  xb   tail tn1  vbt  vss  sa_core_unit
-xtn1b  xb   tail tn1  vbt  vss  sa_core_unit
-xtn2a  xb   tail tn2  vbt  vss  sa_core_unit
-xtn2b  xb   tail tn2  vbt  vss  sa_core_unit
-xtn2c  xb   tail tn2  vbt  vss  sa_core_unit
-xtn2d  xb   tail tn2  vbt  vss  sa_core_unit
-xtn3a  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3b  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3c  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3d  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3e  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3f  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3g  xb   tail tn3  vbt  vss  sa_core_unit
-xtn3h  xb   tail tn3  vbt  vss  sa_core_unit
-xhn    xb   tail hn  vbt  vss  sa_core_half
+xtn0   mb   ma   tn0  tn0b  vbt  vss  sa_core_unit
+xtn1a  mb   ma   tn1  tn1b  vbt  vss  sa_core_unit
+xtn1b  mb   ma   tn1  tn1b  vbt  vss  sa_core_unit
+xtn2a  mb   ma   tn2  tn2b  vbt  vss  sa_core_unit
+xtn2b  mb   ma   tn2  tn2b  vbt  vss  sa_core_unit
+xtn2c  mb   ma   tn2  tn2b  vbt  vss  sa_core_unit
+xtn2d  mb   ma   tn2  tn2b  vbt  vss  sa_core_unit
+xtn3a  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3b  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3c  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3d  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3e  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3f  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3g  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xtn3h  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
+xhn    mb   ma   hn   hnb   vbt  vss  sa_core_half
 
 * ---- Wire load estimates -----------------------------------------------------
 cwa   sa   vss  0.5f  $ latch node, ~5 um
 cwab  sab  vss  0.5f  $ latch node, ~5 um
 cwo   out  vss  2f    $ to outlatch, ~20 um
 cwob  outb vss  2f    $ to outlatch, ~20 um
-cwx   x    vss  1f    $ trim array strap, ~10 um
-cwxb  xb   vss  1f    $ trim array strap, ~10 um
-cwt   tail vss  1f    $ trim array strap, ~10 um
+cwx   x    vss  0.5f  $ to the feed, ~5 um
+cwxb  xb   vss  0.5f  $ to the feed, ~5 um
+cwm   ma   vss  1f    $ trim array strap, ~10 um
+cwmb  mb   vss  1f    $ trim array strap, ~10 um
+cwt   tail vss  0.5f  $ pair to tail, ~5 um
 
 .ends sa_core

@@ -2,8 +2,9 @@
 # test_sa_benches.py: offset, dac and decide benches around sa_core stand-ins
 # ==============================================================================
 """Each bench runs around a behavioural sa_core with a known offset, code
-shift and output delay; a stand-in that never decides, or whose outputs are
-swapped, must make the bench fail without printing its figures."""
+shift and output delay (and, for the decide bench's memory check, a known
+dependence on the decision before); a stand-in that never decides, or whose
+outputs are swapped, must make the bench fail without printing its figures."""
 
 from pathlib import Path
 
@@ -105,3 +106,46 @@ def test_decide_fails_without_decision(standin):
     code, figures, log = bench("decide", standin)
     assert code != 0
     assert not decision_times(log)
+    assert "memory_mv" not in figures
+
+
+# ---- decide: memory of the decision before -----------------------------------
+
+def memory_flips(log):
+    """{(net, first): flip point in mV} from the memory check's lines."""
+    flips = {}
+    for line in log.splitlines():
+        if line.startswith("decide memory"):
+            words = line.split()
+            flips[(int(words[3]), int(words[5]))] = float(words[7])
+    return flips
+
+
+@pytest.mark.parametrize("standin, expected", [
+    ("memory_up", 1.6),
+    ("memory_down", 2.6),
+    ("pos", 0.0),
+])
+def test_decide_memory_known(standin, expected):
+    code, figures, log = bench("decide", standin)
+    assert code == 0, log[-2000:]
+    assert figures["memory_mv"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("standin, shift", [("memory_up", 0.8),
+                                            ("memory_down", -1.3)])
+def test_decide_memory_follows_first_decision(standin, shift):
+    # first 1: the first decision was for out; its flip point moves by shift
+    code, figures, log = bench("decide", standin)
+    assert code == 0, log[-2000:]
+    flips = memory_flips(log)
+    for net in (0, 1):
+        assert flips[(net, 1)] == pytest.approx(7.3 + shift, abs=0.1)
+        assert flips[(net, 0)] == pytest.approx(7.3 - shift, abs=0.1)
+
+
+def test_decide_memory_fails_outside_bracket():
+    # a flip point 60 mV from the offset leaves the bracket: no figure
+    code, figures, log = bench("decide", "memory_huge")
+    assert code != 0
+    assert "memory_mv" not in figures
