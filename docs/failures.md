@@ -51,7 +51,50 @@ at code 0 alternated 0, 1, 0, 1: each decision biased the next. The internal
 nodes under the latch recharge only through the latch devices in subthreshold,
 so the last winner's node starts the next decision low.
 
+**Decisions alternated at equal inputs.** The internal nodes x and xb were not
+reset, so each decision biased the next by about 1 mV each way, and the search
+walked to code -15. PMOS precharge of x and xb to vdd, gated by se, fixed it:
+the decide bench's memory check reads 0 mV at tt and ss_cold.
+
+**Switched trim units had the wrong sign, and the step halved after a code
+change.** Units that turn on at se give part of their channel charge to the
+internal node, more than their current removes in the decision; switching a
+unit also moved its gate charge onto the bias node, which took about 10 ns to
+settle. The current devices now conduct all the time and the code only steers
+each one to its own side or the other.
+
+**Steps did not track over corners.** A bias that follows the input device
+alone (its current goes as vdd squared) gave steps 2:1 apart over the corners,
+low at ss_cold; one Vt across a resistor alone gave 2.2:1, high at fs_hot. The
+two legs are summed into one mirror: 1.7:1, and every corner's span and step
+are met nominally (dac bench), with 0.3 mV of margin on the span at ss_cold.
+
+**Offset sigma rose to 12.5 mV at tt** (limit 10) after the internal nodes were
+precharged: the low-threshold latch devices stay off until x falls by their
+Vt, so their spread reaches the input at about 0.7 of its value.
+
+Widening the latch devices was tried against it (offset bench, 30 seeds at
+tt): 4/0.3 um gave 10.4 mV, 6/0.3 um 10.0 mV and 8/0.3 um 9.87 mV, but the
+last made the decision 602 ps at ss_cold and 125 C and took the span at ff_hot
+down to 32.4 mV with the half units near zero. One seed at -26 mV dominates the
+spread in every variant. The 2/0.15 um latch is kept, and the row stays open.
+
+**Supply current rose to 91 uA at tt** (limit 80) with the steered trim array,
+which draws about 11.5 uA all the time, and its bias of 5.1 uA.
+
+**Residual offset -5.19 mV at ss_cold** (trim bench, seed 2). The search
+settled at code -8 where a read-like bisection puts the flip point: the offset
+seen with the inputs equalized at vdd differs from the one at vdd - 50 mV by
+several millivolts at 1.62 V and -40 C, far above the 1 mV budgeted for it.
+
 ## 3. Control, timing and logic
+
+**Supply current 82.6 to 84.9 uA at tt** (limit 80, first cut). Each read
+discharged the fifteen load columns' bitlines fully: the wordline stayed on
+for 0.73 ns. Sense enable now comes 100 ps earlier (read margin still 203 mV
+at fs_hot), se ends the wordline through wider gates, and the precharge
+devices are 0.6 um instead of 1 um, since pre_b drives seventeen pairs of them:
+78.8 uA with the first-cut amplifier.
 
 **Output latch set path 163 ps at tt.** Three stages and a 1 um NAND pull-up.
 Widening the set and reset PMOS to 1.5 um gave 146 ps, still over the 100 ps
