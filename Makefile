@@ -14,17 +14,23 @@ all: rtl column
 setup: $(BUILD)/.setup
 
 $(BUILD)/.setup: requirements.txt
-	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	@for tool in ngspice verilator g++ $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(BUILD) && touch $@
 
 # ---- search logic for co-simulation ------------------------------------------
-rtl: $(BUILD)/rtl/sar_trim_cosim.vvp
+# Verilator through ngspice's vlnggen script, not Icarus: ngspice 45's Icarus
+# shim hands control between its two threads on bare condition variables and
+# deadlocks in about one run in three. vlnggen names its library after the
+# first .v file; with .sv sources it writes ".so", renamed here.
+rtl: $(BUILD)/rtl/sar_trim_cosim.so
 
-$(BUILD)/rtl/sar_trim_cosim.vvp: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/sar_trim_cosim.sv rtl/sar_trim.sv
+$(BUILD)/rtl/sar_trim_cosim.so: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
+	@rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen ../../rtl/sar_trim_cosim.sv ../../rtl/sar_trim.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	mv $(BUILD)/rtl/.so $@
 
 # ---- column bench at tt ------------------------------------------------------
 column: setup rtl

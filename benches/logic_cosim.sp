@@ -2,7 +2,7 @@ logic_cosim: sar_trim co-simulated around a sense amplifier and latch
 * ==============================================================================
 * logic_cosim.sp: calibration cases of sar_trim in d_cosim
 * ==============================================================================
-* sar_trim runs in Icarus (d_cosim) at 100 MHz around the cell sar_sa_model:
+* sar_trim runs in Verilator (d_cosim) at 100 MHz around the cell sar_sa_model:
 * a sense amplifier with latch, inputs dl/dlb, trim gates and fire, output
 * dout. Sixteen calibrations, 160 ns each: reset low for 20 ns, during which
 * the differential v(dl) - v(dlb) steps to the case's value; an SA with zero
@@ -12,8 +12,7 @@ logic_cosim: sar_trim co-simulated around a sense amplifier and latch
 * Prints code_K (tn - tp after the search, K = 1..16), cycles_K (clock edges
 * from reset release to done) and end_errors (cal, hp or hn still high at the
 * end of a case); prints no figure unless done rose in every case.
-* Needs build/rtl/sar_trim_cosim.vvp, built from rtl/ by:
-*   iverilog -g2012 -s sar_trim_cosim -o build/rtl/sar_trim_cosim.vvp
+* Needs build/rtl/sar_trim_cosim.so, built from rtl/ by make rtl.
 *            rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
 vdd   vdd  0  {vdd}
@@ -67,10 +66,9 @@ rdlb  sdlb dlb   1k
 cdl   dl   0     20f
 cdlb  dlb  0     20f
 
-* ---- sar_trim in Icarus ------------------------------------------------------
+* ---- sar_trim in Verilator ---------------------------------------------------
 * delay: clock to output of a sky130hd flop (d_cosim's default is 1 ns)
-.model sar_cosim d_cosim simulation="ivlng" delay=300p
-+     sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"]
+.model sar_cosim d_cosim simulation="$ROOT/build/rtl/sar_trim_cosim.so" delay=300p
 .model to_bit   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_lvl   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 ain   [clk rst_n dout] [clk_d rst_n_d dec_d] to_bit

@@ -1,12 +1,11 @@
 * ==============================================================================
-* sar_cosim.spice: start-up search in Icarus, bridged to the column
+* sar_cosim.spice: start-up search in Verilator, bridged to the column
 * ==============================================================================
 * Reads clk, rstn and dout; drives cal, fire, tp3..tp0, tn3..tn0, hp, hn and
 * done through a gate's output resistance with 50 ps edges.
 
 * d_cosim's own delay defaults to 1 ns: set to a gate's
-.model sar_cosim d_cosim simulation="ivlng" delay=300p
-+                sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"]
+.model sar_cosim d_cosim simulation="$ROOT/build/rtl/sar_trim_cosim.so" delay=300p
 .model to_bit    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_level  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 

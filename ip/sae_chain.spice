@@ -7,8 +7,10 @@
 * Stages 2, 4 and 6 rise fast through wide PMOS, and the falling edge of se
 * (SA reset) passes the slow stages through their PMOS, about twice as fast.
 * Delay: 3 slow falls of C_load x vdd/2 / I_dly, C_load (next gate, cap NMOS,
-* junctions) ~4 fF, I_dly of a 0.42/0.65 NMOS ~30 uA: ~0.15 ns each, plus
-* 3 fast rises of ~0.05 ns: ~0.6 ns from sae_in to se at tt.
+* junctions) ~4 fF, I_dly of a 0.42/0.25 NMOS: ~0.08 ns each, plus 3 fast
+* rises: ~0.35 ns from sae_in to se at tt. That leaves 200 mV of bitline
+* differential at fs_hot and keeps the wordline, which se ends, short enough
+* for the supply current.
 * Tune with ldly (all delay stages), wcap (extra gate load), or by adding pairs.
 
 .subckt sae_chain in se vdd vss

@@ -1,7 +1,7 @@
 // =============================================================================
 // sar_trim_cosim.sv: one-vector wrapper of sar_trim for ngspice d_cosim
 // =============================================================================
-// d_cosim (Icarus, ivlng) maps a deck's digital nodes onto the top module's
+// d_cosim (Verilator, vlnggen) maps a deck's digital nodes onto the top module's
 // ports in declaration order, most significant bit first. One input vector and
 // one output vector keep that order in one place:
 //

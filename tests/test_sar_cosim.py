@@ -1,7 +1,7 @@
 # ==============================================================================
 # test_sar_cosim.py: sar_trim in d_cosim, and ctrl, sae_chain, outlatch at tt
 # ==============================================================================
-"""benches/logic_cosim.sp runs sar_trim (Icarus, d_cosim) around a model sense
+"""benches/logic_cosim.sp runs sar_trim (Verilator, d_cosim) around a model sense
 amplifier of known 3 mV step: every final code must be the rounded one (DR1),
 done must come within 40 cycles, and a broken sense amplifier must give the
 saturated code it forces. benches/logic_cells.sp checks ctrl's equations and
@@ -36,12 +36,8 @@ def rounded_code(vos_mv):
 
 @pytest.fixture(scope="module")
 def vvp():
-    out = ROOT / "build" / "rtl" / "sar_trim_cosim.vvp"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run(["iverilog", "-g2012", "-s", "sar_trim_cosim", "-o", str(out),
-                    str(ROOT / "rtl" / "sar_trim.sv"),
-                    str(ROOT / "rtl" / "sar_trim_cosim.sv")], check=True)
-    return out
+    subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
+    return ROOT / "build" / "rtl" / "sar_trim_cosim.so"
 
 
 def cosim(sa_cell, deck=COSIM):
@@ -103,10 +99,10 @@ def test_dead_clock_prints_nothing(vvp, tmp_path):
 
 
 def test_missing_logic_fails(vvp, tmp_path):
-    # ngspice 45 prints "Unable to open input file" and then waits forever
-    # for the Icarus thread: a missing build must not pass, so it is timed out
-    deck = tmp_path / "no_vvp.sp"
-    deck.write_text(COSIM.read_text().replace("sar_trim_cosim.vvp", "missing.vvp"))
+    # a missing build must not pass; should ngspice wait for ever, the run is
+    # timed out
+    deck = tmp_path / "no_logic.sp"
+    deck.write_text(COSIM.read_text().replace("sar_trim_cosim.so", "missing.so"))
     try:
         rc, fig, log = deckrun.run(deck, [CASES / "sar_sa_model.spice"],
                                    models=False, timeout=20)
@@ -134,7 +130,7 @@ def test_cells_at_tt():
     rc, fig, log = deckrun.run(CELLS, cells())
     assert rc == 0, log
     assert fig["ctrl_errors"] == 0
-    assert 450 < fig["chain_rise_ps"] < 800          # target 0.6 ns
+    assert 250 < fig["chain_rise_ps"] < 500          # target 0.35 ns
     assert abs(fig["chain_cal_ps"] - fig["chain_rise_ps"]) < 30
     assert fig["chain_fall_ps"] < fig["chain_rise_ps"]
     assert fig["wle_se_ps"] > fig["chain_rise_ps"]

@@ -13,7 +13,7 @@ import deckrun
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/trim.sp"
 MODEL = ROOT / "tests/cases/trim_column_model.spice"
-VVP = ROOT / "build/rtl/sar_trim_cosim.vvp"
+VVP = ROOT / "build/rtl/sar_trim_cosim.so"
 
 
 def run_with(tmp_path, vos0, stuck=None):

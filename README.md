@@ -68,7 +68,7 @@ which its decision flips; a positive code moves V_os up.
 ## 4. Use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45,
-Icarus Verilog 13 and `signoff` installed, as on the `chip` machine):
+Verilator 5, g++ and `signoff` installed, as on the `chip` machine):
 
 | command | what it does |
 |---|---|
@@ -90,7 +90,7 @@ tested in tests/ around stand-ins with known answers.
 
 | bench | what it simulates | figures |
 |---|---|---|
-| column | whole column with sar_trim co-simulated in Icarus: supply ramp, reset, calibration with wle clocking and `we` high, checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles |
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking and `we` high, checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles |
 | read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv |
 | trim | whole column, search co-simulated with every row idle, then the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV | residual_mv, code |
 | offset | sa_core and outlatch, code 0, bisection about vdd - 50 mV | offset_mv |
@@ -98,6 +98,10 @@ tested in tests/ around stand-ins with known answers.
 | decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15 | decision_ps |
 | power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15 | idd_ua |
 | cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures |
+
+The search logic is co-simulated with Verilator rather than Icarus Verilog,
+because ngspice 45's Icarus shim deadlocks in about one run in three (see
+docs/failures.md).
 
 There is no feedback amplifier and no self-biased block: the trim bias is a
 resistor-fed replica with no loop, so no stability or start-up row applies.

@@ -103,6 +103,13 @@ budget at tt; the slow-corner budget of 250 ps is met (210 ps at ss_cold).
 **Sense-enable chain 826 ps at tt.** The delay NMOS was too long; 0.65 um gives
 618 ps.
 
+**Co-simulation hung in about one run in three.** ngspice 45's Icarus shim
+(ivlng) passes control between ngspice and the Icarus thread on condition
+variables with no predicate, and both threads were found waiting for each other
+(the logic deck, six runs at tt: two hung). The search logic is now built with
+Verilator through ngspice's vlnggen script, whose library runs in ngspice's own
+thread: no hang in the runs since.
+
 **Search outputs 1 ns late.** The co-simulation element has its own delay,
 1 ns by default; it is set to 300 ps.
 
