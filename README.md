@@ -32,7 +32,35 @@ law beside the device in ip/sa_core.spice.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the last `signoff run signoff/column.toml`,
+made by `make test` in a clean clone on 2026-12-25. Every figure comes from the
+schematic: no block is drawn yet, so none is from an extracted layout. The
+worst value over the row's corners, temperatures and seeds is shown.
+
+| row | limit | worst, schematic | where | status |
+|---|---|---|---|---|
+| access_time | at most 3.0 ns | 0.994 ns | ss_cold, 125 C | met |
+| access_time_stretch | at most 2.2 ns | 0.994 ns | ss_cold, 125 C | met (stretch) |
+| decision_time | at most 600 ps | 419 ps | ss_cold, 125 C | met |
+| offset_sigma | at most 10 mV | 12.5 mV | tt, 30 seeds | open |
+| residual_offset | +/-5 mV | -5.81 mV (48 of 50 inside) | ff_hot, seed 9 | open |
+| trim_span_positive | at least 32 mV | 32.3 mV | ss_cold | met |
+| trim_span_negative | at most -32 mV | -32.4 mV | ss_cold | met |
+| trim_step | at most 4.5 mV | 4.31 mV | ff_hot | met |
+| pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
+| calibration_cycles | at most 40 | 11 | every corner | met |
+| supply_current | at most 80 uA | 91.3 uA | tt, codes 0 and +/-15 | open |
+| function_typical | 0 bits | 0 | tt | met |
+| calibration_cycles_model, model_agreement | | not built | | open |
+| logic_bench, logic_reset, flow rows | | not built | | open |
+
+The project's own rows, in signoff/column.toml, are all met in the same run:
+read margin 215 mV (at least 125, fs_hot at 125 C), pattern_hold 0 bits,
+decision memory 0 mV (at most 0.3), and the bit cell's rows at both supply and
+temperature ends of every corner (write trip 0.409 V at fs_hot, 1.62 V; read
+current 17.4 uA at fs_hot; read disturb 352 mV at ff_hot, 1.98 V; precharge
+recovery 1.11 ns at ss_cold). signoff/pending lists every open row with its
+reason, and the verdict of that run is SIGNOFF OPEN.
 
 ## 3. Interface
 
@@ -79,7 +107,7 @@ The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
-and calls `make test`; CI_TIME.
+and calls `make test`, which took 31 minutes on 8 cores (1885 s, of which sign-off 1812 s).
 
 ## 5. Verification
 
