@@ -6,12 +6,11 @@
 $SIGNOFF_DIR (or the folder given as the first argument)."""
 
 import csv
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, crossings, read_wrdata, value_at  # noqa: E402
+from waves import MeasureError, crossings, read_wrdata, run_post, value_at  # noqa: E402
 
 SCHEDULE = Path(__file__).resolve().parent / "column_schedule.csv"
 
@@ -60,18 +59,11 @@ def measure(data, start, schedule):
             "reads": len(schedule), "cal_cycles": cycles}
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    try:
-        start, reads = read_schedule(SCHEDULE)
-        figures = measure(read_wrdata(folder / "column.dat"), start, reads)
-    except (MeasureError, KeyError) as error:
-        print(f"column_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+def figures(folder):
+    start, reads = read_schedule(SCHEDULE)
+    found = measure(read_wrdata(folder / "column.dat"), start, reads)
+    return [f"{name} = {value}" for name, value in found.items()]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("column_post", figures))

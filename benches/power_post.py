@@ -5,12 +5,11 @@
 """Prints idd_ua, the supply current averaged over 20 read cycles, for the
 runs at codes 0, +15 and -15, and fails unless dout toggled every cycle."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, average, crossings, read_wrdata  # noqa: E402
+from waves import MeasureError, average, crossings, read_wrdata, run_post  # noqa: E402
 
 FIRST = 5e-9
 PERIOD = 10e-9
@@ -33,18 +32,9 @@ def measure(data):
     return -average(times, data["i(vdd)"], start, stop) * 1e6
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    lines = []
-    try:
-        for run in RUNS:
-            lines.append(f"idd_ua = {measure(read_wrdata(folder / f'power_{run}.dat')):.3f}")
-    except (MeasureError, KeyError) as error:
-        print(f"power_post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(folder):
+    return [f"idd_ua = {measure(read_wrdata(folder / f'power_{run}.dat')):.3f}" for run in RUNS]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("power_post", figures))

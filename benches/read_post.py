@@ -6,12 +6,11 @@
 dl - dlb differential at se 50%, in the direction of the stored bit) for the
 four measured reads in read_dv1.dat and read_dv0.dat."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, first_crossing, read_wrdata, value_at  # noqa: E402
+from waves import MeasureError, first_crossing, read_wrdata, run_post, value_at  # noqa: E402
 
 FIRST = 5e-9       # start of cycle 0
 PERIOD = 10e-9
@@ -44,20 +43,14 @@ def measure(data, dv):
     return results
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+def figures(folder):
     lines = []
-    try:
-        for dv in (1, 0):
-            for access, margin in measure(read_wrdata(folder / f"read_dv{dv}.dat"), dv):
-                lines.append(f"access_ns = {access:.4f}")
-                lines.append(f"margin_mv = {margin:.2f}")
-    except (MeasureError, KeyError) as error:
-        print(f"read_post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    for dv in (1, 0):
+        for access, margin in measure(read_wrdata(folder / f"read_dv{dv}.dat"), dv):
+            lines.append(f"access_ns = {access:.4f}")
+            lines.append(f"margin_mv = {margin:.2f}")
+    return lines
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("read_post", figures))

@@ -88,3 +88,19 @@ def average(times, values, start, stop):
     points.append((stop, value_at(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def run_post(name, figures):
+    """Entry point of a post script: figures(folder) returns the lines
+    "name = value" measured from the run folder (the first argument, else
+    $SIGNOFF_DIR). Prints them all, or none and exits 1 on any error."""
+    import os
+    import sys
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    try:
+        lines = figures(folder)
+    except (MeasureError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -2,7 +2,6 @@
 # test_column_post.py: column bench's error count and search length
 # ==============================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import column_post  # noqa: E402
+import postrun  # noqa: E402
 from waves import MeasureError, crossings, read_wrdata, value_at  # noqa: E402
 
 VDD = 1.8
@@ -56,13 +56,8 @@ def synthetic(tmp_path, done_cycle=14, flips=(), done=True, vdd=VDD):
 
 
 def run(folder):
-    proc = subprocess.run([sys.executable, str(ROOT / "benches/column_post.py"), str(folder)],
-                          capture_output=True, text=True)
-    figures = {}
-    for line in proc.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return proc.returncode, figures
+    code, figures = postrun.run("column_post.py", folder)
+    return code, {name: values[0] for name, values in figures.items()}
 
 
 def test_clean_run(tmp_path):

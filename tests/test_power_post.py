@@ -2,13 +2,10 @@
 # test_power_post.py: power bench's average supply current
 # ==============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import postrun
+
 VDD = 1.8
 
 
@@ -28,10 +25,8 @@ def write(path, idle_ua, pulse_ua, toggles=True):
 
 
 def run(folder):
-    proc = subprocess.run([sys.executable, str(ROOT / "benches/power_post.py"), str(folder)],
-                          capture_output=True, text=True)
-    values = [float(line.split(" = ")[1]) for line in proc.stdout.splitlines()]
-    return proc.returncode, values
+    code, figures = postrun.run("power_post.py", folder)
+    return code, figures.get("idd_ua", [])
 
 
 def test_known_averages_in_run_order(tmp_path):

@@ -2,13 +2,10 @@
 # test_read_post.py: read bench's access time and sense margin
 # ==============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import postrun
+
 VDD = 1.8
 
 
@@ -47,13 +44,7 @@ def write(path, dv, access, margin, wrong_edge=False):
 
 
 def run(folder):
-    proc = subprocess.run([sys.executable, str(ROOT / "benches/read_post.py"), str(folder)],
-                          capture_output=True, text=True)
-    out = {}
-    for line in proc.stdout.splitlines():
-        name, value = line.split(" = ")
-        out.setdefault(name, []).append(float(value))
-    return proc.returncode, out
+    return postrun.run("read_post.py", folder)
 
 
 def test_four_reads_in_order(tmp_path):
