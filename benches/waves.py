@@ -4,6 +4,8 @@
 """Shared measurement code of the benches' post scripts."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -94,8 +96,6 @@ def run_post(name, figures):
     """Entry point of a post script: figures(folder) returns the lines
     "name = value" measured from the run folder (the first argument, else
     $SIGNOFF_DIR). Prints them all, or none and exits 1 on any error."""
-    import os
-    import sys
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     try:
         lines = figures(folder)
