@@ -134,7 +134,8 @@ docs/failures.md).
 There is no feedback amplifier and no self-biased block: the trim bias is a
 chain of a long input-device replica and a threshold across a poly resistor
 into one mirror, with no loop, so no stability or start-up row applies. Its
-static current is 5.1 uA at tt, over the 5 uA planned for it.
+static current is 5.1 uA (operating point of sa_core with se low, schematic,
+at tt), over the 5 uA planned for it.
 The design review's findings and the tests that guard them are in
 docs/review.md, and design failures met on the way in docs/failures.md.
 
