@@ -12,8 +12,8 @@ logic_cosim: sar_trim co-simulated around a sense amplifier and latch
 * Prints code_K (tn - tp after the search, K = 1..16), cycles_K (clock edges
 * from reset release to done) and end_errors (cal, hp or hn still high at the
 * end of a case); prints no figure unless done rose in every case.
-* Needs build/rtl/sar_trim_cosim.so, built from rtl/ by make rtl.
-*            rtl/sar_trim.sv rtl/sar_trim_cosim.sv
+* Needs build/rtl/sar_trim_cosim.so, built from rtl/sar_trim.sv and
+* rtl/sar_trim_cosim.sv by make rtl.
 
 vdd   vdd  0  {vdd}
 vss   vss  0  0

@@ -35,7 +35,7 @@ def rounded_code(vos_mv):
 
 
 @pytest.fixture(scope="module")
-def vvp():
+def logic():
     subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
     return ROOT / "build" / "rtl" / "sar_trim_cosim.so"
 
@@ -58,7 +58,7 @@ def test_expected_codes_round():
     assert rounded_code(50.0) == -15 and rounded_code(-50.0) == 15
 
 
-def test_search_rounds(vvp):
+def test_search_rounds(logic):
     rc, fig, log = cosim("sar_sa_model.spice")
     assert rc == 0, log
     assert codes(fig) == [rounded_code(v) for v in VOS0_MV], log
@@ -73,13 +73,13 @@ def test_search_rounds(vvp):
 
 @pytest.mark.parametrize("cell, sign", [("sar_sa_stuck0.spice", -1),
                                         ("sar_sa_stuck1.spice", +1)])
-def test_stuck_decision_saturates(vvp, cell, sign):
+def test_stuck_decision_saturates(logic, cell, sign):
     rc, fig, log = cosim(cell)
     assert rc == 0, log
     assert codes(fig) == [15 * sign] * len(VOS0_MV)
 
 
-def test_swapped_outputs_run_away(vvp):
+def test_swapped_outputs_run_away(logic):
     # out/outb swapped: the search drives the offset away, to the rail
     # on the side of V_os0's own sign
     rc, fig, log = cosim("sar_sa_swapped.spice")
@@ -87,7 +87,7 @@ def test_swapped_outputs_run_away(vvp):
     assert codes(fig) == [15 if v > 0 else -15 for v in VOS0_MV]
 
 
-def test_dead_clock_prints_nothing(vvp, tmp_path):
+def test_dead_clock_prints_nothing(logic, tmp_path):
     deck = tmp_path / "dead_clock.sp"
     text = COSIM.read_text()
     old = "vclk  sclk 0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)"
@@ -98,7 +98,7 @@ def test_dead_clock_prints_nothing(vvp, tmp_path):
     assert "error: done did not rise" in log
 
 
-def test_missing_logic_fails(vvp, tmp_path):
+def test_missing_logic_fails(logic, tmp_path):
     # a missing build must not pass; should ngspice wait for ever, the run is
     # timed out
     deck = tmp_path / "no_logic.sp"

@@ -13,7 +13,7 @@ import deckrun
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/trim.sp"
 MODEL = ROOT / "tests/cases/trim_column_model.spice"
-VVP = ROOT / "build/rtl/sar_trim_cosim.so"
+LOGIC = ROOT / "build/rtl/sar_trim_cosim.so"
 
 
 def run_with(tmp_path, vos0, stuck=None):
@@ -29,7 +29,7 @@ def run_with(tmp_path, vos0, stuck=None):
 
 @pytest.fixture(autouse=True)
 def needs_logic():
-    assert VVP.is_file(), "build the search logic first: make rtl"
+    assert LOGIC.is_file(), "build the search logic first: make rtl"
 
 
 @pytest.mark.parametrize("vos0, code, residual", [
