@@ -107,7 +107,8 @@ The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
-and calls `make test`, which took 31 minutes on 8 cores (1885 s, of which sign-off 1812 s).
+and calls `make test`, which took 27 minutes on 8 cores in the clean-clone run
+of 2026-12-25 (1639 s, of which sign-off 1566 s).
 
 ## 5. Verification
 
@@ -123,7 +124,7 @@ tested in tests/ around stand-ins with known answers.
 | trim | whole column, search co-simulated with every row idle, then the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV | residual_mv, code |
 | offset | sa_core and outlatch, code 0, bisection about vdd - 50 mV | offset_mv |
 | dac | sa_core, V_os at all 31 codes and each half unit | span_pos_mv, span_neg_mv, step_max_mv |
-| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15 | decision_ps |
+| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv |
 | power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15 | idd_ua |
 | cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures |
 
