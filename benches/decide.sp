@@ -44,7 +44,8 @@ rhp   hs    hp    1k                                      $ logic output
 rhn   hs    hn    1k                                      $ logic output
 
 * ---- Device under test and its load ------------------------------------------
-xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd 0 sa_core
+xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd 0 sa_core
+xbias vbt vdd 0 trim_bias
 xlat  out outb dout vdd 0 outlatch
 
 .control

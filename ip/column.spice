@@ -68,7 +68,8 @@ xpl15 lbl lblb pre_b eq_b vdd precharge
 
 * ---- mux, sense amplifier, latch ---------------------------------------------
 xmux bl0 blb0 bl1 blb1 dl dlb csel wr_en din vdd vss colmux
-xsa  dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd vss sa_core
+xsa  dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd vss sa_core
+xtb  vbt vdd vss trim_bias
 xlat out outb dout vdd vss outlatch
 
 * ---- wire loads --------------------------------------------------------------

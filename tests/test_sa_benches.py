@@ -15,6 +15,7 @@ import deckrun
 ROOT = deckrun.ROOT
 CASES = ROOT / "tests" / "cases"
 LOAD = CASES / "sa_standin_outlatch.spice"
+BIAS = CASES / "sa_standin_bias.spice"
 
 # Stand-in constants, as written in their files
 UNIT = 2.9
@@ -24,7 +25,7 @@ TAU_SLOW = 150e-12 * 0.6931 * 1e12
 
 def bench(name, standin):
     return deckrun.run(ROOT / "benches" / f"{name}.sp",
-                       cells=[CASES / f"sa_standin_{standin}.spice", LOAD],
+                       cells=[CASES / f"sa_standin_{standin}.spice", LOAD, BIAS],
                        models=False, timeout=300)
 
 

@@ -11,7 +11,7 @@
 * times memh, so a decision for out (mem = +1) moves the next flip point up
 * by 0.8 mV and one for outb down by 0.8 mV: memory_mv = 1.6.
 
-.subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd vss
+.subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd vss
 bshift shift vss v = 7.3m + 2.9m*(8*u(v(tn3)-v(vdd)/2) + 4*u(v(tn2)-v(vdd)/2)
 + + 2*u(v(tn1)-v(vdd)/2) + u(v(tn0)-v(vdd)/2) - 8*u(v(tp3)-v(vdd)/2)
 + - 4*u(v(tp2)-v(vdd)/2) - 2*u(v(tp1)-v(vdd)/2) - u(v(tp0)-v(vdd)/2)

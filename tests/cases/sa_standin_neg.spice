@@ -6,7 +6,7 @@
 * unit (1.45 mV), hn 0.4 unit (1.16 mV). Output time constants are swapped
 * against the other stand-in: 150 ps (out), 100 ps (outb).
 
-.subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd vss
+.subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd vss
 bshift shift vss v = -4.1m + 2.9m*(8*u(v(tn3)-v(vdd)/2) + 4*u(v(tn2)-v(vdd)/2)
 + + 2*u(v(tn1)-v(vdd)/2) + u(v(tn0)-v(vdd)/2) - 8*u(v(tp3)-v(vdd)/2)
 + - 4*u(v(tp2)-v(vdd)/2) - 2*u(v(tp1)-v(vdd)/2) - u(v(tp0)-v(vdd)/2)

@@ -3,7 +3,7 @@
 * ==============================================================================
 * out falls when v(dl) < v(dlb): a wiring slip the benches must reject.
 
-.subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vdd vss
+.subckt sa_core dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd vss
 boutb outbs vss v = v(vdd)*(1 - u(v(se)-v(vdd)/2)*u(v(dl)-v(dlb)))
 bout  outs  vss v = v(vdd)*(1 - u(v(se)-v(vdd)/2)*u(v(dlb)-v(dl)))
 ro    outs  out   1k

@@ -130,7 +130,7 @@ tested in tests/ around stand-ins with known answers.
 
 The search logic is co-simulated with Verilator rather than Icarus Verilog,
 because ngspice 45's Icarus shim deadlocks in about one run in three (see
-docs/failures.md).
+doc/failures.md).
 
 There is no feedback amplifier and no self-biased block: the trim bias is a
 chain of a long input-device replica and a threshold across a poly resistor
@@ -138,7 +138,7 @@ into one mirror, with no loop, so no stability or start-up row applies. Its
 static current is 5.1 uA (operating point of sa_core with se low, schematic,
 at tt), over the 5 uA planned for it.
 The design review's findings and the tests that guard them are in
-docs/review.md, and design failures met on the way in docs/failures.md.
+doc/review.md, and design failures met on the way in doc/failures.md.
 
 ## 6. Layout of the repository
 
@@ -149,4 +149,4 @@ docs/review.md, and design failures met on the way in docs/failures.md.
 | benches/ | decks, post scripts, generated stimulus and its generators |
 | tests/ | tests of the measurement code; tests/cases holds the project's own stand-ins |
 | signoff/ | column.toml, the locked column.limits.toml, and pending |
-| docs/ | design review record and failure notes |
+| doc/ | design review record and failure notes |
