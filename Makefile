@@ -6,9 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: all setup rtl column test pytest signoff pending clean
+.PHONY: all setup rtl layout column test pytest signoff pending clean
 
-all: rtl column
+all: rtl layout column
 
 # ---- set-up ------------------------------------------------------------------
 setup: $(BUILD)/.setup
@@ -32,6 +32,19 @@ $(BUILD)/rtl/sar_trim_cosim.so: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 	  || { cat vlnggen.log; exit 1; }
 	mv $(BUILD)/rtl/.so $@
 
+# ---- drawn sense amplifier core ------------------------------------------------
+# The GDS, and the schematic without its wire-load estimates for LVS: the
+# extraction carries those loads.
+layout: $(BUILD)/layout/sa_core.gds $(BUILD)/layout/sa_core.spice
+
+$(BUILD)/layout/sa_core.gds: layout/sa_core.py
+	@mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/sa_core.py $@
+
+$(BUILD)/layout/sa_core.spice: ip/sa_core.spice
+	@mkdir -p $(BUILD)/layout
+	grep -v '^cw' $< > $@
+
 # ---- column bench at tt ------------------------------------------------------
 column: setup rtl
 	$(SIGNOFF) sim signoff/column.toml column --corner tt
@@ -39,11 +52,11 @@ column: setup rtl
 # ---- tests and sign-off ------------------------------------------------------
 # The pending list is printed whatever the verdict; make test then exits with
 # the verdict's status.
-test: setup rtl pytest
+test: setup rtl layout pytest
 	@status=0; $(SIGNOFF) run signoff/column.toml || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
-pytest: setup rtl
+pytest: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup rtl
