@@ -263,8 +263,14 @@ def tap(x1, y1, x2, y2, kind, whole=False):
 # ==============================================================================
 def band(yc, n, a, b):
     """n's trunks at -a and +b, its image's at -b and +a (mirror of the left
-    trunks). Upper track: n on met1, n' on met3; lower: the reverse."""
+    trunks). Upper track: n on met1, n' on met3; lower: the reverse. A vss
+    shield at equal distance above and below gives both tracks one
+    surrounding: without it the band saw its neighbour rows, 0.3 fF apart."""
     m = image(n)
+    for y in (yc + BAND_SH, yc - BAND_SH):
+        S.rect('m1', X_VSS - 0.17, y - 0.13, 0.0, y + 0.13, 'vss')
+        via1(X_VSS, y, 'vss')
+        trunk_point(X_VSS, y, 'vss')
     y1, y2 = yc + 0.45, yc - 0.45
     for y, lo_net, lo_x, hi_net, hi_x in ((y1, n, (-a, b), m, (-b, a)),
                                           (y2, m, (-b, a), n, (-a, b))):
@@ -282,9 +288,27 @@ def band(yc, n, a, b):
 
 
 # ==============================================================================
+# Floorplan, bottom to top: tail row, dl band, quad, x band, nmos row, sa band,
+# pmos row, ma band, code complements beside the trim channel, trim array
+# ==============================================================================
+BAND_SH = 0.95                              # shield from band centre
+BAND_H  = BAND_SH + 0.13                    # band's half height in met1
+X_VSS   = -8.6                              # vss spine
+YT_TAP  = 0.0
+Y_DLB   = 4.5                               # dl band
+YQ2     = 6.2                               # quad rows
+YQ1     = 7.4
+Y_XB    = 9.8                               # x band
+YN_TAP  = 11.0
+YN_TOP  = 12.8
+Y_SAB   = 15.05                             # sa band
+YP      = 18.1
+Y_MAB   = 22.1                              # ma band
+YB      = 28.6                              # trim bar
+
+# ==============================================================================
 # Tail row: tail device about the centre, substrate tap below
 # ==============================================================================
-YT_TAP = 0.0
 tap(-3.0, YT_TAP, 0.0, YT_TAP + 0.41, 'p')
 YT = 0.75
 t, _ = island(-0.585, YT, W['tl'],
@@ -302,18 +326,16 @@ strip_li(t[0], YT_TAP + 0.2, t[0]['yhi'])           # sources to the tap
 for x in (-2.5, -1.5, -0.5):
     sq('mcon', x, YT_TAP + 0.205, LIC, 'vss')
 S.rect('m1', -8.77, YT_TAP + 0.075, 0.0, YT_TAP + 0.335, 'vss')
-X_VSS = -8.6
 via1(X_VSS, YT_TAP + 0.205, 'vss')
 trunk_point(X_VSS, YT_TAP + 0.205, 'vss')
 
 # ---- dl band ------------------------------------------------------------------
 X_DL, X_DLB = -1.65, -2.7
-band(4.0, 'dl', -X_DL, -X_DLB)
+band(Y_DLB, 'dl', -X_DL, -X_DLB)
 
 # ==============================================================================
 # Input pair: cross-quad, AB over BA, dummies at the row ends
 # ==============================================================================
-YQ2, YQ1 = 5.2, 6.4
 X_X, X_XB, X_SA, X_SAB = -2.145, -1.145, -2.585, -1.585
 X_SE = -0.62
 qx0 = -(CR + L['in'] + CR / 2)                      # active row about x = 0
@@ -349,19 +371,17 @@ via1(X_VSS, Y_QGAP, 'vss')
 trunk_point(X_VSS, Y_QGAP, 'vss')
 
 # ---- x band -------------------------------------------------------------------
-band(8.3, 'x', -X_X, -X_XB)
+band(Y_XB, 'x', -X_X, -X_XB)
 
 # ==============================================================================
 # Nmos row: latch pair (lvt), se inverter nmos at the centre, first buffers
 # ==============================================================================
-YN_TAP = 9.0
 tap(-8.4, YN_TAP, 0.0, YN_TAP + 0.41, 'p')
 for i in range(16):
     sq('mcon', -8.0 + i * 0.5, YN_TAP + 0.205, LIC, 'vss')
 S.rect('m1', -8.77, YN_TAP + 0.075, 0.0, YN_TAP + 0.335, 'vss')
 via1(X_VSS, YN_TAP + 0.205, 'vss')
 trunk_point(X_VSS, YN_TAP + 0.205, 'vss')
-YN_TOP = 10.8
 # se inverter nmos: vertical channel on the centre line, seb at the top
 n0y = YN_TOP - 2 * CR - L['sbn']
 S.rect('diff', -W['sbn'] / 2, n0y, W['sbn'] / 2, YN_TOP)
@@ -393,7 +413,7 @@ n3, _ = island(-8.17, YN_TOP - W['bn1'], W['bn1'],
                ['out', ('sai', L['bn3'], 'T', 2), 'vss', ('sa', L['bn1'], 'T', 1),
                 'sai'], 'n')
 npc_band(-8.3, YN_TOP + PAD1 - 0.1, -0.9, YN_TOP + PAD2 + LIC + 0.1)
-Y_NV = 10.3
+Y_NV = YN_TOP - 0.5
 for term in (n1[0], n1[2], n2[0], n2[2], n3[0], n3[4]):
     strip_via(term, Y_NV)
 strip_li(n3[2], YN_TAP + 0.2, n3[2]['yhi'])
@@ -403,16 +423,15 @@ jog(n2[1]['y'], 'sab', mcons=[n2[1]['x']], vias=[X_SAB])
 jog(n3[1]['y'], 'sai', mcons=[n3[1]['x']], vias=[X_SAI])
 
 # ---- sa band ------------------------------------------------------------------
-band(12.6, 'sa', -X_SA, -X_SAB)
+band(Y_SAB, 'sa', -X_SA, -X_SAB)
 
 # ==============================================================================
 # Pmos row: latch pair, se inverter pmos, precharge, feeds, second buffers
 # ==============================================================================
-YP = 15.2
 G1, G2 = YP - PAD1 - LIC / 2, YP - PAD2 - LIC / 2
 G3, G4 = YP - 1.285, YP - 1.685
-U1, U2 = 16.76, 17.16
-YP_TAP = 17.6
+U1, U2 = YP + 1.56, YP + 1.96
+YP_TAP = YP + 2.4
 # se inverter pmos: two fingers about the centre, gates joined below
 p0, _ = island(-0.585, YP, W['sbp'],
                ['vdd', ('se', L['sbp'], None, 0), 'seb', ('se', L['sbp'], None, 0),
@@ -469,7 +488,7 @@ for i in range(16):
 S.rect('nwell', -8.7, YP - 0.2, 0.0, YP_TAP + 0.41 + 0.2)
 
 # ---- ma band ------------------------------------------------------------------
-band(18.7, 'ma', -X_MA, -X_MB)
+band(Y_MAB, 'ma', -X_MA, -X_MB)
 
 # ==============================================================================
 # Code complements: five inverters beside the core, under the trim channel
@@ -512,7 +531,6 @@ S.rect('nwell', X_C0 - 0.27 - 0.41 - 0.2, YC_P - 0.2,
 # Unit (left to right): own | bit | d | bitb | other, with d's arm crossing
 # the vbt strip (the current device); odd units are flipped so neighbours
 # share their own or other contact. Half unit: the same with a 4 um arm.
-YB = 24.8
 XC = 0.6                                  # half the gap at the centre
 PITCH = CR + 2 * L['us'] + 0.60
 X_BAR = -XC - 16 * PITCH - CR
