@@ -264,13 +264,18 @@ def tap(x1, y1, x2, y2, kind, whole=False):
 def band(yc, n, a, b):
     """n's trunks at -a and +b, its image's at -b and +a (mirror of the left
     trunks). Upper track: n on met1, n' on met3; lower: the reverse. A vss
-    shield at equal distance above and below gives both tracks one
-    surrounding: without it the band saw its neighbour rows, 0.3 fF apart."""
+    shield (met1 under met3) at equal distance above and below, and all four
+    trunks carried through both shields, give both tracks one surrounding:
+    without them the band saw its neighbour rows, 0.1 to 0.3 fF apart."""
     m = image(n)
     for y in (yc + BAND_SH, yc - BAND_SH):
         S.rect('m1', X_VSS - 0.17, y - 0.13, 0.0, y + 0.13, 'vss')
+        S.rect('m3', X_VSS - 0.2, y - 0.2, 0.0, y + 0.2, 'vss')
         via1(X_VSS, y, 'vss')
+        via2(X_VSS, y, 'vss')
         trunk_point(X_VSS, y, 'vss')
+        trunk_point(-a, y, n)
+        trunk_point(-b, y, m)
     y1, y2 = yc + 0.45, yc - 0.45
     for y, lo_net, lo_x, hi_net, hi_x in ((y1, n, (-a, b), m, (-b, a)),
                                           (y2, m, (-b, a), n, (-a, b))):
@@ -291,20 +296,19 @@ def band(yc, n, a, b):
 # Floorplan, bottom to top: tail row, dl band, quad, x band, nmos row, sa band,
 # pmos row, ma band, code complements beside the trim channel, trim array
 # ==============================================================================
-BAND_SH = 0.95                              # shield from band centre
-BAND_H  = BAND_SH + 0.13                    # band's half height in met1
+BAND_SH = 1.15                              # shield from band centre
 X_VSS   = -8.6                              # vss spine
 YT_TAP  = 0.0
-Y_DLB   = 4.5                               # dl band
-YQ2     = 6.2                               # quad rows
-YQ1     = 7.4
-Y_XB    = 9.8                               # x band
-YN_TAP  = 11.0
-YN_TOP  = 12.8
-Y_SAB   = 15.05                             # sa band
-YP      = 18.1
-Y_MAB   = 22.1                              # ma band
-YB      = 28.6                              # trim bar
+Y_DLB   = 4.7                               # dl band
+YQ2     = 6.6                               # quad rows
+YQ1     = 7.8
+Y_XB    = 10.4                              # x band
+YN_TAP  = 11.8
+YN_TOP  = 13.6
+Y_SAB   = 16.05                             # sa band
+YP      = 19.3
+Y_MAB   = 23.5                              # ma band
+YB      = 30.2                              # trim bar
 
 # ==============================================================================
 # Tail row: tail device about the centre, substrate tap below
