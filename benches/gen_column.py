@@ -17,7 +17,10 @@ PERIOD = 10.0          # ns, 100 MHz
 START = 40.0           # ns, rising edge of cycle 0
 RESET_RELEASE = 35.0   # ns
 RAMP = 10.0            # ns, supply ramp
-CAL_CYCLES = 40        # cycles left for the start-up search, its limit
+# The search takes 11 cycles and the pattern begins at cycle 14, not at the
+# 40-cycle limit: column_post.py fails unless done rose before the pattern, and
+# the calibration_cycles row holds the count itself to 40.
+CAL_CYCLES = 14        # cycles left for the start-up search
 EDGE = 0.1             # ns, input edges
 SETUP = 0.5            # ns, inputs stable before wle rises
 HOLD = 0.5             # ns, inputs stable after wle falls

@@ -31,8 +31,9 @@ vrstn rstn_s 0 pwl(0 0 35n 0 {35n+tedge} {vdd})
 rrstn rstn_s rstn {rsrc}
 
 * ---- differential source on the selected bitlines ----------------------------
-* From cycle 40 on (440 ns, the search's limit) each cycle's high phase takes
-* the common level to vdd - 50 mV; vdp and vdn add -/+ half the differential.
+* From the second cycle after done, each cycle's high phase takes the common
+* level to vdd - 50 mV; vdp and vdn add -/+ half the differential. The control
+* block moves the start from its placeholder at cycle 40 once done has risen.
 vinj  injc 0 pulse({vdd} {vdd-0.05} 440.2n {tedge} {tedge} 4.6n 10n)
 vdp   injp injc dc 0
 vdn   injn injc dc 0
@@ -65,18 +66,32 @@ rdin  low din  {rsrc}
 set num_threads=1
 save v(vdd) v(dout) v(done) v(tp3) v(tp2) v(tp1) v(tp0) v(tn3) v(tn2) v(tn1) v(tn0)
 
-* ---- search: 40 cycles ----
+* ---- search, until done or its 40-cycle limit ----
+* The bisection starts on done, not at the limit: the search takes about 11
+* of its 40 cycles, and idling to the limit cost half of every run.
+stop when v(done) > 0.9
 stop when time > 439n
 tran 50p 600n
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
-if v(done)[last] lt half
+let vsup = v(vdd)[last]
+if v(done)[last] lt 0.9
   echo "error: the search had not finished by its 40th cycle"
   quit 1
 end
+let tdone = time[last]
+let first = 40n + 10n * (floor((tdone - 40n) / 10n) + 2)
+let vlow = vsup - 0.05
+let tinj = first + 0.2n
+alter @vinj[pulse] = [ $&vsup $&vlow $&tinj 100p 100p 4.6n 10n ]
+delete all
+let until = first - 0.5n
+stop when time > $&until
+resume
+let last = length(time) - 1
 let code = 8*(v(tn3)[last] gt half) + 4*(v(tn2)[last] gt half) + 2*(v(tn1)[last] gt half) + (v(tn0)[last] gt half)
 let code = code - 8*(v(tp3)[last] gt half) - 4*(v(tp2)[last] gt half) - 2*(v(tp1)[last] gt half) - (v(tp0)[last] gt half)
-echo "search done, code $&code"
+echo "search done at $&tdone s, code $&code, bisection from $&first s"
 
 * ---- bisection, one read-like cycle a step ----
 let lo = -20m
@@ -90,7 +105,7 @@ while step lt 11
   alter vdp dc = $&dp
   alter vdn dc = $&dn
   delete all
-  let until = 439.5n + (step + 1) * 10n
+  let until = first - 0.5n + (step + 1) * 10n
   stop when time > $&until
   resume
   let last = length(time) - 1

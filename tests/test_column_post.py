@@ -68,8 +68,8 @@ def test_clean_run(tmp_path):
 
 
 def test_search_length_is_counted_in_cycles(tmp_path):
-    synthetic(tmp_path, done_cycle=28)
-    assert run(tmp_path)[1]["cal_cycles"] == 28
+    synthetic(tmp_path, done_cycle=7)
+    assert run(tmp_path)[1]["cal_cycles"] == 7
 
 
 def test_hold_and_read_errors_are_told_apart(tmp_path):
@@ -93,8 +93,11 @@ def test_search_that_never_ends_fails(tmp_path):
     assert run(tmp_path)[0] != 0
 
 
-def test_search_that_ends_after_the_pattern_fails(tmp_path):
-    synthetic(tmp_path, done_cycle=45)
+@pytest.mark.parametrize("done_cycle", [15, 45])
+def test_search_that_ends_after_the_pattern_fails(tmp_path, done_cycle):
+    # the pattern begins at cycle 14: a search inside its 40 cycles that is
+    # still running then fails the bench too
+    synthetic(tmp_path, done_cycle=done_cycle)
     assert run(tmp_path)[0] != 0
 
 
