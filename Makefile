@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: all setup rtl layout column test pytest signoff pending clean
+.PHONY: all setup rtl layout column test pytest signoff pending crossings clean
 
 all: rtl layout column
 
