@@ -27,10 +27,10 @@ SIZE = {
     'pc':  ('precharge sa/sab',         0.84,  0.15, 1),
     'px':  ('reset x/xb',               0.42,  0.15, 1),
     'fa':  ('precharge feed ma/mb',     1.00,  0.15, 1),
-    'ea':  ('evaluation feed ma/mb',    1.00,  0.15, 1),
+    'ea':  ('evaluation feed, 6.0',     1.50,  0.15, 4),
     'pl':  ('latch pmos, 2.0 total',    1.00,  0.15, 2),
-    'nl':  ('latch nmos lvt, 2.0',      1.00,  0.15, 2),
-    'in':  ('input pair, 1.4 total',    0.70,  0.70, 2),
+    'nl':  ('latch nmos lvt, 4.0',      2.00,  0.25, 2),
+    'in':  ('input pair, 2.0 total',    1.00,  1.00, 2),
     'tl':  ('tail lvt, 4.0 total',      2.00,  0.15, 2),
     'bn1': ('buffer 1 nmos',            0.84,  0.15, 1),
     'bp1': ('buffer 1 pmos',            0.84,  0.15, 1),
@@ -183,15 +183,15 @@ def n_contacts(w):
 
 def island(x0, y0, w, seq, kind, lvt=False):
     """Diffusion from x0 (left) and y0 (bottom), height w (the width W).
-    seq: region nets (str) and gates (net, L, side 'T'/'B'/None, level).
+    seq: region nets (str, or (net, length) for a longer one) and gates
+    (net, L, side 'T'/'B'/None, level).
     Returns the terminals: regions {x, ylo, yhi, ymid, net} and gates
     {x, y (pad centre), net, side}."""
     terms = []
     x = x0
     for item in seq:
-        if isinstance(item, str):
-            wide = 0.41 if item.endswith('+') else CR
-            net = item.rstrip('+')
+        if isinstance(item, str) or len(item) == 2:
+            net, wide = (item, CR) if isinstance(item, str) else item
             xc = x + wide / 2
             n = n_contacts(w)
             tot = n * LIC + (n - 1) * LIC
@@ -297,18 +297,25 @@ def band(yc, n, a, b):
 # pmos row, ma band, code complements beside the trim channel, trim array
 # ==============================================================================
 BAND_SH = 1.15                              # shield from band centre
-X_VSS   = -8.6                              # vss spine
+X_VSS   = -10.8                             # vss spine
 YT_TAP  = 0.0
 Y_DLB   = 4.7                               # dl band
 YQ2     = 6.6                               # quad rows
-YQ1     = 7.8
-Y_XB    = 10.4                              # x band
-YN_TAP  = 11.8
-YN_TOP  = 13.6
-Y_SAB   = 16.05                             # sa band
-YP      = 19.3
-Y_MAB   = 23.5                              # ma band
-YB      = 30.2                              # trim bar
+YQ1     = YQ2 + W['in'] + 0.5
+Y_XB    = YQ1 + W['in'] + 2.9               # x band
+YN_TAP  = Y_XB + 1.4
+YN_TOP  = YN_TAP + 0.71 + W['nl'] + 0.09
+Y_SAB   = YN_TOP + 2.45                     # sa band
+YP      = Y_SAB + 3.25
+Y_MAB   = YP + 4.4                          # ma band
+YB      = Y_MAB + 6.7                       # trim bar
+# trunks of the latch nets: over the nmos latch strips, which set them
+X_SAB   = -1.585
+X_XB    = X_SAB + CR + L['nl']
+X_X     = X_SAB - CR - 0.27
+X_SA    = X_X - CR - L['nl']
+X_SE    = -0.55
+X_BUF   = -10.15                            # buffers' left edge (pmos row's end)
 
 # ==============================================================================
 # Tail row: tail device about the centre, substrate tap below
@@ -323,13 +330,13 @@ Y_SE_T = YT + W['tl'] + PAD1 + LIC / 2
 S.rect('poly', -0.295, YT + W['tl'], -0.145, Y_SE_T + 0.165, 'se')
 S.rect('poly', -0.295, Y_SE_T - 0.165, 0.295, Y_SE_T + 0.165, 'se')
 poly_contact(0.0, Y_SE_T, 'se', wide=0.59)
-jog(Y_SE_T, 'se', mcons=[0.0], vias=[-0.62])
+jog(Y_SE_T, 'se', mcons=[0.0], vias=[X_SE])
 strip_via(t[2])                                     # tail trunk, x = 0
 strip_li(t[0], YT_TAP + 0.2, t[0]['yhi'])           # sources to the tap
 # substrate rail: tap li to met1, out to the vss spine
 for x in (-2.5, -1.5, -0.5):
     sq('mcon', x, YT_TAP + 0.205, LIC, 'vss')
-S.rect('m1', -8.77, YT_TAP + 0.075, 0.0, YT_TAP + 0.335, 'vss')
+S.rect('m1', X_VSS - 0.17, YT_TAP + 0.075, 0.0, YT_TAP + 0.335, 'vss')
 via1(X_VSS, YT_TAP + 0.205, 'vss')
 trunk_point(X_VSS, YT_TAP + 0.205, 'vss')
 
@@ -340,8 +347,6 @@ band(Y_DLB, 'dl', -X_DL, -X_DLB)
 # ==============================================================================
 # Input pair: cross-quad, AB over BA, dummies at the row ends
 # ==============================================================================
-X_X, X_XB, X_SA, X_SAB = -2.145, -1.145, -2.585, -1.585
-X_SE = -0.62
 qx0 = -(CR + L['in'] + CR / 2)                      # active row about x = 0
 q2, _ = island(qx0, YQ2, W['in'],
                ['xb', ('dlb', L['in'], 'B', 1), 'tail', ('dl', L['in'], 'B', 1),
@@ -370,7 +375,7 @@ for d in (d1, d2):
     li_fill(d[0]['x'] - 0.085, d[1]['y'] - 0.175, d[1]['x'] + 0.085, d[1]['y'] + 0.175, 'vss')
 li_fill(X_QTAP + 0.12, Y_QGAP - 0.085, d1[2]['x'] + 0.085, Y_QGAP + 0.085, 'vss')
 sq('mcon', X_QTAP + 0.205, Y_QGAP, LIC, 'vss')
-S.rect('m1', -8.77, Y_QGAP - 0.13, X_QTAP + 0.4, Y_QGAP + 0.13, 'vss')
+S.rect('m1', X_VSS - 0.17, Y_QGAP - 0.13, X_QTAP + 0.4, Y_QGAP + 0.13, 'vss')
 via1(X_VSS, Y_QGAP, 'vss')
 trunk_point(X_VSS, Y_QGAP, 'vss')
 
@@ -380,10 +385,10 @@ band(Y_XB, 'x', -X_X, -X_XB)
 # ==============================================================================
 # Nmos row: latch pair (lvt), se inverter nmos at the centre, first buffers
 # ==============================================================================
-tap(-8.4, YN_TAP, 0.0, YN_TAP + 0.41, 'p')
-for i in range(16):
-    sq('mcon', -8.0 + i * 0.5, YN_TAP + 0.205, LIC, 'vss')
-S.rect('m1', -8.77, YN_TAP + 0.075, 0.0, YN_TAP + 0.335, 'vss')
+tap(X_VSS + 0.4, YN_TAP, 0.0, YN_TAP + 0.41, 'p')
+for i in range(int(-X_VSS / 0.5) - 1):
+    sq('mcon', X_VSS + 0.8 + i * 0.5, YN_TAP + 0.205, LIC, 'vss')
+S.rect('m1', X_VSS - 0.17, YN_TAP + 0.075, 0.0, YN_TAP + 0.335, 'vss')
 via1(X_VSS, YN_TAP + 0.205, 'vss')
 trunk_point(X_VSS, YN_TAP + 0.205, 'vss')
 # se inverter nmos: vertical channel on the centre line, seb at the top
@@ -408,15 +413,16 @@ mcon_pad(0.0, Y_SEB_N, 'seb')
 via1(0.0, Y_SEB_N, 'seb')
 trunk_point(0.0, Y_SEB_N, 'seb')
 # latch nmos: island A (sa | sab gate | x) outside island B (sab | sa gate | xb)
-n1, _ = island(-1.73, YN_TOP - W['nl'], W['nl'],
+n1, _ = island(X_SAB - CR / 2, YN_TOP - W['nl'], W['nl'],
                ['sab', ('sa', L['nl'], 'T', 1), 'xb'], 'n', lvt=True)
-n2, _ = island(-2.73, YN_TOP - W['nl'], W['nl'],
+n2, _ = island(X_SA - CR / 2, YN_TOP - W['nl'], W['nl'],
                ['sa', ('sab', L['nl'], 'T', 2), 'x'], 'n', lvt=True)
 # buffers: out = !sai, sai = !sa
-n3, _ = island(-8.17, YN_TOP - W['bn1'], W['bn1'],
+assert abs(n1[2]['x'] - X_XB) < 1e-6 and abs(n2[2]['x'] - X_X) < 1e-6
+n3, _ = island(X_BUF, YN_TOP - W['bn1'], W['bn1'],
                ['out', ('sai', L['bn3'], 'T', 2), 'vss', ('sa', L['bn1'], 'T', 1),
                 'sai'], 'n')
-npc_band(-8.3, YN_TOP + PAD1 - 0.1, -0.9, YN_TOP + PAD2 + LIC + 0.1)
+npc_band(X_BUF - 0.1, YN_TOP + PAD1 - 0.1, -0.9, YN_TOP + PAD2 + LIC + 0.1)
 Y_NV = YN_TOP - 0.5
 for term in (n1[0], n1[2], n2[0], n2[2], n3[0], n3[4]):
     strip_via(term, Y_NV)
@@ -434,8 +440,8 @@ band(Y_SAB, 'sa', -X_SA, -X_SAB)
 # ==============================================================================
 G1, G2 = YP - PAD1 - LIC / 2, YP - PAD2 - LIC / 2
 G3, G4 = YP - 1.285, YP - 1.685
-U1, U2 = YP + 1.56, YP + 1.96
-YP_TAP = YP + 2.4
+U1, U2 = YP + 1.76, YP + 2.16
+YP_TAP = YP + 2.6
 # se inverter pmos: two fingers about the centre, gates joined below
 p0, _ = island(-0.585, YP, W['sbp'],
                ['vdd', ('se', L['sbp'], None, 0), 'seb', ('se', L['sbp'], None, 0),
@@ -447,49 +453,76 @@ jog(G1, 'se', mcons=[0.0], vias=[X_SE])
 strip_via(p0[2])
 # latch: sa | sab gate | vdd | sa gate | sab, sa and sab under their trunks
 p1, _ = island(X_SA - CR / 2, YP, W['pl'],
-               ['sa', ('sab', L['pl'], 'B', 1), 'vdd+', ('sa', L['pl'], 'B', 2),
+               ['sa', ('sab', L['pl'], 'B', 1),
+                ('vdd', X_SAB - X_SA - CR - 2 * L['pl']), ('sa', L['pl'], 'B', 2),
                 'sab'], 'p')
 assert abs(p1[4]['x'] - X_SAB) < 1e-6
 strip_via(p1[0])
 strip_via(p1[4])
 jog(G1, 'sab', mcons=[p1[1]['x']], vias=[X_SAB])
-# feeds: x | seb gate | ma | se gate | vdd
-p2, e2 = island(-4.17, YP, W['fa'],
-                ['x', ('seb', L['ea'], 'B', 2), 'ma', ('se', L['fa'], 'B', 1), 'vdd'],
-                'p')
-X_MA, X_MB = p2[2]['x'], -4.1
-strip_via(p2[2])
+# evaluation feed: ma | seb | x | seb | ma ..., ma at both ends, gates joined
+# below in one poly bar
+def left_of(x_right, seq, l):
+    n_reg = sum(1 for i in seq if isinstance(i, str))
+    return x_right - 0.27 - n_reg * CR - (len(seq) - n_reg) * l
+
+
+seq = ['ma']
+for i in range(SIZE['ea'][3]):
+    seq += [('seb', L['ea'], None, 0), 'x' if i % 2 == 0 else 'ma']
+pe, e_r = island(left_of(p1[0]['x'] - CR / 2, seq, L['ea']), YP, W['ea'], seq, 'p')
+eg = [t for t in pe if t['kind'] == 'g']
+S.rect('poly', eg[0]['x'] - L['ea'] / 2, G1 - 0.165, eg[-1]['x'] + L['ea'] / 2,
+       G1 + 0.165, 'seb')
+for g in eg:
+    S.rect('poly', g['x'] - L['ea'] / 2, G1, g['x'] + L['ea'] / 2, YP, 'seb')
+poly_contact(eg[1]['x'], G1, 'seb')
+eg[1]['y'] = G1
+ema = [t for t in pe if t['kind'] == 's' and t['net'] == 'ma']
+ex = [t for t in pe if t['kind'] == 's' and t['net'] == 'x']
+# precharge feed: vdd | se | ma
+p2, _ = island(left_of(pe[0]['x'] - CR / 2, ['vdd', 0, 'ma'], L['fa']), YP, W['fa'],
+               ['vdd', ('se', L['fa'], 'B', 1), 'ma'], 'p')
+X_MA = ema[len(ema) // 2]['x']
+X_MB = X_MA - 0.515
+Y_MAL = YP + 0.5
+jog(Y_MAL, 'ma', mcons=[t['x'] for t in ema] + [p2[2]['x']], vias=[X_MA])
 # x reset and sa precharge
-p3, _ = island(-5.17, YP, W['px'], ['x', ('se', L['px'], 'B', 1), 'vdd'], 'p')
-p4, _ = island(-6.17, YP, W['pc'], ['sa', ('se', L['pc'], 'B', 1), 'vdd'], 'p')
+p3, _ = island(left_of(p2[0]['x'] - CR / 2, ['x', 0, 'vdd'], L['px']), YP, W['px'],
+               ['x', ('se', L['px'], 'B', 1), 'vdd'], 'p')
+p4, _ = island(left_of(p3[0]['x'] - CR / 2, ['sa', 0, 'vdd'], L['pc']), YP, W['pc'],
+               ['sa', ('se', L['pc'], 'B', 1), 'vdd'], 'p')
 # second buffer stage: sai = !sa, out = !sai
-p5, _ = island(-7.17, YP, W['bp1'], ['sai', ('sa', L['bp1'], 'B', 2), 'vdd'], 'p')
-p6, _ = island(-8.17, YP, W['bp3'], ['out', ('sai', L['bp3'], 'B', 1), 'vdd'], 'p')
+p5, _ = island(left_of(p4[0]['x'] - CR / 2, ['sai', 0, 'vdd'], L['bp1']), YP, W['bp1'],
+               ['sai', ('sa', L['bp1'], 'B', 2), 'vdd'], 'p')
+p6, _ = island(left_of(p5[0]['x'] - CR / 2, ['out', 0, 'vdd'], L['bp3']), YP, W['bp3'],
+               ['out', ('sai', L['bp3'], 'B', 1), 'vdd'], 'p')
+assert abs(p6[0]['x'] - CR / 2 - X_BUF) < 1e-6, (p6[0]['x'], X_BUF)
 strip_via(p6[0])
 # gate lanes below the row
 jog(G2, 'sa', mcons=[p1[3]['x'], p5[1]['x']], vias=[X_SA])
 jog(G1, 'sai', mcons=[p6[1]['x']], vias=[X_SAI])
-for g in (p2[3], p3[1], p4[1]):
+for g in (p2[1], p3[1], p4[1]):
     gate_li(g, G3)
-jog(G3, 'se', mcons=[p2[3]['x'], p3[1]['x'], p4[1]['x']], vias=[X_SE])
-gate_li(p2[1], G4)
-jog(G4, 'seb', mcons=[p2[1]['x']], vias=[0.0])
-npc_band(-8.3, YP - PAD2 - LIC - 0.1, 0.0, YP - PAD1 + 0.1)
+jog(G3, 'se', mcons=[p2[1]['x'], p3[1]['x'], p4[1]['x']], vias=[X_SE])
+gate_li(eg[1], G4)
+jog(G4, 'seb', mcons=[eg[1]['x']], vias=[0.0])
+npc_band(X_BUF - 0.1, YP - PAD2 - LIC - 0.1, 0.0, YP - PAD1 + 0.1)
 # drain lanes above the row
-for term in (p2[0], p3[0], p5[0]):
+for term in ex + [p3[0], p5[0]]:
     strip_li(term, term['ylo'], U1 + 0.085)
 strip_li(p4[0], p4[0]['ylo'], U2 + 0.085)
-jog(U1, 'x', mcons=[p2[0]['x'], p3[0]['x']], vias=[X_X])
+jog(U1, 'x', mcons=[t['x'] for t in ex] + [p3[0]['x']], vias=[X_X])
 jog(U1, 'sai', mcons=[p5[0]['x']], vias=[X_SAI])
 jog(U2, 'sa', mcons=[p4[0]['x']], vias=[X_SA])
 # sources up to the n-tap; vdd rail across the whole width
-tap(-8.5, YP_TAP, 0.0, YP_TAP + 0.41, 'n')
-for term in (p0[0], p1[2], p2[4], p3[2], p4[2], p5[2], p6[2]):
+tap(X_BUF - 0.1, YP_TAP, 0.0, YP_TAP + 0.41, 'n')
+for term in (p0[0], p1[2], p2[0], p3[2], p4[2], p5[2], p6[2]):
     strip_li(term, term['ylo'], YP_TAP + 0.2)
 Y_VDD = YP_TAP + 0.205
-for i in range(16):
-    sq('mcon', -8.0 + i * 0.5, Y_VDD, LIC, 'vdd')
-S.rect('nwell', -8.7, YP - 0.2, 0.0, YP_TAP + 0.41 + 0.2)
+for i in range(int(-X_BUF / 0.5) - 1):
+    sq('mcon', X_BUF + 0.3 + i * 0.5, Y_VDD, LIC, 'vdd')
+S.rect('nwell', X_BUF - 0.3, YP - 0.2, 0.0, YP_TAP + 0.41 + 0.2)
 
 # ---- ma band ------------------------------------------------------------------
 band(Y_MAB, 'ma', -X_MA, -X_MB)
