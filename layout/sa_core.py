@@ -4,6 +4,7 @@
 # ==============================================================================
 # Draws ip/sa_core.spice on sky130A with klayout.db and writes a flat GDS:
 #   python3 layout/sa_core.py [build/layout/sa_core.gds]
+#   klayout -zz -r layout/sa_core.py -rd png=doc/sa_core_layout.png
 #
 # The left half is drawn once and mirrored about x = 0, so every net has its
 # image on the other side (x/xb, sa/sab, ma/mb, dl/dlb, tp/tn, hp/hn, out/outb).
@@ -16,6 +17,7 @@
 # Units are um. Met2 carries vertical trunks, met1 horizontal jogs and rails,
 # li the device straps; met3 only the band crossings.
 
+import os
 import sys
 import klayout.db as db
 
@@ -735,7 +737,24 @@ def check_nets():
     return bad
 
 
-if __name__ == '__main__':
+def render(gds, png):
+    """PNG of the drawing with the kit's layer colours (under klayout -zz)."""
+    import pya
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ['PDK_ROOT'],
+                                       'sky130A/libs.tech/klayout/tech/sky130A.lyp'))
+    view.max_hier()
+    view.set_config('background-color', '#ffffff')
+    view.zoom_fit()
+    view.save_image(png, 1100, 1000)
+
+
+if 'png' in globals():            # klayout -zz -r layout/sa_core.py -rd png=FILE
+    gds = globals().get('gds', 'build/layout/sa_core.gds')
+    build().write(gds)
+    render(gds, png)
+elif __name__ == '__main__':
     out = sys.argv[1] if len(sys.argv) > 1 else 'build/layout/sa_core.gds'
     bad = check_nets()
     lay = build()
