@@ -4,7 +4,10 @@ dac: sa_core offset against trim code, transient bisection
 * ==============================================================================
 * One bisection of v(dl)-v(dlb) per code, each trial one short transient from
 * precharge through one evaluation. Entries 0..30 are codes -15..+15, entry 31
-* is hp alone and entry 32 hn alone.
+* is hp alone and entry 32 hn alone. Two tables: as in a read (common mode
+* vdd - 50 mV, driven), which gives the figures, and as in calibration (common
+* mode at vdd, floating behind 1 Mohm, as the equalized bitlines float), on
+* which the start-up search runs.
 
 .param vcm = {vdd-0.05}
 
@@ -12,7 +15,9 @@ dac: sa_core offset against trim code, transient bisection
 vsup  vdd   0     {vdd}
 
 * ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
-vcm   cm    0     {vcm}
+* rcm is raised to 1 Mohm for the calibration table.
+vcm   cm0   0     {vcm}
+rcm   cm0   cm    1
 vdp   sp    cm    dc 0
 vdn   sn    cm    dc 0
 rsp   sp    dl    2k                                      $ bitline and mux
@@ -65,99 +70,129 @@ destroy all
 let vsup  = $supply
 let swing = vsup/2
 
-* ---- Bisection of every entry ------------------------------------------------
+* ---- Bisection of every entry, read table then calibration table ------------
 let vos   = vector(33)*0
-let entry = 0
-while entry lt 33
-  let code = entry - 15
-  let hpon = 0
-  let hnon = 0
-  if entry gt 30
-    let code = 0
-    let hpon = entry eq 31
-    let hnon = entry eq 32
+let voscal = vector(33)*0
+let table = 0
+while table lt 2
+  if table eq 1
+    alter vcm dc = $&vsup
+    alter rcm = 1e6
   end
-  let pos  = code*(code gt 0)
-  let neg  = -code*(code lt 0)
-  let lvl = vsup*(floor(neg/8) - 2*floor(neg/16))
-  alter @vtp3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(floor(neg/4) - 2*floor(neg/8))
-  alter @vtp2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(floor(neg/2) - 2*floor(neg/4))
-  alter @vtp1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(neg - 2*floor(neg/2))
-  alter @vtp0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(floor(pos/8) - 2*floor(pos/16))
-  alter @vtn3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(floor(pos/4) - 2*floor(pos/8))
-  alter @vtn2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(floor(pos/2) - 2*floor(pos/4))
-  alter @vtn1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*(pos - 2*floor(pos/2))
-  alter @vtn0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*hpon
-  alter @vhp[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
-  let lvl = vsup*hnon
-  alter @vhn[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+  let entry = 0
+  while entry lt 33
+    let code = entry - 15
+    let hpon = 0
+    let hnon = 0
+    if entry gt 30
+      let code = 0
+      let hpon = entry eq 31
+      let hnon = entry eq 32
+    end
+    let pos  = code*(code gt 0)
+    let neg  = -code*(code lt 0)
+    let lvl = vsup*(floor(neg/8) - 2*floor(neg/16))
+    alter @vtp3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(floor(neg/4) - 2*floor(neg/8))
+    alter @vtp2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(floor(neg/2) - 2*floor(neg/4))
+    alter @vtp1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(neg - 2*floor(neg/2))
+    alter @vtp0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(floor(pos/8) - 2*floor(pos/16))
+    alter @vtn3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(floor(pos/4) - 2*floor(pos/8))
+    alter @vtn2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(floor(pos/2) - 2*floor(pos/4))
+    alter @vtn1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*(pos - 2*floor(pos/2))
+    alter @vtn0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*hpon
+    alter @vhp[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    let lvl = vsup*hnon
+    alter @vhn[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
 
-* Each trial's sign is taken from the outputs at the end of the transient,
-* even if not yet fully apart. After the search, trials 2 mV either side of
-* the result must give full, opposite decisions: else the SA never decided or
-* the offset lies outside the bracket.
-  let lo = -0.128
-  let hi = 0.128
-  let trial = 0
-  while trial lt 14
-    let mid = (lo + hi)/2
-    if trial eq 12
-      let mid = (lo + hi)/2 + 0.002
-    end
-    if trial eq 13
-      let mid = (lo + hi)/2 - 0.002
-    end
-    let half = mid/2
-    let nhalf = -half
-    alter vdp dc = $&half
-    alter vdn dc = $&nhalf
-    tran 5p 1.5n
-    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
-    set result = "$&final"
-    destroy all
-    let dmid = $result
-    if trial lt 12
-      if dmid gt 0
-        let hi = mid
-      else
-        let lo = mid
+  * Each trial's sign is taken from the outputs at the end of the transient,
+  * even if not yet fully apart. After the search, trials 2 mV either side of
+  * the result must give full, opposite decisions: else the SA never decided or
+  * the offset lies outside the bracket.
+    let lo = -0.128
+    let hi = 0.128
+    let trial = 0
+    while trial lt 14
+      let mid = (lo + hi)/2
+      if trial eq 12
+        let mid = (lo + hi)/2 + 0.002
       end
-    end
-    if trial eq 12
-      if dmid lt swing
-        echo "dac: error: no full out decision 2 mV above the offset, entry $&entry"
-        quit 1
+      if trial eq 13
+        let mid = (lo + hi)/2 - 0.002
       end
-    end
-    if trial eq 13
-      if dmid gt -swing
-        echo "dac: error: no full outb decision 2 mV below the offset, entry $&entry"
-        quit 1
+      let half = mid/2
+      let nhalf = -half
+      alter vdp dc = $&half
+      alter vdn dc = $&nhalf
+      tran 5p 1.5n
+      let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+      set result = "$&final"
+      destroy all
+      let dmid = $result
+      if trial lt 12
+        if dmid gt 0
+          let hi = mid
+        else
+          let lo = mid
+        end
       end
+      if trial eq 12
+        if dmid lt swing
+          echo "dac: error: no full out decision 2 mV above the offset, entry $&entry"
+          quit 1
+        end
+      end
+      if trial eq 13
+        if dmid gt -swing
+          echo "dac: error: no full outb decision 2 mV below the offset, entry $&entry"
+          quit 1
+        end
+      end
+      let trial = trial + 1
     end
-    let trial = trial + 1
+    let value = 1000*(lo + hi)/2
+    if table eq 0
+      let vos[entry] = value
+      echo "dac read entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
+    else
+      let voscal[entry] = value
+      echo "dac cal entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
+    end
+    let entry = entry + 1
   end
-  let vos[entry] = 1000*(lo + hi)/2
-  let value = vos[entry]
-  echo "dac entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
-  let entry = entry + 1
+  let table = table + 1
 end
 
-* ---- Figures -----------------------------------------------------------------
+* ---- Figures, from the read table -------------------------------------------
+* step_min_mv with step_max_mv gives the step's spread over corners;
+* cm_worst_mv is the calibration table's offset less the read table's at the
+* code where it is largest in magnitude.
 let stepmax = 0
+let stepmin = 1e3
 let entry = 1
 while entry lt 31
   let delta = abs(vos[entry] - vos[entry - 1])
   if delta gt stepmax
     let stepmax = delta
+  end
+  if delta lt stepmin
+    let stepmin = delta
+  end
+  let entry = entry + 1
+end
+let cmworst = 0
+let entry = 0
+while entry lt 31
+  let delta = voscal[entry] - vos[entry]
+  if abs(delta) gt abs(cmworst)
+    let cmworst = delta
   end
   let entry = entry + 1
 end
@@ -170,6 +205,8 @@ echo "vos0_mv = $&vos0"
 echo "span_pos_mv = $&spanpos"
 echo "span_neg_mv = $&spanneg"
 echo "step_max_mv = $&stepmax"
+echo "step_min_mv = $&stepmin"
+echo "cm_worst_mv = $&cmworst"
 echo "half_pos_mv = $&halfpos"
 echo "half_neg_mv = $&halfneg"
 quit 0

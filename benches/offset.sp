@@ -2,6 +2,11 @@ offset: input-referred offset of sa_core at trim code 0
 * ==============================================================================
 * offset.sp: sa_core offset at code 0, transient bisection
 * ==============================================================================
+* Bisected twice: as in a read (common mode vdd - 50 mV, driven), which gives
+* offset_mv, then as in calibration (common mode at vdd, floating behind
+* 1 Mohm, as the equalized bitlines float). cm_mv is the second less the
+* first: the part of the offset that the start-up search sees and a read
+* does not.
 
 .param vcm = {vdd-0.05}
 
@@ -9,7 +14,8 @@ offset: input-referred offset of sa_core at trim code 0
 vsup  vdd   0     {vdd}
 
 * ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
-vcm   cm    0     {vcm}
+vcm   cm0   0     {vcm}
+rcm   cm0   cm    1
 vdp   sp    cm    dc 0
 vdn   sn    cm    dc 0
 rsp   sp    dl    2k                                      $ bitline and mux
@@ -53,56 +59,70 @@ destroy all
 let vsup  = $supply
 let swing = vsup/2
 
-* ---- Bisection ---------------------------------------------------------------
+* ---- Bisection, read then calibration ----------------------------------------
 * Each trial's sign is taken from the outputs at the end of the transient,
 * even if not yet fully apart. After the search, trials 2 mV either side of
 * the result must give full, opposite decisions: else the SA never decided or
 * the offset lies outside the bracket.
-let lo = -0.128
-let hi = 0.128
-let trial = 0
-while trial lt 14
-  let mid = (lo + hi)/2
-  if trial eq 12
-    let mid = (lo + hi)/2 + 0.002
+let found = vector(2)*0
+let cond = 0
+while cond lt 2
+  if cond eq 1
+    alter vcm dc = $&vsup
+    alter rcm = 1e6
   end
-  if trial eq 13
-    let mid = (lo + hi)/2 - 0.002
-  end
-  let half = mid/2
-  let nhalf = -half
-  alter vdp dc = $&half
-  alter vdn dc = $&nhalf
-  tran 5p 1.5n
-  let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
-  set result = "$&final"
-  destroy all
-  let dmid = $result
-  if trial lt 12
-    if dmid gt 0
-      let hi = mid
-    else
-      let lo = mid
+  let lo = -0.128
+  let hi = 0.128
+  let trial = 0
+  while trial lt 14
+    let mid = (lo + hi)/2
+    if trial eq 12
+      let mid = (lo + hi)/2 + 0.002
     end
-  end
-  if trial eq 12
-    if dmid lt swing
-      echo "offset: error: no full out decision 2 mV above the offset"
-      quit 1
+    if trial eq 13
+      let mid = (lo + hi)/2 - 0.002
     end
-  end
-  if trial eq 13
-    if dmid gt -swing
-      echo "offset: error: no full outb decision 2 mV below the offset"
-      quit 1
+    let half = mid/2
+    let nhalf = -half
+    alter vdp dc = $&half
+    alter vdn dc = $&nhalf
+    tran 5p 1.5n
+    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+    set result = "$&final"
+    destroy all
+    let dmid = $result
+    if trial lt 12
+      if dmid gt 0
+        let hi = mid
+      else
+        let lo = mid
+      end
     end
+    if trial eq 12
+      if dmid lt swing
+        echo "offset: error: no full out decision 2 mV above the offset, condition $&cond"
+        quit 1
+      end
+    end
+    if trial eq 13
+      if dmid gt -swing
+        echo "offset: error: no full outb decision 2 mV below the offset, condition $&cond"
+        quit 1
+      end
+    end
+    let trial = trial + 1
   end
-  let trial = trial + 1
+  let found[cond] = 1000*(lo + hi)/2
+  let cond = cond + 1
 end
 
-* ---- Figure ------------------------------------------------------------------
-let offset = 1000*(lo + hi)/2
+* ---- Figures -----------------------------------------------------------------
+let offset = found[0]
+let calibration = found[1]
+let cm = found[1] - found[0]
 echo "offset_mv = $&offset"
+echo "cal_offset_mv = $&calibration"
+echo "cm_mv = $&cm"
 quit 0
 .endc
 

@@ -39,14 +39,14 @@ xpx1  x    se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 xpx2  xb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ resets xb: no memory
 
 * ---- Latch -------------------------------------------------------------------
-xpl1  sa   sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV, conducts only after split
-xpl2  sab  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV, conducts only after split
-xnl1  sa   sab  x    vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ widened: 18 mV, x 0.7 at input
-xnl2  sab  sa   xb   vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ widened: 18 mV, x 0.7 at input
+xpl1  sa   sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV x 0.07: conducts only after split
+xpl2  sab  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV x 0.07: conducts only after split
+xnl1  sa   sab  x    vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ sigma(Vt) 5.5 mV (1/sqrt(WL)) x 0.87 at input; L 0.25 keeps ss_cold under 530 ps
+xnl2  sab  sa   xb   vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ sigma(Vt) 5.5 mV (1/sqrt(WL)) x 0.87 at input; L 0.25 keeps ss_cold under 530 ps
 
 * ---- Input pair and tail -----------------------------------------------------
-xin1  x    dl   tail vss  sky130_fd_pr__nfet_01v8     w=2.00 l=1.00 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ long: sigma(Vt) 4.7 mV, I var ~ W/L^3, 9 fF
-xin2  xb   dlb  tail vss  sky130_fd_pr__nfet_01v8     w=2.00 l=1.00 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ long: sigma(Vt) 4.7 mV, I var ~ W/L^3, 9 fF
+xin1  x    dl   tail vss  sky130_fd_pr__nfet_01v8     w=2.00 l=1.00 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ WL x2: sigma(Vt) 2.8 mV x 1.34 at input; W/L kept: gm sets the trim step
+xin2  xb   dlb  tail vss  sky130_fd_pr__nfet_01v8     w=2.00 l=1.00 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ WL x2: sigma(Vt) 2.8 mV x 1.34 at input; W/L kept: gm sets the trim step
 xtl   tail se   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ common mode: speed only
 
 * ---- Output buffers ----------------------------------------------------------
@@ -64,12 +64,16 @@ xbn4  outb sabi vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=
 xbp4  outb sabi vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ drives one NAND input
 
 * ---- Trim drains: fed from vdd in precharge, from x/xb in evaluation --------
+* ma/mb carry ~15 fF of steer-switch drains, which follow x/xb through xea/xeb
+* in evaluation: the feed's Vt error moves that charge (0.24 at the input),
+* and at 3 um or more the feed's own charge outweighs the trim current at
+* 125 C (the trim reversed at ff_hot). Hence 1 um.
 xsbn  seb  se   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ se inverter
 xsbp  seb  se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ se inverter
 xfa   ma   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
 xfb   mb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
-xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=6.00 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ evaluation feed: passes vdd
-xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=6.00 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ evaluation feed: passes vdd
+xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; wider reverses the trim hot
+xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; wider reverses the trim hot
 
 * ---- Code complements --------------------------------------------------------
 xitp0n tp0b tp0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 import deckrun
+import postrun
 
 ROOT = deckrun.ROOT
 CASES = ROOT / "tests" / "cases"
@@ -38,11 +39,21 @@ def test_offset_finds_known_offset(standin, expected):
     assert figures["offset_mv"] == pytest.approx(expected, abs=0.1)
 
 
+@pytest.mark.parametrize("standin, calibration, cm", [("pos", 8.9, 1.6),
+                                                      ("neg", -4.9, -0.8)])
+def test_offset_common_mode_term(standin, calibration, cm):
+    # stand-ins move their offset by cm with the inputs at vdd
+    code, figures, log = bench("offset", standin)
+    assert code == 0, log[-2000:]
+    assert figures["cal_offset_mv"] == pytest.approx(calibration, abs=0.1)
+    assert figures["cm_mv"] == pytest.approx(cm, abs=0.1)
+
+
 @pytest.mark.parametrize("standin", ["dead", "swapped"])
 def test_offset_fails_without_decision(standin):
     code, figures, log = bench("offset", standin)
     assert code != 0
-    assert "offset_mv" not in figures
+    assert not {"offset_mv", "cm_mv"} & set(figures)
 
 
 # ---- dac ----------------------------------------------------------------------
@@ -69,10 +80,35 @@ def test_dac_negative_stand_in():
     assert figures["half_neg_mv"] == pytest.approx(-0.5 * UNIT, abs=0.1)
 
 
+def dac_table(log, table):
+    """{code or 'hp'/'hn': vos_mv} of one of the dac bench's tables."""
+    rows = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] == ["dac", table]:
+            key = "hp" if words[7] == "1" else "hn" if words[9] == "1" else int(words[5])
+            rows[key] = float(words[11])
+    return rows
+
+
+@pytest.mark.parametrize("standin, vos0, cm", [("pos", 7.3, 1.6), ("neg", -4.1, -0.8)])
+def test_dac_both_tables(standin, vos0, cm):
+    code, figures, log = bench("dac", standin)
+    assert code == 0, log[-2000:]
+    read, cal = dac_table(log, "read"), dac_table(log, "cal")
+    assert len(read) == len(cal) == 33
+    assert read[5] - read[4] == pytest.approx(UNIT, abs=0.1)
+    assert read[0] == pytest.approx(vos0, abs=0.1)
+    for key in read:
+        assert cal[key] - read[key] == pytest.approx(cm, abs=0.1)
+    assert figures["cm_worst_mv"] == pytest.approx(cm, abs=0.1)
+    assert figures["step_min_mv"] == pytest.approx(UNIT, abs=0.1)
+
+
 def test_dac_fails_without_decision():
     code, figures, log = bench("dac", "dead")
     assert code != 0
-    assert not {"span_pos_mv", "span_neg_mv", "step_max_mv"} & set(figures)
+    assert not {"span_pos_mv", "span_neg_mv", "step_max_mv", "cm_worst_mv"} & set(figures)
 
 
 # ---- decide -------------------------------------------------------------------
@@ -150,3 +186,69 @@ def test_decide_memory_fails_outside_bracket():
     code, figures, log = bench("decide", "memory_huge")
     assert code != 0
     assert "memory_mv" not in figures
+
+
+# ---- budget: group sigmas from weights and sizes --------------------------------
+
+BUDGET_CELLS = """* stand-in netlist
+.subckt unit own other vbt vss
+xc    own   vbt  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends unit
+.subckt sa_core dl dlb x xb vbt vss
+xin1  x    dl   vss  vss  sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16
++ pd=8.58 ps=8.58
+xin2  xb   dlb  vss  vss  sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl1  x    xb   vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp0  x    xb   vbt  vss  unit
+.ends sa_core
+"""
+
+BUDGET_LOG = """budget nominal vos_mv 0.1
+budget device xin1.msky130_fd_pr__pfet_01v8 group 1 units 1 weight 1.5
+budget device xin2.msky130_fd_pr__pfet_01v8 group 1 units 1 weight -1.5
+budget device xnl1.msky130_fd_pr__nfet_01v8 group 2 units 1 weight 1
+budget device xtp0.xc.msky130_fd_pr__nfet_01v8_lvt group 6 units 15 weight 0.1
+vos_nominal_mv = 0.1
+"""
+
+# Expected: pfet 5.856/sqrt(4) x 1.5 = 4.392 mV each, 6.211 for the pair;
+# nfet_01v8 3.356 x 1.056 x 1.210 x 1.055 (kit size factor) = 4.524 mV;
+# lvt 5.456 x 0.1 x sqrt(15) = 2.113 mV.
+BUDGET_EXPECTED = {"input_pair_mv": 6.211, "nmos_latch_mv": 4.524,
+                   "trim_units_mv": 2.113, "sigma_rss_mv": 7.969}
+
+
+def budget_post(folder, log=BUDGET_LOG, cells=BUDGET_CELLS):
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+    return postrun.run("budget_post.py", folder)
+
+
+def test_budget_groups_known(tmp_path):
+    code, figures = budget_post(tmp_path)
+    assert code == 0
+    for name, value in BUDGET_EXPECTED.items():
+        assert figures[name] == [pytest.approx(value, abs=0.01)]
+    assert figures["pmos_latch_mv"] == [0.0]
+
+
+def test_budget_independent_of_line_order(tmp_path):
+    lines = BUDGET_LOG.splitlines()
+    code, figures = budget_post(tmp_path, log="\n".join(lines[:1] + lines[1:5][::-1] + lines[5:]))
+    assert code == 0
+    assert figures["sigma_rss_mv"] == [pytest.approx(BUDGET_EXPECTED["sigma_rss_mv"], abs=0.01)]
+
+
+@pytest.mark.parametrize("log, cells", [
+    (None, BUDGET_CELLS),                                        # no run log
+    (BUDGET_LOG, None),                                          # no netlist
+    ("budget nominal vos_mv 0.1\nvos_nominal_mv = 0.1\n", BUDGET_CELLS),   # no weights
+    (BUDGET_LOG.replace("vos_nominal_mv = 0.1\n", ""), BUDGET_CELLS),     # deck did not finish
+    (BUDGET_LOG.replace("xnl1.", "xnl9."), BUDGET_CELLS),        # device not in netlist
+])
+def test_budget_missing_input_fails(tmp_path, log, cells):
+    code, figures = budget_post(tmp_path, log, cells)
+    assert code != 0
+    assert not figures

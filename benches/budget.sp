@@ -1,0 +1,146 @@
+budget: sa_core offset budget by matched group, threshold sensitivity
+* ==============================================================================
+* budget.sp: offset sigma of each matched group of sa_core
+* ==============================================================================
+* Nominal devices, code 0, read common mode (vdd - 50 mV), as the offset
+* bench. The offset is bisected once as is, then once with each listed
+* device's threshold raised by dvt (its BSIM4 delvto); the shift over dvt is
+* the device's weight at the input. budget_post.py turns weights into each
+* group's sigma.
+
+.param vcm = {vdd-0.05}
+
+* ---- Supply ------------------------------------------------------------------
+vsup  vdd   0     {vdd}
+
+* ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
+vcm   cm    0     {vcm}
+vdp   sp    cm    dc 0
+vdn   sn    cm    dc 0
+rsp   sp    dl    2k                                      $ bitline and mux
+rsn   sn    dlb   2k                                      $ bitline and mux
+cbl   dl    0     40f                                     $ bitline and mux estimate
+cblb  dlb   0     40f                                     $ bitline and mux estimate
+
+* ---- Sense enable ------------------------------------------------------------
+vse   ses   0     pulse(0 {vdd} 300p 40p 40p 10n 20n)
+rse   ses   se    200                                     $ sae_chain last stage
+
+* ---- Trim code 0 -------------------------------------------------------------
+vcode code  0     dc 0
+rtp3  code  tp3   1k                                      $ logic output
+rtp2  code  tp2   1k                                      $ logic output
+rtp1  code  tp1   1k                                      $ logic output
+rtp0  code  tp0   1k                                      $ logic output
+rtn3  code  tn3   1k                                      $ logic output
+rtn2  code  tn2   1k                                      $ logic output
+rtn1  code  tn1   1k                                      $ logic output
+rtn0  code  tn0   1k                                      $ logic output
+rhp   code  hp    1k                                      $ logic output
+rhn   code  hn    1k                                      $ logic output
+
+* ---- Device under test and its load ------------------------------------------
+xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd 0 sa_core
+xbias vbt vdd 0 trim_bias
+xlat  out outb dout vdd 0 outlatch
+
+.control
+set num_threads=1
+option noinit
+save v(out) v(outb) v(vdd)
+
+op
+let vnow = v(vdd)
+set supply = "$&vnow"
+destroy all
+let vsup  = $supply
+let swing = vsup/2
+let dvt   = 0.01
+
+* ---- Devices: instance, group, units it stands for ---------------------------
+* Groups: 1 input pair, 2 nmos latch, 3 pmos latch, 4 x/xb reset, 5 sa/sab
+* precharge, 6 trim units, 7 trim feeds, 8 output buffers, 9 tail. At code 0
+* every tp unit steers to mb and every tn unit to ma, so one unit stands for
+* its side's 15 (a half unit for itself). The post script reads each device's
+* size and kind from the netlist and prints each group's sigma.
+set n = "msky130_fd_pr__nfet_01v8"
+set nl = "msky130_fd_pr__nfet_01v8_lvt"
+set p = "msky130_fd_pr__pfet_01v8"
+set devs = ( none xin1.$n xin2.$n xnl1.$nl xnl2.$nl xpl1.$p xpl2.$p xpx1.$p xpx2.$p xpc1.$p xpc2.$p xtp0.xc.$n xtn0.xc.$n xhp.xc.$n xhn.xc.$n xtp0.xsx.$n xtn0.xsx.$n xfa.$p xfb.$p xea.$p xeb.$p xbn1.$n xbp1.$p xbn2.$n xbp2.$p xbn3.$n xbp3.$p xbn4.$n xbp4.$p xtl.$nl )
+compose group values 0 1 1 2 2 3 3 4 4 5 5 6 6 6 6 6 6 7 7 7 7 8 8 8 8 8 8 8 8 9
+compose units values 0 1 1 1 1 1 1 1 1 1 1 15 15 1 1 15 15 1 1 1 1 1 1 1 1 1 1 1 1 1
+let vos0  = 0
+let vos   = 0
+
+let index = 0
+foreach dev $devs
+  if index gt 0
+    alter m.xsa.$dev delvto = $&dvt
+  end
+
+* Bisection about the nominal offset; trials 2 mV either side of the result
+* must give full, opposite decisions.
+  let lo = vos0 - 0.064
+  let hi = vos0 + 0.064
+  if index eq 0
+    let lo = -0.128
+    let hi = 0.128
+  end
+  let trial = 0
+  while trial lt 16
+    let mid = (lo + hi)/2
+    if trial eq 14
+      let mid = (lo + hi)/2 + 0.002
+    end
+    if trial eq 15
+      let mid = (lo + hi)/2 - 0.002
+    end
+    let half = mid/2
+    let nhalf = -half
+    alter vdp dc = $&half
+    alter vdn dc = $&nhalf
+    tran 5p 1.5n
+    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+    set result = "$&final"
+    destroy all
+    let dmid = $result
+    if trial lt 14
+      if dmid gt 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    if trial eq 14
+      if dmid lt swing
+        echo "budget: error: no full out decision 2 mV above the offset, $dev"
+        quit 1
+      end
+    end
+    if trial eq 15
+      if dmid gt -swing
+        echo "budget: error: no full outb decision 2 mV below the offset, $dev"
+        quit 1
+      end
+    end
+    let trial = trial + 1
+  end
+  let vos = (lo + hi)/2
+  if index eq 0
+    let vos0 = vos
+    let vos0mv = 1000*vos0
+    echo "budget nominal vos_mv $&vos0mv"
+  else
+    alter m.xsa.$dev delvto = 0
+    let weight = (vos - vos0)/dvt
+    let g = group[index]
+    let u = units[index]
+    echo "budget device $dev group $&g units $&u weight $&weight"
+  end
+  let index = index + 1
+end
+echo "vos_nominal_mv = $&vos0mv"
+quit 0
+.endc
+
+.end
