@@ -18,7 +18,7 @@ vpre0 vdd   vpre0n 0
 xdrv   rs wl_en wl vdd 0 wldrv
 xcell  bl0 blb0 wl vdd 0 bitcell
 xhalf  bl1 blb1 wl vdd 0 bitcell
-xload  wl lbl lblb vdd 0 wl_load
+xload  wl 0 wl_load
 * route from the driver to the array, about 20 um
 cwl_route wl 0 4f
 
@@ -43,26 +43,6 @@ xidle15 bl0 blb0 0 vdd 0 bitcell
 * 15 cells x (0.32 fF wire + about 0.1 fF pass junction and overlap)
 cbl1  bl1  0 6.3f
 cblb1 blb1 0 6.3f
-
-* ---- load bitlines of the fifteen other columns ------------------------------
-* wire 76 fF; 15 idle rows x 15 pass junctions, about 22 fF
-clbl  lbl  0 98f
-clblb lblb 0 98f
-xpl1  lbl lblb pre_b eq_b vdd precharge
-xpl2  lbl lblb pre_b eq_b vdd precharge
-xpl3  lbl lblb pre_b eq_b vdd precharge
-xpl4  lbl lblb pre_b eq_b vdd precharge
-xpl5  lbl lblb pre_b eq_b vdd precharge
-xpl6  lbl lblb pre_b eq_b vdd precharge
-xpl7  lbl lblb pre_b eq_b vdd precharge
-xpl8  lbl lblb pre_b eq_b vdd precharge
-xpl9  lbl lblb pre_b eq_b vdd precharge
-xpl10 lbl lblb pre_b eq_b vdd precharge
-xpl11 lbl lblb pre_b eq_b vdd precharge
-xpl12 lbl lblb pre_b eq_b vdd precharge
-xpl13 lbl lblb pre_b eq_b vdd precharge
-xpl14 lbl lblb pre_b eq_b vdd precharge
-xpl15 lbl lblb pre_b eq_b vdd precharge
 
 * ---- precharge, mux and write driver -----------------------------------------
 xpre0 bl0 blb0 pre_b eq_b vpre0n precharge

@@ -4,18 +4,31 @@ supply current of the column over 100 MHz reads, codes 0 and +/-15
 * ==============================================================================
 * Rows 0 and 1 of column 0 hold opposite bits and are read in turn, so every
 * read moves dout. Three runs: code 0, +15 (tn all on), -15 (tp all on).
+* The column's blocks (column_blocks, the level that column_core ties to one
+* vdd) draw through an ammeter each, so each block's current is printed.
 
 .include $ROOT/ip/array.spice
 .include $ROOT/ip/column.spice
 
 .param dv=1 rsrc=500 tedge=100p pos=0 neg=0
 
-* ---- supply ------------------------------------------------------------------
-vdd vdd 0 {vdd}
+* ---- supply, one ammeter a block ---------------------------------------------
+vdd    vdd 0        {vdd}
+vmctrl vdd vdd_ctrl 0
+vmsae  vdd vdd_sae  0
+vmwl   vdd vdd_wl   0
+vmarr  vdd vdd_arr  0
+vmpre  vdd vdd_pre  0
+vmmux  vdd vdd_mux  0
+vmsa   vdd vdd_sa   0
+vmbias vdd vdd_bias 0
+vmlat  vdd vdd_lat  0
 
 * ---- device under test -------------------------------------------------------
-xdut vdd 0 rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
-+ rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout column
+xdut vdd_ctrl vdd_sae vdd_wl vdd_arr vdd_pre vdd_mux vdd_sa vdd_bias vdd_lat 0
++ rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15 wle csel
++ we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout bl0 blb0 bl1 blb1
++ column_blocks
 cdout dout 0 5f
 
 * ---- clocked inputs: cycle k starts at 5 + 10k ns ----------------------------
@@ -63,23 +76,27 @@ rhp   low hp   {rsrc}
 rhn   low hn   {rsrc}
 
 * ---- stored data -------------------------------------------------------------
-.include $ROOT/benches/read_data.spice
+.include $ROOT/benches/power_data.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(dout)
+save v(vdd) i(vdd) v(dout) i(vmctrl) i(vmsae) i(vmwl) i(vmarr) i(vmpre) i(vmmux)
++ i(vmsa) i(vmbias) i(vmlat)
 tran 5p 230n
-wrdata power_code0.dat v(vdd) i(vdd) v(dout)
+wrdata power_code0.dat v(vdd) i(vdd) v(dout) i(vmctrl) i(vmsae) i(vmwl) i(vmarr)
++ i(vmpre) i(vmmux) i(vmsa) i(vmbias) i(vmlat)
 alterparam pos=1
 reset
 tran 5p 230n
-wrdata power_pos.dat v(vdd) i(vdd) v(dout)
+wrdata power_pos.dat v(vdd) i(vdd) v(dout) i(vmctrl) i(vmsae) i(vmwl) i(vmarr)
++ i(vmpre) i(vmmux) i(vmsa) i(vmbias) i(vmlat)
 alterparam pos=0
 alterparam neg=1
 reset
 tran 5p 230n
-wrdata power_neg.dat v(vdd) i(vdd) v(dout)
+wrdata power_neg.dat v(vdd) i(vdd) v(dout) i(vmctrl) i(vmsae) i(vmwl) i(vmarr)
++ i(vmpre) i(vmmux) i(vmsa) i(vmbias) i(vmlat)
 .endc
 .end

@@ -5,7 +5,7 @@ read access time of the column, worst data, code 0
 * Row 0 is the victim: its bit is opposite to all fifteen others on its
 * bitline pair. Each measured read follows a read of the opposite bit, so dout
 * must move. Run 1 (dv = 1) reads a 1 from column 0 and a 0 from column 1,
-* run 2 (dv = 0) the reverse.
+* run 2 (dv = 0) the reverse. The bitlines are saved for the low one's swing.
 
 .include $ROOT/ip/array.spice
 .include $ROOT/ip/column.spice
@@ -74,12 +74,15 @@ rhn   low hn   {rsrc}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)
+save v(vdd) v(xdut.xcore.xb.wl0) v(dout) v(xdut.xcore.xb.dl) v(xdut.xcore.xb.dlb)
++ v(xdut.xcore.xb.se) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1)
 tran 20p 45n
-wrdata read_dv1.dat v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)
+wrdata read_dv1.dat v(vdd) v(xdut.xcore.xb.wl0) v(dout) v(xdut.xcore.xb.dl)
++ v(xdut.xcore.xb.dlb) v(xdut.xcore.xb.se) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1)
 alterparam dv=0
 reset
 tran 20p 45n
-wrdata read_dv0.dat v(vdd) v(xdut.xcore.wl0) v(dout) v(xdut.xcore.dl) v(xdut.xcore.dlb) v(xdut.xcore.se)
+wrdata read_dv0.dat v(vdd) v(xdut.xcore.xb.wl0) v(dout) v(xdut.xcore.xb.dl)
++ v(xdut.xcore.xb.dlb) v(xdut.xcore.xb.se) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1)
 .endc
 .end

@@ -10,67 +10,64 @@ xcore vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
 + bl0 blb0 bl1 blb1 column_core
 .ends column
 
-* ---- the column with its read bitlines brought out ----------------------------
+* ---- the column with its read bitlines brought out ---------------------------
 * Only the trim bench reaches the bitlines, to apply a differential through a
 * source impedance in read-like cycles.
 .subckt column_core vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11
 + rs12 rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp
 + hn dout bl0 blb0 bl1 blb1
+* every block's supply on the one vdd
+xb vdd vdd vdd vdd vdd vdd vdd vdd vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8
++ rs9 rs10 rs11 rs12 rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3
++ tn2 tn1 tn0 hp hn dout bl0 blb0 bl1 blb1 column_blocks
+.ends column_core
+
+* ---- the blocks, each on its own supply --------------------------------------
+* The power bench feeds each supply from its own source to print each block's
+* current: ctrl, sense-enable chain, wordline drivers, cells, precharge, mux,
+* amplifier, trim bias, output latch.
+.subckt column_blocks vdd_ctrl vdd_sae vdd_wl vdd_arr vdd_pre vdd_mux vdd_sa
++ vdd_bias vdd_lat vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12
++ rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn
++ dout bl0 blb0 bl1 blb1
 
 * ---- timing and control ------------------------------------------------------
-xctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd vss ctrl
-xsae  sae_in se vdd vss sae_chain
+xctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd_ctrl vss ctrl
+xsae  sae_in se vdd_sae vss sae_chain
 
 * ---- wordline drivers --------------------------------------------------------
-xwd0  rs0  wl_en wl0  vdd vss wldrv
-xwd1  rs1  wl_en wl1  vdd vss wldrv
-xwd2  rs2  wl_en wl2  vdd vss wldrv
-xwd3  rs3  wl_en wl3  vdd vss wldrv
-xwd4  rs4  wl_en wl4  vdd vss wldrv
-xwd5  rs5  wl_en wl5  vdd vss wldrv
-xwd6  rs6  wl_en wl6  vdd vss wldrv
-xwd7  rs7  wl_en wl7  vdd vss wldrv
-xwd8  rs8  wl_en wl8  vdd vss wldrv
-xwd9  rs9  wl_en wl9  vdd vss wldrv
-xwd10 rs10 wl_en wl10 vdd vss wldrv
-xwd11 rs11 wl_en wl11 vdd vss wldrv
-xwd12 rs12 wl_en wl12 vdd vss wldrv
-xwd13 rs13 wl_en wl13 vdd vss wldrv
-xwd14 rs14 wl_en wl14 vdd vss wldrv
-xwd15 rs15 wl_en wl15 vdd vss wldrv
+xwd0  rs0  wl_en wl0  vdd_wl vss wldrv
+xwd1  rs1  wl_en wl1  vdd_wl vss wldrv
+xwd2  rs2  wl_en wl2  vdd_wl vss wldrv
+xwd3  rs3  wl_en wl3  vdd_wl vss wldrv
+xwd4  rs4  wl_en wl4  vdd_wl vss wldrv
+xwd5  rs5  wl_en wl5  vdd_wl vss wldrv
+xwd6  rs6  wl_en wl6  vdd_wl vss wldrv
+xwd7  rs7  wl_en wl7  vdd_wl vss wldrv
+xwd8  rs8  wl_en wl8  vdd_wl vss wldrv
+xwd9  rs9  wl_en wl9  vdd_wl vss wldrv
+xwd10 rs10 wl_en wl10 vdd_wl vss wldrv
+xwd11 rs11 wl_en wl11 vdd_wl vss wldrv
+xwd12 rs12 wl_en wl12 vdd_wl vss wldrv
+xwd13 rs13 wl_en wl13 vdd_wl vss wldrv
+xwd14 rs14 wl_en wl14 vdd_wl vss wldrv
+xwd15 rs15 wl_en wl15 vdd_wl vss wldrv
 
 * ---- array -------------------------------------------------------------------
+* the fifteen other columns are wordline load inside the array
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl0 blb0 bl1 blb1 lbl lblb vdd vss array
++ bl0 blb0 bl1 blb1 vdd_arr vss array
 
 * ---- precharge, read columns -------------------------------------------------
-xpc0 bl0 blb0 pre_b eq_b vdd precharge
-xpc1 bl1 blb1 pre_b eq_b vdd precharge
-
-* ---- precharge, fifteen load columns -----------------------------------------
-* One instance a column so that the lumped load bitlines see fifteen columns'
-* precharge strength and the control lines see fifteen columns' gate load.
-xpl1  lbl lblb pre_b eq_b vdd precharge
-xpl2  lbl lblb pre_b eq_b vdd precharge
-xpl3  lbl lblb pre_b eq_b vdd precharge
-xpl4  lbl lblb pre_b eq_b vdd precharge
-xpl5  lbl lblb pre_b eq_b vdd precharge
-xpl6  lbl lblb pre_b eq_b vdd precharge
-xpl7  lbl lblb pre_b eq_b vdd precharge
-xpl8  lbl lblb pre_b eq_b vdd precharge
-xpl9  lbl lblb pre_b eq_b vdd precharge
-xpl10 lbl lblb pre_b eq_b vdd precharge
-xpl11 lbl lblb pre_b eq_b vdd precharge
-xpl12 lbl lblb pre_b eq_b vdd precharge
-xpl13 lbl lblb pre_b eq_b vdd precharge
-xpl14 lbl lblb pre_b eq_b vdd precharge
-xpl15 lbl lblb pre_b eq_b vdd precharge
+xpc0 bl0 blb0 pre_b eq_b vdd_pre precharge
+xpc1 bl1 blb1 pre_b eq_b vdd_pre precharge
 
 * ---- mux, sense amplifier, latch ---------------------------------------------
-xmux bl0 blb0 bl1 blb1 dl dlb csel wr_en din vdd vss colmux
-xsa  dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd vss sa_core
-xtb  vbt vdd vss trim_bias
-xlat out outb dout vdd vss outlatch
+xmux bl0 blb0 bl1 blb1 dl dlb csel wr_en din vdd_mux vss colmux
+xsa  dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd_sa vss
++ sa_core
+xtb  vbt vdd_bias vss trim_bias
+xlat out outb dout vdd_lat vss outlatch
 
 * ---- wire loads --------------------------------------------------------------
 * data lines from the mux to the amplifier, about 10 um at 0.2 fF/um; the
@@ -78,4 +75,4 @@ xlat out outb dout vdd vss outlatch
 cw_dl  dl  vss 2f
 cw_dlb dlb vss 2f
 
-.ends column_core
+.ends column_blocks

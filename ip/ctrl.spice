@@ -2,11 +2,11 @@
 * ctrl.spice: read/write/calibration enables of the column
 * ==============================================================================
 * sae_in = wle | fire            pre_b = sae_in (precharge on while low)
-* eq_b   = sae_in & !cal         wl_en = wle & !cal & (we | !se)
+* eq_b   = sae_in & !cal         wl_en = wle & !cal & !(se & !we)
 * wr_en  = we & wle & !cal
-* Loads (bench or column): pre_b 17 x 2 PMOS gates W ~1 um (~55 fF), eq_b
-* 17 PMOS gates (~28 fF), wl_en 16 NAND inputs (~25 fF), wr_en the write
-* driver (~6 fF), sae_in the chain's first gate; wire estimates below.
+* Loads (bench or column): pre_b 2 x 2 PMOS gates W 0.6 um (~5 fF), eq_b
+* 2 PMOS gates W 0.5 um (~2 fF), wl_en 16 NAND inputs (~50 fF), wr_en the
+* write driver (~6 fF), sae_in the chain's first gate; wire estimates below.
 * Output drivers: about 1 um of driver width for each 15 fF of load.
 
 .subckt ctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd vss
@@ -18,8 +18,8 @@ xpw   web  we   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xnw   web  we   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min
 
 * ---- sae_n = !(wle | fire) ---------------------------------------------------
-xpo1  so1  wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.630 pd=6.58 ps=6.42  $ stack of 2, drives 2 inv
-xpo2  saen fire so1  vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.630 as=0.870 pd=6.42 ps=6.58  $ stack of 2
+xpo1  so1  wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42  $ stack of 2, drives 2 inv
+xpo2  saen fire so1  vdd  sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.435 pd=3.42 ps=3.58  $ stack of 2
 xno1  saen wle  vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ fast wle rise
 xno2  saen fire vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ fast fire rise
 
@@ -28,32 +28,31 @@ xpsi  sae_in saen vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.29
 xnsi  sae_in saen vss vss sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ chain + nand input
 
 * ---- pre_b = !sae_n, own driver ----------------------------------------------
-xppb  pre_b saen vdd vdd  sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ ~60 fF, precharge off
-xnpb  pre_b saen vss vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ ~60 fF, precharge on
+xppb  pre_b saen vdd vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ ~8 fF, precharge off
+xnpb  pre_b saen vss vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ ~8 fF, precharge on
 
 * ---- eq_b = sae_in & !cal ----------------------------------------------------
 xpe1  eqn  sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
 xpe2  eqn  calb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
 xne1  eqn  sae_in ne vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.210 pd=2.58 ps=2.42  $ stack of 2
 xne2  ne   calb vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.210 as=0.290 pd=2.42 ps=2.58  $ stack of 2
-xpeb  eq_b eqn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.50 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ ~35 fF, equalize off
-xneb  eq_b eqn  vss  vss  sky130_fd_pr__nfet_01v8 w=1.20 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ ~35 fF, equalize on
+xpeb  eq_b eqn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ ~4 fF, equalize off
+xneb  eq_b eqn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ~4 fF, equalize on
 
-* ---- rd_ok = we | !se = !(web & se) ------------------------------------------
-xpr1  rdok web  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
-xpr2  rdok se   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
-xnr1  rdok se   nr   vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.420 pd=4.58 ps=4.42  $ se ends wordline
-xnr2  nr   web  vss  vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.420 as=0.580 pd=4.42 ps=4.58  $ stack of 2
+* ---- wln = !(wle & calb) -----------------------------------------------------
+xpl1  wln  wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ nand2, wl end at wle fall: hold
+xpl2  wln  calb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand2
+xnl1  wln  wle  nl1  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42  $ stack of 2, wl start
+xnl2  nl1  calb vss  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.435 pd=3.42 ps=3.58  $ stack of 2
 
-* ---- wl_en = wle & calb & rd_ok ----------------------------------------------
-xpl1  wln  wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand3
-xpl2  wln  calb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand3
-xpl3  wln  rdok vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ nand3, wl end: bitline swing
-xnl1  wln  wle  nl1  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42  $ stack of 3, wl start
-xnl2  nl1  calb nl2  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.315 pd=3.42 ps=3.42  $ stack of 3
-xnl3  nl2  rdok vss  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.435 pd=3.42 ps=3.58  $ stack of 3
-xplb  wl_en wln vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ ~35 fF, wl start
-xnlb  wl_en wln vss  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ ~35 fF, wl end
+* ---- wl_en = !(wln | (se & web)): se ends a read's wordline in one gate ------
+* pull-up: wln in series with (se | web); pull-down: wln, or se and web
+xplb  wl_en wln nlp  vdd  sky130_fd_pr__pfet_01v8 w=6.00 l=0.15 ad=1.740 as=1.260 pd=12.58 ps=12.42  $ ~50 fF, wl start, stack of 2
+xpls  nlp  se   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.00 l=0.15 ad=1.260 as=1.740 pd=12.42 ps=12.58  $ stack of 2, on in a read
+xplw  nlp  web  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ holds a write's wl over se
+xnlb  wl_en wln vss  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ wl end at wle fall: hold
+xnls  wl_en se  nls  vss  sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.630 pd=6.58 ps=6.42  $ se ends the read wl: swing
+xnlw  nls  web  vss  vss  sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.630 as=0.870 pd=6.42 ps=6.58  $ stack of 2, on in a read
 
 * ---- wr_en = we & wle & calb -------------------------------------------------
 xpw1  wrn  we   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand3
@@ -66,8 +65,8 @@ xpwb  wr_en wrn vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 xnwb  wr_en wrn vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ ~10 fF write driver
 
 * ---- Wire load estimates -----------------------------------------------------
-cpre  pre_b vss 6f                                                                                  $ across 17 columns, ~40 um
-ceq   eq_b  vss 6f                                                                                  $ across 17 columns, ~40 um
+cpre  pre_b vss 2f                                                                                  $ across 2 columns, ~10 um
+ceq   eq_b  vss 2f                                                                                  $ across 2 columns, ~10 um
 cwl   wl_en vss 5f                                                                                  $ along 16 rows, ~35 um
 cwr   wr_en vss 2f                                                                                  $ to write driver, ~15 um
 csi   sae_in vss 1f                                                                                 $ to sae_chain, ~10 um

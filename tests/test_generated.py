@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATED = [
     ("ip/gen_array.py", ["ip/array.spice"]),
     ("benches/gen_column.py", ["benches/column_stimulus.spice", "benches/column_schedule.csv"]),
-    ("benches/gen_read_data.py", ["benches/read_data.spice"]),
+    ("benches/gen_read_data.py", ["benches/read_data.spice", "benches/power_data.spice"]),
 ]
 
 

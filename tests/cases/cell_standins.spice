@@ -21,7 +21,7 @@ cblb     blb  vss  {cbit}
 .ends bitcell
 
 * ---- wordline load -----------------------------------------------------------
-.subckt wl_load wl lbl lblb vdd vss
+.subckt wl_load wl vss
 cwl      wl   vss  10f
 .ends wl_load
 
