@@ -1,0 +1,109 @@
+# Offset budget of sa_core
+
+The untrimmed offset of sa_core, split into its matched groups, at tt
+(1.8 V, 27 C), code 0, schematic, from the budget bench
+(`signoff sim signoff/column.toml budget --corner tt`, benches/budget.sp and
+benches/budget_post.py).
+
+## Method
+
+The bench bisects the offset of nominal devices about vdd - 50 mV, as the
+offset bench does, once as is and once with each device's threshold raised by
+10 mV (BSIM4 `delvto`, the parameter through which the kit draws its
+mismatch). The shift over 10 mV is the device's weight at the input. Each
+device's threshold sigma is Pelgrom's law with the kit's constants
+(continuous/models_global.spice, `sw_mm_vth0`):
+
+    sigma(Vt) = A_VT / sqrt(W L),  A_VT = 3.356 (nfet_01v8), 5.456 (nfet_01v8_lvt), 5.856 (pfet_01v8) mV um
+
+times, for nfet_01v8 only, the size factor that the kit applies to the whole
+threshold term (continuous/models_fet.spice: 1.18 for the 2/1 um input
+device, 4.1 for a 0.42/0.15 um one). A group's sigma is the RSS
+of weight x sigma(Vt) over its devices. At code 0 every tp unit steers to mb
+and every tn unit to ma, so one unit's weight stands for its side's fifteen.
+The code complements and the se inverter carry no signal and are left out;
+trim_bias moves both sides alike.
+
+The RSS is checked against the offset bench's fixed seeds (30 samples, tt),
+whose own sigma is uncertain by about 13%.
+
+Sizing follows from two laws (Yeung and Mahmoodi, "Robust Sense Amplifier
+Design under Random Dopant Fluctuations in Nano-Scale CMOS Technologies",
+sections 2 and 4): sigma(Vt) falls as 1/sqrt(W L), and at fixed overdrive the
+current's variance goes as W/L^3, so a longer device of the same W/L keeps its
+transconductance (and the trim step, which is the unit current over that
+transconductance) while its spread falls.
+
+## Budget
+
+sigma at the input in mV, schematic, tt, code 0.
+
+| group | devices | before: as committed | x/xb equalized | as sized now |
+|---|---|---|---|---|
+| input pair | xin1, xin2 | 8.08 (1.4/0.7 um, weight 1.29) | 8.11 | 5.30 (2/1 um, weight 1.34) |
+| NMOS latch pair | xnl1, xnl2 | 9.72 (2/0.15 um lvt, weight 0.69) | 10.26 (weight 0.73) | 6.68 (4/0.25 um lvt, weight 0.87) |
+| PMOS latch pair | xpl1, xpl2 | 0.51 | 0.53 | 1.12 |
+| x/xb reset or equalizer | xpx1, xpx2 / xeq | 0.07 | 0.01 | 0.03 |
+| sa/sab precharge | xpc1, xpc2 | 0.50 | 0.52 | 0.50 |
+| trim units | xc and steer switches, 32 a side | 0.83 | 0.83 | 0.88 |
+| trim feeds | xfa, xfb, xea, xeb | 5.95 (xea weight 0.28) | 6.37 | 5.06 (xea weight 0.24) |
+| output buffers | xbn1..4, xbp1..4 | 0.38 | 0.38 | 0.40 |
+| tail | xtl | 0.00 | 0.00 | 0.01 |
+| RSS | | 14.0 | 14.6 | 10.0 |
+| offset bench, 30 seeds | | 13.7 | 16.8 | 10.3 |
+
+Runs: budget bench at tt, schematic, build/a/budget0 (as committed),
+budget1 (equalized), budget5 (as sized now); offset bench at tt, 30 samples,
+schematic.
+
+## Reading the budget
+
+- The NMOS latch pair's threshold reaches the input at 0.7 to 0.9 of its value,
+  whatever x/xb do in precharge: charged to vdd (0.69), equalized (0.73,
+  x/xb float near vdd from the operating point), or held at vdd - Vgs by the
+  trim current (0.60). Only its area is left: 4/0.25 um has 3.3 times the
+  area of 2/0.15 um; L stays 0.25 um because the decision at ss_cold,
+  125 C, is 528 ps against 600 (8/0.3 um took 602 ps).
+- The input pair's weight is 1.3, not 1: the drains' kick through Cgd onto
+  the 2 kohm, 40 fF data lines takes part of the applied differential. Its
+  area doubled at the same W/L: the trim step, set by the pair's
+  transconductance, stays, and the span at ss_cold rose from 32.3 to 34.5 mV.
+- The evaluation feeds xea/xeb connect about 15 fF of steer-switch drains on
+  ma/mb to x/xb; a feed's threshold error moves that charge (weight 0.24 at
+  1 um). Widening the feed cuts its term (2.8 mV at 3 um), but its own
+  charge then outweighs the trim current at 125 C: at 6 um the dac bench at
+  ff_hot gave a span of -40.7 mV (the trim reversed), at 3 um the decide
+  bench gave -10.9 mV at code +15 and 125 C. The feeds stay 1 um, and they
+  are the largest term that sizing alone cannot remove.
+
+## Calibration-to-read term
+
+The offset bench bisects a second time with the inputs at vdd and floating
+behind 1 Mohm, as the equalized bitlines float in calibration, and prints
+cm_mv, that offset less the read one (own row calibration_common_mode,
++/-1 mV, 5 seeds at every corner). At tt with the 30 seeds (as sized now) it
+runs from -1.9 to +3.2 mV and follows the untrimmed offset at about -0.1 of
+it: at vdd the pair's gain is higher and every mismatch term is seen about
+10% smaller. The dac bench prints V_os(code) in both conditions at every
+corner; cm_worst_mv is their largest difference over the codes of a nominal
+part.
+
+dac bench, nominal, schematic, as sized now (build/a/dac6s, dac6_ff_hot,
+dac8_tt, dac8_fs_hot, dac8_sf_hot). Spans and steps from the read table;
+cm_worst_mv is the calibration table less the read table, largest over the
+codes (at code +/-15 in every corner but ss_cold).
+
+| corner | span + / - (mV) | step min to max (mV) | half units + / - (mV) | cm_worst_mv |
+|---|---|---|---|---|
+| tt | 55.5 / -55.4 | 3.69 to 3.75 | 2.00 / -1.94 | 3.0 |
+| ss_cold | 34.5 / -34.6 | 2.19 to 2.63 | 1.06 / -1.13 | 0.9 |
+| ff_hot | 59.0 / -59.1 | 3.69 to 4.38 | 1.31 / -1.38 | 7.6 |
+| fs_hot | 62.4 / -62.4 | 4.13 to 4.25 | 2.25 / -2.19 | 4.4 |
+| sf_hot | 56.8 / -56.8 | 3.63 to 4.31 | 1.31 / -1.38 | 6.4 |
+
+The step runs from 2.19 to 4.38 mV over the corners (2.0:1; the trim bias
+sets it). In the calibration table the trim moves the offset 13% less than in
+the read table at ff_hot (51.5 against 59.0 mV at code +15): at vdd the pair
+has more gain for the mismatch too, so at the code the search picks the two
+shares largely cancel, and the term that reaches the residual is the
+difference of the two gain changes times the trim shift.
