@@ -107,3 +107,11 @@ the read table at ff_hot (51.5 against 59.0 mV at code +15): at vdd the pair
 has more gain for the mismatch too, so at the code the search picks the two
 shares largely cancel, and the term that reaches the residual is the
 difference of the two gain changes times the trim shift.
+
+## Cost in supply current
+
+The larger input pair and latch NMOS add switched capacitance on x/xb and
+sa/sab: sa_core draws 24.3 to 24.4 uA at tt in the power bench (schematic,
+codes 0 and +/-15) against 21.2 to 21.4 uA with the earlier sizes in the same
+column, and the column 64.1 to 64.2 uA against 61.0 to 61.2 uA (limit 80).
+The trim units and trim_bias are unchanged (bias 5.1 uA).
