@@ -71,7 +71,7 @@ save v(vdd) v(dout) v(done) v(tp3) v(tp2) v(tp1) v(tp0) v(tn3) v(tn2) v(tn1) v(t
 * of its 40 cycles, and idling to the limit cost half of every run.
 stop when v(done) > 0.9
 stop when time > 439n
-tran 50p 600n
+tran 50p 700n
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let vsup = v(vdd)[last]
@@ -93,48 +93,68 @@ let code = 8*(v(tn3)[last] gt half) + 4*(v(tn2)[last] gt half) + 2*(v(tn1)[last]
 let code = code - 8*(v(tp3)[last] gt half) - 4*(v(tp2)[last] gt half) - 2*(v(tp1)[last] gt half) - (v(tp0)[last] gt half)
 echo "search done at $&tdone s, code $&code, bisection from $&first s"
 
-* ---- bisection, one read-like cycle a step ----
-let lo = -20m
-let hi = 20m
-let step = 0
+* ---- bisections, one read-like cycle a step ----
+* Pass 0 holds the high phase at vdd - 50 mV, as a read does; pass 1 keeps it
+* at vdd, where the search decided. Their difference is the calibration-to-read
+* term at the chosen code; what pass 1 leaves is rounding and the rest.
+let pass = 0
+let start = first
 let ok = 1
-while step lt 11
-  let d = (lo + hi) / 2
-  let dp = d / 2
-  let dn = -d / 2
-  alter vdp dc = $&dp
-  alter vdn dc = $&dn
-  delete all
-  let until = first - 0.5n + (step + 1) * 10n
-  stop when time > $&until
-  resume
-  let last = length(time) - 1
-  if time[last] lt until
-    let ok = 0
+let flips = vector(2)
+while pass lt 2
+  if pass eq 1
+    let start = first + 11 * 10n
+    let tinj = start + 0.2n
+    alter @vinj[pulse] = [ $&vsup $&vsup $&tinj 100p 100p 4.6n 10n ]
   end
-  let q = v(dout)[last]
-  echo "bisection step $&step: differential $&d V, dout $&q V"
-  if q gt half
-    let hi = d
-  else
-    let lo = d
+  let lo = -20m
+  let hi = 20m
+  let step = 0
+  while step lt 11
+    let d = (lo + hi) / 2
+    let dp = d / 2
+    let dn = -d / 2
+    alter vdp dc = $&dp
+    alter vdn dc = $&dn
+    delete all
+    let until = start - 0.5n + (step + 1) * 10n
+    stop when time > $&until
+    resume
+    let last = length(time) - 1
+    if time[last] lt until
+      let ok = 0
+    end
+    let q = v(dout)[last]
+    echo "bisection $&pass step $&step: differential $&d V, dout $&q V"
+    if q gt half
+      let hi = d
+    else
+      let lo = d
+    end
+    let step = step + 1
   end
-  let step = step + 1
-end
 
 * a flip point at an end of the range was never bracketed
-if lo le -19.9m
-  let ok = 0
+  if lo le -19.9m
+    let ok = 0
+  end
+  if hi ge 19.9m
+    let ok = 0
+  end
+  let flips[pass] = (lo + hi) / 2 * 1000
+  let pass = pass + 1
 end
-if hi ge 19.9m
-  let ok = 0
-end
+
 if ok
-  let residual = (lo + hi) / 2 * 1000
+  let residual = flips[0]
+  let residual_cal = flips[1]
+  let cm = flips[1] - flips[0]
   echo "residual_mv = $&residual"
+  echo "residual_cal_mv = $&residual_cal"
+  echo "cm_mv = $&cm"
   echo "code = $&code"
 else
-  echo "error: the bisection did not bracket the flip point"
+  echo "error: a bisection did not bracket the flip point"
   quit 1
 end
 .endc

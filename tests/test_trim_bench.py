@@ -16,8 +16,9 @@ MODEL = ROOT / "tests/cases/trim_column_model.spice"
 LOGIC = ROOT / "build/rtl/sar_trim_cosim.so"
 
 
-def run_with(tmp_path, vos0, stuck=None):
-    text = MODEL.read_text().replace(".param vos0=0", f".param vos0={vos0}")
+def run_with(tmp_path, vos0, stuck=None, cmk=0.0):
+    text = MODEL.read_text().replace(".param vos0=0 step=3m cmk=0",
+                                     f".param vos0={vos0} step=3m cmk={cmk}")
     if stuck is not None:
         text = text.replace("bcmp  cmp  vss v = (v(bl0) - v(blb0) > v(vos)) ? v(vdd) : 0",
                             f"bcmp  cmp  vss v = {stuck}*v(vdd)")
@@ -42,6 +43,25 @@ def test_residual_and_code_are_known(tmp_path, vos0, code, residual):
     assert status == 0, log[-2000:]
     assert figures["code"] == code
     assert figures["residual_mv"] == pytest.approx(residual, abs=0.05)
+    assert figures["residual_cal_mv"] == pytest.approx(residual, abs=0.05)
+    assert figures["cm_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("vos0, cmk, code, residual, residual_cal", [
+    # the search sees 5.3 mV at vdd: code -2; a read sees 7.3 - 6 mV
+    (7.3e-3, -2.0e-3, -2, 1.3, -0.7),
+    # the search sees -3.1 mV: code -1 would be wrong, -3.1 / 3 rounds to -1
+    (-4.1e-3, 1.0e-3, 1, -1.1, -0.1),
+    # the search sees 9.3 mV: code -3; a read sees 7.3 - 9 mV
+    (7.3e-3, 2.0e-3, -3, -1.7, 0.3),
+])
+def test_common_mode_term_is_split_off(tmp_path, vos0, cmk, code, residual, residual_cal):
+    status, figures, log = run_with(tmp_path, vos0, cmk=cmk)
+    assert status == 0, log[-2000:]
+    assert figures["code"] == code
+    assert figures["residual_mv"] == pytest.approx(residual, abs=0.05)
+    assert figures["residual_cal_mv"] == pytest.approx(residual_cal, abs=0.05)
+    assert figures["cm_mv"] == pytest.approx(cmk * 1e3, abs=0.05)
 
 
 @pytest.mark.parametrize("stuck", [0, 1])
