@@ -34,7 +34,9 @@ def test_known_totals_and_differences():
     assert fig["cx_diff_ff"] == pytest.approx(0.3, abs=1e-3)
     assert fig["csa_ff"] == pytest.approx(3.75, abs=1e-3)
     assert fig["csa_diff_ff"] == pytest.approx(-0.35, abs=1e-3)
+    assert fig["cm_ff"] == pytest.approx(1.0, abs=1e-3)
     assert fig["cm_diff_ff"] == pytest.approx(0.2, abs=1e-3)
+    assert fig["cseb_ff"] == pytest.approx(0.75, abs=1e-3)
 
 
 def test_sign_follows_the_larger_net(tmp_path):
@@ -47,7 +49,14 @@ def test_without_trim_drains_no_cm_figure(tmp_path):
     path = edited(tmp_path, "C8 ma vss 1e-15\nC9 mb vss 0.8f\n", "")
     code, fig = run(path)
     assert code == 0
-    assert "cm_diff_ff" not in fig
+    assert "cm_diff_ff" not in fig and "cm_ff" not in fig
+
+
+def test_without_seb_no_seb_figure(tmp_path):
+    code, fig = run(edited(tmp_path, "C10 seb vss 0.6f\nC11 se seb 1.5e-16\n", ""))
+    assert code == 0
+    assert "cseb_ff" not in fig
+    assert fig["cx_ff"] == pytest.approx(3.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("old, new", [

@@ -4,6 +4,7 @@
 * C(x) = 2 + 1 + 0.5 = 3.5 fF     C(xb)  = 1.7 + 1 + 0.5 = 3.2 fF
 * C(sa) = 3 + 0.5 + 0.25 = 3.75   C(sab) = 3.6 + 0.5 = 4.1 fF
 * C(ma) = 1.0                     C(mb)  = 0.8
+* C(seb) = 0.6 + 0.15 = 0.75
 * outlatch's capacitor on x must not count.
 
 .subckt sa_core dl dlb se out outb vdd vss
@@ -19,6 +20,8 @@ C6 sa
 C7 sab vss 3.6e-15
 C8 ma vss 1e-15
 C9 mb vss 0.8f
+C10 seb vss 0.6f
+C11 se seb 1.5e-16
 .ends sa_core
 
 .subckt outlatch out outb dout vdd vss
