@@ -87,6 +87,49 @@ settled at code -8 where a read-like bisection puts the flip point: the offset
 seen with the inputs equalized at vdd differs from the one at vdd - 50 mV by
 several millivolts at 1.62 V and -40 C, far above the 1 mV budgeted for it.
 
+**Equalizing x with xb raised the offset** (offset bench, 30 seeds, tt,
+schematic: 16.8 mV against 13.7). After the operating point the equalized
+nodes float near vdd through the latch NMOS in subthreshold, so the latch
+devices still start off and their threshold weight at the input (0.73, budget
+bench) comes from regeneration, not from the reset level. The reset to vdd
+is kept. Self-biasing x/xb by the trim current instead gave a budget of
+17.9 mV, since each trim unit then sets x's level; trim units straight on x/xb
+moved x's precharge level with the code until the decide bench at ff_hot
+found no decision inside its bracket.
+
+**Offset sigma, three attempts** (offset bench, 30 seeds, tt, schematic;
+row offset_sigma, at most 10 mV). The budget bench (doc/offset_budget.md)
+showed the NMOS latch pair (9.7 mV), the input pair (8.1 mV) and the
+evaluation feeds xea/xeb (6.0 mV) as the terms.
+1. x/xb equalized instead of charged to vdd: 16.8 mV, not kept (above).
+2. Input pair 2/1 um, latch 4/0.25 um, evaluation feeds 6/0.15 um: 8.29 mV,
+   but the trim reversed at ff_hot (span_pos -40.7 mV, dac bench) and the
+   span at ss_cold fell to 30.4 mV. A wide feed's own charge onto the 15 fF of
+   steer-switch drains on ma/mb outweighs the steered current when hot; with
+   3 um feeds code +15 still read -10.9 mV at ff_hot, 125 C (decide bench).
+3. Input pair 2/1 um, latch 4/0.25 um, feeds back at 1 um: 10.32 mV (budget
+   RSS 10.03 mV: latch 6.7, input pair 5.3, feeds 5.1). The latch length is
+   held at 0.25 um by the 528 ps decision at ss_cold, 125 C, and the input
+   pair cannot widen without shrinking the trim step. sa_core's supply current
+   rose from 21.3 to 24.4 uA (power bench, tt). The row stays open.
+
+**Calibration-to-read term over its 1 mV budget** (offset bench, 5 seeds,
+code 0, schematic): up to 3.0 mV at sf_hot and -1.9 to +3.2 mV over the 30
+seeds at tt. At vdd the pair's gain is higher, so every mismatch term is seen
+about 10% smaller, and at code 0 the term follows the untrimmed offset. At the
+code the search chooses the trim's own shift cancels most of it: the trim
+bench's second bisection gives -0.78 to +0.61 mV at sf_hot over 10 seeds.
+The own row calibration_common_mode stays open.
+
+**Residual offset close to its limit at sf_hot** (trim bench, 10 seeds,
+schematic: +4.76 mV at seed 7, limit 5). The trim bench's two bisections split
+it: the calibration-to-read term at the chosen code is +0.23 mV, and +4.99 mV
+is left at vdd, where the search decided. Half a step there is 2.2 mV, and
+the half units give only 1.3 mV (dac bench, sf_hot) instead of half a step,
+so the search's rounding point sits about 0.9 mV off; the remainder is the
+difference between the floating, equalized inputs of calibration and driven
+ones. The half cell's length is the next term to mend.
+
 ## 3. Control, timing and logic
 
 **Supply current 82.6 to 84.9 uA at tt** (limit 80, first cut). Each read
@@ -112,6 +155,38 @@ thread: no hang in the runs since.
 
 **Search outputs 1 ns late.** The co-simulation element has its own delay,
 1 ns by default; it is set to 300 ps.
+
+**Supply current, three attempts** (power bench, tt, codes 0 and +/-15,
+schematic; limit 80 uA).
+1. The fifteen other columns became a wordline load only (their pass devices'
+   bitline and storage nodes at vss), their precharge went, and ctrl's
+   precharge drivers shrank to two columns: 60.5 uA.
+2. se ends a read's wordline through one gate, wl_en = !(wln | (se & web)):
+   66.5 uA, because sa_core had grown by 5 uA meanwhile and se now drives the
+   new gate (sense-enable chain 8.7 to 10.1 uA).
+3. Sense-enable chain without its gate-load capacitors, longer delay devices
+   and weak reset devices: 65.2 uA; with the resized amplifier, 64.1 uA. Met.
+
+**One-gate wordline end cost margin at fs_hot** (read bench, schematic):
+143 mV against 182 mV before. The gate's pull-up is a stack of two PMOS and the
+driver NAND had been narrowed, so the wordline rose about 40 ps later. The
+NAND went back to its old sizes and the stack became 6/6 um.
+
+**Weak-reset chain lost its tracking at fs_hot** (read bench, fs_hot, -40 C):
+margin 108 mV with tt unchanged. A stage with a weak NMOS switches near
+vdd - |Vtp|, so with fast PMOS se came early. Reset length 0.50 to 0.30 um and
+delay length 0.40 to 0.52 um: 178 mV at fs_hot.
+
+**Bitline swing barely cut** (read bench, schematic): 1.57 V at sf_hot, -40 C
+(was 1.84 V), 1.14 to 1.17 V at tt. The wordline's end still passes wl_en,
+which carries sixteen NAND inputs (about 50 fF) and falls 120 ps after se, and
+the amplifier's kickback lowers both selected bitlines by 0.3 to 0.5 V after
+se. A lighter wl_en, an end path in each row driver and less kickback are the
+next steps; the own row read_swing (at most 1.6 V) holds what is reached.
+
+**The sense-enable chain still draws 8.8 uA** (power bench, tt). Removing its
+capacitors saved about 2 uA, but se now also drives the wordline's end gate and
+the amplifier's se inverter.
 
 ## 4. Benches
 
