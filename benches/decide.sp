@@ -221,6 +221,7 @@ while net lt 2
       alter @vdp[pulse] = [ $&a $&b 3n 100p 100p 1u 2u ]
       alter @vdn[pulse] = [ $&na $&nb 3n 100p 100p 1u 2u ]
       tran 5p 6.8n
+* -1 marks a measure that failed; a low output may settle a little below 0
       let out1 = -1
       let outb1 = -1
       meas tran out1 find v(out) at=2.7n
@@ -232,11 +233,11 @@ while net lt 2
       destroy all
       let dmid = $result
       let d1 = $ob1 - $o1
-      if $o1 lt 0
+      if $o1 lt -0.5
         echo "decide: error: no output level after the first decision"
         quit 1
       end
-      if $ob1 lt 0
+      if $ob1 lt -0.5
         echo "decide: error: no output level after the first decision"
         quit 1
       end

@@ -252,3 +252,17 @@ def test_budget_missing_input_fails(tmp_path, log, cells):
     code, figures = budget_post(tmp_path, log, cells)
     assert code != 0
     assert not figures
+
+
+def test_decide_memory_takes_a_low_level_below_ground(tmp_path):
+    # a fully low output that settles at -0.2 uV is a level, not a failed measure
+    text = (CASES / "sa_standin_pos.spice").read_text()
+    for net in ("bout  outs ", "boutb outbs"):
+        line = next(l for l in text.splitlines() if l.startswith(net))
+        text = text.replace(line, line + " - 0.2u")
+    standin = tmp_path / "sa_standin_below.spice"
+    standin.write_text(text)
+    code, figures, log = deckrun.run(ROOT / "benches" / "decide.sp",
+                                     cells=[standin, LOAD, BIAS], models=False, timeout=300)
+    assert code == 0, log[-2000:]
+    assert figures["memory_mv"] == pytest.approx(0.0, abs=0.1)
