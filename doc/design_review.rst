@@ -1,0 +1,180 @@
+=============================
+sensetrim: design review table
+=============================
+
+The plan was reviewed before any circuit was drawn, a second reading of the
+interface added case R1, and the first build was reviewed again by reading its
+circuits and the read bench's waveforms (DR11 to DR16). Each line gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that guards it, with that guard's result in the clean-clone sign-off run
+(``make test``, schematic unless the line says extracted). "Open" means the
+guard runs and still fails, and the row stands in signoff/pending with its
+best figure. Severity is high where the case breaks a binding row or the main
+function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 6 22 22 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - result
+   * - DR1
+     - A search that keeps a bit while the decision has not flipped truncates,
+       so the residual reaches a whole step (V_os = -4.1 mV with a 4.2 mV step
+       stays at code 0).
+     - high
+     - Half-unit cells hp and hn, on during the magnitude trials on the side
+       opposite to the sign, off at done.
+     - tests/test_sar_cosim.py (16 offsets at k x step +/- 0.1 mV around a
+       stand-in amplifier); the dac bench prints each half unit's shift;
+       residual_offset row.
+     - RESULT_DR1
+   * - DR2
+     - A trim unit gated straight to vdd as a fraction of the input device
+       needs a size ratio of about 200.
+     - high
+     - Binary cells of a switch and a short current device biased by a
+       replica; every bit's cell on both sides.
+     - dac bench at every corner (trim_span_positive, trim_span_negative,
+       trim_step), in transient; planted fault trim_bias_half_mirror.
+     - RESULT_DR2
+   * - DR3
+     - The foundry cell's netlist names special_pfet_pass.
+     - medium
+     - Pull-ups are special_pfet_latch W 0.14 L 0.15. The kit also defines
+       special_pfet_pass as an alias of special_pfet_latch, so the device is
+       the same.
+     - cell bench at every corner, 1.62 and 1.98 V, -40 and 125 C.
+     - RESULT_DR3
+   * - DR4
+     - The write driver saw only ``we``, fought the precharge and could act
+       during calibration.
+     - high
+     - wr_en = we & wle & !cal in ctrl.
+     - column bench: wle clocking with a row selected and we high through the
+       search; a write followed at once by a read of the opposite bit with
+       csel moving between them; pattern row.
+     - RESULT_DR4
+   * - DR5
+     - Calibration at a common mode above a read's and without kickback; the
+       trim bench had no ctrl.
+     - medium
+     - During calibration the precharge releases with fire and the equalizer
+       stays on; the trim bench is the whole column with its search
+       co-simulated and measures in read-like cycles about vdd - 50 mV.
+     - trim bench, residual_offset row at five corners and ten seeds; its
+       second bisection at vdd prints the term at the chosen code (trim.cm_mv).
+     - RESULT_DR5
+   * - DR6
+     - The kit's section names are swapped against its header, so the hard
+       write at low supply was in no corner.
+     - high
+     - Corners fs_hot (1.62 V, 125 C) and sf_hot (1.98 V, 125 C); the pattern
+       row at -40 and 125 C at every corner.
+     - cell bench rows and pattern row at every corner.
+     - RESULT_DR6
+   * - DR7
+     - wl_load tied its bitlines to vdd, a DC path while the wordline is high.
+     - high
+     - The load columns' bitline and storage nodes sit at vss (DR11); a read's
+       wordline ends when se rises.
+     - power bench, supply_current row at codes 0, +15 and -15.
+     - RESULT_DR7
+   * - DR8
+     - Rows that depend on the trim code were only simulated near code 0.
+     - medium
+     - decide bisects V_os at codes 0, +15 and -15 and applies V_os +/- 50 mV
+       at each; power runs at the same codes.
+     - decision_time and supply_current rows.
+     - RESULT_DR8
+   * - DR9
+     - The weakest sense margin is fs_hot at 1.62 V with a weak cell, which no
+       nominal bench sees.
+     - medium
+     - Margin planned at 100 mV with a 3-sigma weak cell; the cell bench's
+       samples give the derating.
+     - read_margin row (125 mV nominal, every corner);
+       cell_read_current_spread row.
+     - RESULT_DR9
+   * - DR10
+     - A static latch makes no edge when a read returns the value it holds.
+     - medium
+     - Each measured read follows a read of the opposite value.
+     - read bench: read_post.py fails unless dout moves the right way.
+     - RESULT_DR10
+   * - DR11
+     - The power bench charged the column with fifteen load columns' bitline
+       swing and precharge drive, though the specification has those columns
+       present only as wordline load (load precharge 20.7 of 91.1 uA at tt).
+     - high
+     - wl_load is a wordline load only: the pass devices' bitline and storage
+       nodes at vss, no current; the fifteen load precharge instances and the
+       load bitlines are gone. The pair's own unselected column stays
+       precharged in every read.
+     - supply_current row; the power bench prints each block's current;
+       cell_wordline_rise and access_time rows see the heavier wordline.
+     - RESULT_DR11
+   * - DR12
+     - A one-row ABBA input pair cannot be drawn as mirror images: 0.5 to
+       0.7 fF more on x than on xb, 12 to 17 mV of systematic offset.
+     - high
+     - The input pair is a two-row cross-quad (AB over BA) in a core of two
+       mirrored halves; the extracted C(x) - C(xb) and C(sa) - C(sab) are
+       printed.
+     - sa_core.toml: own row systematic_offset_drawn (offset bench, nominal,
+       extracted, tt, within +/-1.5 mV); caps bench; planted fault
+       layout_long_x.
+     - RESULT_DR12
+   * - DR13
+     - The model's access time spans a different interval from the
+       transistors' figure (wordline 50% to dout 50%).
+     - medium
+     - access = t(wle to se) - t(wle to wl) + t_sa(dV at se) + t_latch.
+     - model_agreement row.
+     - not built yet: the real-number model is still to come
+       (signoff/pending)
+   * - DR14
+     - The model's search would run on the read common mode's offset table,
+       so it could not show the calibration-to-read term.
+     - medium
+     - The dac bench prints V_os(code) in both conditions; the model searches
+       on the calibration table and reads its residual on the read table.
+     - calibration_cycles_model row; the logic bench's residual cases.
+     - not built yet for the model; the dac bench prints both tables at every
+       corner (dac cal entry, dac read entry)
+   * - DR15
+     - CI runs out of time: the trim and column decks idled from the
+       search's end (about cycle 11) to 440 ns.
+     - medium
+     - The trim deck starts its bisection two cycles after done, the column
+       deck its pattern at cycle 14 (column_post.py fails unless done rose
+       first); the calibration_cycles row still holds the count to 40;
+       faults aim at the dac bench and at a tt-only offset row.
+     - .ci/run prints its time at the end of every run; tests of
+       column_post.py for a search still running at cycle 14.
+     - RESULT_DR15
+   * - DR16
+     - The wordline stayed on 220 to 400 ps after se, so the low bitline swung
+       0.69 to 1.84 V where the amplifier needs a fraction of that.
+     - medium
+     - se ends a read's wordline in one gate (wl_en = !(wln | (se & web))).
+       The wordline still falls about 120 ps after se through wl_en's sixteen
+       NAND inputs, and the amplifier's kickback lowers both bitlines after
+       se: the swing fell less than planned.
+     - read bench's swing figure, own row read_swing (at most 1.6 V, every
+       corner, -40 and 125 C); supply_current row.
+     - RESULT_DR16
+   * - R1
+     - Inputs may change the instant wle falls while the wordline and the
+       write driver are still on, and can overwrite a neighbouring cell.
+     - high
+     - Interface rule: rs, csel, we and din stay stable until 0.5 ns after
+       wle falls, as well as 0.5 ns before it rises.
+     - column bench: inputs move exactly at the hold or the setup limit;
+       after each write the next cycle reads the neighbour in the other
+       column or the next row; pattern_hold row.
+     - RESULT_R1
