@@ -50,17 +50,21 @@ column: setup rtl
 	$(SIGNOFF) sim signoff/column.toml column --corner tt
 
 # ---- tests and sign-off ------------------------------------------------------
-# The pending list is printed whatever the verdict; make test then exits with
-# the verdict's status.
+# Both configurations run whatever the first one's verdict, and the pending
+# list is printed; make test then exits with the worse status.
+CONFIGS := signoff/column.toml signoff/sa_core.toml
+
 test: setup rtl layout pytest
-	@status=0; $(SIGNOFF) run signoff/column.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
-	$(SIGNOFF) run signoff/column.toml
+signoff: setup rtl layout
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending: open rows, cells and faults ----"

@@ -7,6 +7,10 @@ decide: sa_core decision time at trim codes 0, +15 and -15
 * output at 50%. Last, memory_mv: how far the flip point at code 0 moves with
 * the decision before it.
 
+* ---- Trim bias and output latch, schematic ----------------------------------
+.include $ROOT/ip/trim_bias.spice
+.include $ROOT/ip/outlatch.spice
+
 .param vcm = {vdd-0.05}
 
 * ---- Supply ------------------------------------------------------------------

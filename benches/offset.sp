@@ -8,6 +8,10 @@ offset: input-referred offset of sa_core at trim code 0
 * first: the part of the offset that the start-up search sees and a read
 * does not.
 
+* ---- Trim bias and output latch, schematic ----------------------------------
+.include $ROOT/ip/trim_bias.spice
+.include $ROOT/ip/outlatch.spice
+
 .param vcm = {vdd-0.05}
 
 * ---- Supply ------------------------------------------------------------------

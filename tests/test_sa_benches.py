@@ -24,10 +24,17 @@ TAU_FAST = 100e-12 * 0.6931 * 1e12
 TAU_SLOW = 150e-12 * 0.6931 * 1e12
 
 
+# The offset and decide decks include the bias and latch schematics for the
+# drawn core's configuration; the stand-ins take their place here.
+INCLUDED = {"offset": ("ip/trim_bias.spice", "ip/outlatch.spice"),
+            "decide": ("ip/trim_bias.spice", "ip/outlatch.spice")}
+
+
 def bench(name, standin):
     return deckrun.run(ROOT / "benches" / f"{name}.sp",
                        cells=[CASES / f"sa_standin_{standin}.spice", LOAD, BIAS],
-                       models=False, timeout=300)
+                       models=False, timeout=300,
+                       includes={path: None for path in INCLUDED.get(name, ())})
 
 
 # ---- offset -------------------------------------------------------------------
@@ -263,6 +270,7 @@ def test_decide_memory_takes_a_low_level_below_ground(tmp_path):
     standin = tmp_path / "sa_standin_below.spice"
     standin.write_text(text)
     code, figures, log = deckrun.run(ROOT / "benches" / "decide.sp",
-                                     cells=[standin, LOAD, BIAS], models=False, timeout=300)
+                                     cells=[standin, LOAD, BIAS], models=False, timeout=300,
+                                     includes={path: None for path in INCLUDED["decide"]})
     assert code == 0, log[-2000:]
     assert figures["memory_mv"] == pytest.approx(0.0, abs=0.1)
