@@ -1,6 +1,6 @@
-=============================
+==============================
 sensetrim: design review table
-=============================
+==============================
 
 The plan was reviewed before any circuit was drawn, a second reading of the
 interface added case R1, and the first build was reviewed again by reading its
@@ -32,7 +32,7 @@ function.
      - tests/test_sar_cosim.py (16 offsets at k x step +/- 0.1 mV around a
        stand-in amplifier); the dac bench prints each half unit's shift;
        residual_offset row.
-     - RESULT_DR1
+     - test passes (16 offsets round); half units 1.1 to 2.3 mV against largest steps of 2.6 to 4.4 mV, short of half a step when hot; residual_offset met: +4.76 mV worst, all 50 seeds inside
    * - DR2
      - A trim unit gated straight to vdd as a fraction of the input device
        needs a size ratio of about 200.
@@ -41,7 +41,7 @@ function.
        replica; every bit's cell on both sides.
      - dac bench at every corner (trim_span_positive, trim_span_negative,
        trim_step), in transient; planted fault trim_bias_half_mirror.
-     - RESULT_DR2
+     - met at every corner: span 34.5 and -34.6 mV at ss_cold, largest step 4.38 mV at ff_hot; the fault is caught (7.75 mV step)
    * - DR3
      - The foundry cell's netlist names special_pfet_pass.
      - medium
@@ -49,7 +49,7 @@ function.
        special_pfet_pass as an alias of special_pfet_latch, so the device is
        the same.
      - cell bench at every corner, 1.62 and 1.98 V, -40 and 125 C.
-     - RESULT_DR3
+     - met: every cell row at every corner, both supply and temperature ends
    * - DR4
      - The write driver saw only ``we``, fought the precharge and could act
        during calibration.
@@ -58,7 +58,7 @@ function.
      - column bench: wle clocking with a row selected and we high through the
        search; a write followed at once by a read of the opposite bit with
        csel moving between them; pattern row.
-     - RESULT_DR4
+     - met: 0 errors at every corner, -40 and 125 C, with we high through the search
    * - DR5
      - Calibration at a common mode above a read's and without kickback; the
        trim bench had no ctrl.
@@ -68,7 +68,7 @@ function.
        co-simulated and measures in read-like cycles about vdd - 50 mV.
      - trim bench, residual_offset row at five corners and ten seeds; its
        second bisection at vdd prints the term at the chosen code (trim.cm_mv).
-     - RESULT_DR5
+     - met: residual_offset +4.76 mV worst; the term at the chosen code is -1.2 to +1.3 mV; at code 0 it reaches 3.0 mV (calibration_common_mode, open)
    * - DR6
      - The kit's section names are swapped against its header, so the hard
        write at low supply was in no corner.
@@ -76,21 +76,21 @@ function.
      - Corners fs_hot (1.62 V, 125 C) and sf_hot (1.98 V, 125 C); the pattern
        row at -40 and 125 C at every corner.
      - cell bench rows and pattern row at every corner.
-     - RESULT_DR6
+     - met: write trip 0.409 V at fs_hot, 1.62 V, 125 C; pattern 0 errors
    * - DR7
      - wl_load tied its bitlines to vdd, a DC path while the wordline is high.
      - high
      - The load columns' bitline and storage nodes sit at vss (DR11); a read's
        wordline ends when se rises.
      - power bench, supply_current row at codes 0, +15 and -15.
-     - RESULT_DR7
+     - met: 64.2 uA at tt, codes 0 and +/-15
    * - DR8
      - Rows that depend on the trim code were only simulated near code 0.
      - medium
      - decide bisects V_os at codes 0, +15 and -15 and applies V_os +/- 50 mV
        at each; power runs at the same codes.
      - decision_time and supply_current rows.
-     - RESULT_DR8
+     - met: decision time 528 ps worst over the three codes; supply current 64.1 to 64.2 uA
    * - DR9
      - The weakest sense margin is fs_hot at 1.62 V with a weak cell, which no
        nominal bench sees.
@@ -99,13 +99,13 @@ function.
        samples give the derating.
      - read_margin row (125 mV nominal, every corner);
        cell_read_current_spread row.
-     - RESULT_DR9
+     - met: 178 mV at fs_hot, -40 C; weakest sampled read current 41.5 uA at tt
    * - DR10
      - A static latch makes no edge when a read returns the value it holds.
      - medium
      - Each measured read follows a read of the opposite value.
      - read bench: read_post.py fails unless dout moves the right way.
-     - RESULT_DR10
+     - met: every measured read moves dout
    * - DR11
      - The power bench charged the column with fifteen load columns' bitline
        swing and precharge drive, though the specification has those columns
@@ -117,7 +117,7 @@ function.
        precharged in every read.
      - supply_current row; the power bench prints each block's current;
        cell_wordline_rise and access_time rows see the heavier wordline.
-     - RESULT_DR11
+     - met: 64.1 uA at tt, code 0 (ctrl 15.9, sa_core 24.3, sae_chain 8.8, trim_bias 5.1, wldrv 4.3, precharge 3.4, outlatch 2.3); wordline rise 137 ps at ss_cold
    * - DR12
      - A one-row ABBA input pair cannot be drawn as mirror images: 0.5 to
        0.7 fF more on x than on xb, 12 to 17 mV of systematic offset.
@@ -128,7 +128,7 @@ function.
      - sa_core.toml: own row systematic_offset_drawn (offset bench, nominal,
        extracted, tt, within +/-1.5 mV); caps bench; planted fault
        layout_long_x.
-     - RESULT_DR12
+     - met on the extracted core: +0.47 mV; C(x) - C(xb) -0.0001 fF, C(sa) - C(sab) -0.0002 fF; the fault is caught (9.03 mV)
    * - DR13
      - The model's access time spans a different interval from the
        transistors' figure (wordline 50% to dout 50%).
@@ -156,7 +156,7 @@ function.
        faults aim at the dac bench and at a tt-only offset row.
      - .ci/run prints its time at the end of every run; tests of
        column_post.py for a search still running at cycle 14.
-     - RESULT_DR15
+     - met: make test took 1969 s on 8 cores; column_post.py tests pass
    * - DR16
      - The wordline stayed on 220 to 400 ps after se, so the low bitline swung
        0.69 to 1.84 V where the amplifier needs a fraction of that.
@@ -167,7 +167,7 @@ function.
        se: the swing fell less than planned.
      - read bench's swing figure, own row read_swing (at most 1.6 V, every
        corner, -40 and 125 C); supply_current row.
-     - RESULT_DR16
+     - met at 1.57 V worst (sf_hot, -40 C), 1.14 to 1.17 V at tt; the swing is cut less than planned
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.
@@ -177,4 +177,4 @@ function.
      - column bench: inputs move exactly at the hold or the setup limit;
        after each write the next cycle reads the neighbour in the other
        column or the next row; pattern_hold row.
-     - RESULT_R1
+     - met: pattern_hold 0 errors at every corner, -40 and 125 C

@@ -11,20 +11,22 @@ sense enable from wordline enable.
 The sense amplifier is sized for mismatch: a long regular-threshold input pair
 (current variance falls as L^-3 at fixed overdrive), a widened low-threshold
 cross-coupled pair and a low-threshold tail, each size argued from Pelgrom's
-law beside the device in ip/sa_core.spice.
+law beside the device in ip/sa_core.spice and taken from an offset budget of
+its matched groups (doc/offset_budget.md). The amplifier and its trim array
+are drawn by a klayout.db script (layout/sa_core.py).
 
 ## 1. Block diagram
 
 ```
  rs0..rs15 --> wldrv x16 --wl0..wl15--> array: 16 rows x 2 columns of bitcell
-                  ^                     + wl_load (15 more columns) per row
+                  ^                     + wl_load (15 more columns' gates) per row
  wle --> ctrl --wl_en                          |  bl0 blb0   bl1 blb1
- fire -->  |  --pre_b, eq_b--> precharge x17   |      |        |
+ fire -->  |  --pre_b, eq_b--> precharge x2    |      |        |
  cal  -->  |  --wr_en---------> colmux (2:1 TG + write driver) <-- csel, din
  we   -->  |  --sae_in--> sae_chain --se--+            | dl, dlb
            |  <---------------------------+            v
            |                        sa_core (CLSA + trim DAC) <-- tp, tn, hp, hn
-           |                                 | out, outb
+           |                     trim_bias --vbt--^  | out, outb
            |                                 v
            |                        outlatch --> dout --> sar_trim (dec)
  sar_trim (clk, rst_n, dec) --> cal, fire, tp[3:0], tn[3:0], hp, hn, done
@@ -32,35 +34,71 @@ law beside the device in ip/sa_core.spice.
 
 ## 2. Results
 
-The table below gives every row of the last `signoff run signoff/column.toml`,
-made by `make test` in a clean clone on 2026-12-25. Every figure comes from the
-schematic: no block is drawn yet, so none is from an extracted layout. The
-worst value over the row's corners, temperatures and seeds is shown.
+The table below gives every binding row of the last `signoff run
+signoff/column.toml`, made by `make test` in a clean clone on 2026-12-25.
+Every figure of the column comes from the schematic: sa_core is drawn
+(section 6), but its extracted netlist does not yet meet its own rows, so
+column.toml still simulates its schematic. The worst value over the row's
+corners, temperatures and seeds is shown.
 
 | row | limit | worst, schematic | where | status |
 |---|---|---|---|---|
-| access_time | at most 3.0 ns | 0.994 ns | ss_cold, 125 C | met |
-| access_time_stretch | at most 2.2 ns | 0.994 ns | ss_cold, 125 C | met (stretch) |
-| decision_time | at most 600 ps | 419 ps | ss_cold, 125 C | met |
-| offset_sigma | at most 10 mV | 12.5 mV | tt, 30 seeds | open |
-| residual_offset | +/-5 mV | -5.81 mV (48 of 50 inside) | ff_hot, seed 9 | open |
-| trim_span_positive | at least 32 mV | 32.3 mV | ss_cold | met |
-| trim_span_negative | at most -32 mV | -32.4 mV | ss_cold | met |
-| trim_step | at most 4.5 mV | 4.31 mV | ff_hot | met |
+| access_time | at most 3.0 ns | 1.204 ns | ss_cold, 125 C | met |
+| access_time_stretch | at most 2.2 ns | 1.204 ns | ss_cold, 125 C | met (stretch) |
+| decision_time | at most 600 ps | 528 ps | ss_cold, 125 C | met |
+| offset_sigma | at most 10 mV | 10.32 mV | tt, 30 seeds | open after three attempts |
+| residual_offset | +/-5 mV | +4.76 mV | sf_hot, seed 7 (all 50 inside) | met |
+| trim_span_positive | at least 32 mV | 34.5 mV | ss_cold | met |
+| trim_span_negative | at most -32 mV | -34.6 mV | ss_cold | met |
+| trim_step | at most 4.5 mV | 4.38 mV | ff_hot | met |
 | pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
 | calibration_cycles | at most 40 | 11 | every corner | met |
-| supply_current | at most 80 uA | 91.3 uA | tt, codes 0 and +/-15 | open |
+| supply_current | at most 80 uA | 64.2 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model, model_agreement | | not built | | open |
 | logic_bench, logic_reset, flow rows | | not built | | open |
 
-The project's own rows, in signoff/column.toml, are all met in the same run:
-read margin 215 mV (at least 125, fs_hot at 125 C), pattern_hold 0 bits,
-decision memory 0 mV (at most 0.3), and the bit cell's rows at both supply and
-temperature ends of every corner (write trip 0.409 V at fs_hot, 1.62 V; read
-current 17.4 uA at fs_hot; read disturb 352 mV at ff_hot, 1.98 V; precharge
-recovery 1.11 ns at ss_cold). signoff/pending lists every open row with its
-reason, and the verdict of that run is SIGNOFF OPEN.
+The project's own rows in signoff/column.toml are met in the same run but
+one: read margin 178 mV (at least 125, fs_hot at -40 C), low bitline swing
+1.57 V (at most 1.6 V, sf_hot at -40 C), pattern_hold 0 bits, decision memory
+0 mV (at most 0.3), and the bit cell's rows at both supply and temperature ends
+of every corner (write trip 0.409 V at fs_hot, 1.62 V; read current 17.4 uA at
+fs_hot; read disturb 354 mV at ff_hot, 1.98 V; precharge recovery 1.10 ns at
+ss_cold). The calibration-to-read term at code 0 (calibration_common_mode, at
+most 1 mV, 5 seeds at every corner) reads up to 3.0 mV at sf_hot and is open.
+The verdict of that run is SIGNOFF OPEN for both configurations, and
+signoff/pending lists every open row with its reason.
+
+### 2.1 Supply current by block
+
+The power bench meters each block through its own supply. The table below
+gives the shares at tt, code 0 (schematic, same run); the total is 64.1 uA
+at code 0 and 64.2 uA at codes +15 and -15. The other fifteen columns are
+present only as wordline load, as the specification defines them: their pass
+devices load every wordline, but they have no bitlines, precharge or current.
+The pair's own unselected column is precharged and swings in every read.
+
+| block | current (uA) |
+|---|---|
+| sa_core (amplifier, steered trim units 11.5 uA static) | 24.26 |
+| ctrl | 15.94 |
+| sae_chain | 8.83 |
+| trim_bias (static) | 5.12 |
+| wldrv x16 | 4.26 |
+| precharge x2 | 3.42 |
+| outlatch | 2.26 |
+| array, colmux | below 0.001 |
+| total | 64.08 |
+
+### 2.2 Residual offset
+
+The trim bench bisects the offset left at the chosen code twice: at vdd -
+50 mV, as in a read (residual_mv, the row's figure), and at vdd, where the
+search decided. Their difference, the calibration-to-read term at the chosen
+code (trim.cm_mv), stays within -1.2 to +1.3 mV at every corner over the 50
+seeds of the same run; the rest is rounding and the difference between the
+floating, equalized inputs of calibration and driven ones. The largest step
+between adjacent codes runs from 2.6 mV at ss_cold to 4.4 mV at ff_hot.
 
 ## 3. Interface
 
@@ -96,57 +134,109 @@ which its decision flips; a positive code moves V_os up.
 ## 4. Use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45,
-Verilator 5, g++ and `signoff` installed, as on the `chip` machine):
+Verilator 5, g++, Python with klayout, Magic, netgen and `signoff` installed, as
+on the `chip` machine):
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python test package, builds the search logic for co-simulation, and runs the column bench at tt, printing its figures |
-| `make test` | the tests of the project's own measurement code, then `signoff run signoff/column.toml`, then prints signoff/pending |
+| `make` | installs the Python test package, builds the search logic for co-simulation, draws build/layout/sa_core.gds, and runs the column bench at tt, printing its figures |
+| `make test` | the tests of the project's own measurement code, then `signoff run` on signoff/column.toml and signoff/sa_core.toml, then prints signoff/pending |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
-and calls `make test`, which took 27 minutes on 8 cores in the clean-clone run
-of 2026-12-25 (1639 s, of which sign-off 1566 s).
+and calls `make test`, which took 1969 s (33 minutes) on 8 cores in the
+clean-clone run of 2026-12-25: tests 101 s, column.toml 1345 s of simulation
+and 290 s for its fault, sa_core.toml 207 s and 13 s for its fault.
 
 ## 5. Verification
 
 Every bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners its rows name. Post scripts (`*_post.py`) measure from the waveforms
 that a deck writes; the measurement code and the decks' own bisections are
-tested in tests/ around stand-ins with known answers.
+tested in tests/ around stand-ins with known answers. The last column gives
+each bench's runs and its summed ngspice time in the clean-clone run, read
+from the run folders that sign-off left.
 
-| bench | what it simulates | figures |
-|---|---|---|
-| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking and `we` high, checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles |
-| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv |
-| trim | whole column, search co-simulated with every row idle, then the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV | residual_mv, code |
-| offset | sa_core and outlatch, code 0, bisection about vdd - 50 mV | offset_mv |
-| dac | sa_core, V_os at all 31 codes and each half unit | span_pos_mv, span_neg_mv, step_max_mv |
-| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv |
-| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15 | idd_ua |
-| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures |
+| bench | what it simulates | figures | runs, time |
+|---|---|---|---|
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 3384 s |
+| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 173 s |
+| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 2106 s |
+| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 470 s |
+| dac | sa_core, V_os at all 31 codes and each half unit, in read and in calibration conditions | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, cm_worst_mv | 5, 1473 s |
+| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv | 10, 892 s |
+| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 386 s |
+| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 225 s |
+| caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_diff_ff, csa_diff_ff, cm_diff_ff | 5 |
+| budget | outside CI: each device's weight at the input, by a 10 mV threshold shift, and its Pelgrom sigma | sigma a matched group | - |
+
+Each whole-column deck starts its work on the search's `done` rather than at
+its 40-cycle limit: the trim deck moves its injection source once done has
+risen, and the column deck's pattern begins at cycle 14, the search taking 11;
+column_post.py fails if done has not risen by then. The calibration_cycles row
+still holds the count to 40.
 
 The search logic is co-simulated with Verilator rather than Icarus Verilog,
 because ngspice 45's Icarus shim deadlocks in about one run in three (see
 doc/failures.md).
 
-There is no feedback amplifier and no self-biased block: the trim bias is a
-chain of a long input-device replica and a threshold across a poly resistor
-into one mirror, with no loop, so no stability or start-up row applies. Its
-static current is 5.1 uA (operating point of sa_core with se low, schematic,
-at tt), over the 5 uA planned for it.
-The design review's findings and the tests that guard them are in
-doc/review.md, and design failures met on the way in doc/failures.md.
+There is no feedback amplifier and no self-biased block: trim_bias is a chain
+of a long input-device replica and a threshold across a poly resistor into one
+mirror, with no loop, so no stability or start-up row applies. It stays a
+schematic; its static current is 5.1 uA (power bench, tt).
 
-## 6. Layout of the repository
+Two faults are planted as patches in tests/faults/: the trim bias's mirror
+input with one half missing (caught by trim_step, 7.75 mV at ff_hot) and one
+internal-node wire of the drawn core 3 um longer on one side (caught by
+systematic_offset_drawn, 9.03 mV). The test of se's reset edge against its
+sense edge (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset
+devices, which cut its short-circuit current, made the reset edge 401 ps
+against 379 ps at tt.
+
+The design review's findings and the tests that guard them are in
+doc/design_review.rst, the design failures met on the way in doc/failures.md,
+and the crossings of the ranges in doc/crossings.md.
+
+## 6. Drawn core
+
+layout/sa_core.py draws sa_core (amplifier, trim array, code complements and
+output buffers) from the kit's layers in two halves mirrored about a vertical
+centre line: the input pair as a two-row cross-quad with dummies, each latch
+pair interdigitated, the trim units of both sides mirrored with each bit's
+units spread and dummies at the row ends, and x/xb, sa/sab and ma/mb in
+shielded bands that are their own mirror images. The schematic's wire-load
+capacitors are left out of the copy that LVS compares. A picture is in
+doc/sa_core_layout.png.
+
+The table below gives signoff/sa_core.toml's results in the same clean-clone
+run, all from the extracted layout.
+
+| item | limit | extracted | status |
+|---|---|---|---|
+| size | | 47.6 x 25.7 um (1222 um^2) | |
+| DRC, KLayout deck and Magic's full rules | 0 errors | 0 | met |
+| LVS | match | matched | met |
+| systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | +0.47 mV | met |
+| C(x) - C(xb), C(sa) - C(sab), C(ma) - C(mb) | | -0.0001, -0.0002, -0.008 fF | printed |
+| decision_time_drawn | at most 600 ps | 688 ps (ss_cold, 125 C) | open |
+
+The extracted wiring is 4.7 fF on x, 5.6 fF on sa and 8.6 fF on the trim
+summing node ma, against the 0.5 to 1 fF that the schematic estimates. It
+slows the decision by 35 to 43% against the schematic and shrinks the trim
+span, which reverses at ss_cold, so column.toml keeps sa_core's schematic
+until a layout cut meets decision_time_drawn (signoff/pending).
+
+## 7. Layout of the repository
 
 | folder | content |
 |---|---|
 | ip/ | one subcircuit a block, array.spice (generated by ip/gen_array.py) and column.spice |
+| layout/ | sa_core.py, the klayout.db script of the drawn core |
 | rtl/ | sar_trim.sv and its co-simulation wrapper |
-| benches/ | decks, post scripts, generated stimulus and its generators |
-| tests/ | tests of the measurement code; tests/cases holds the project's own stand-ins |
-| signoff/ | column.toml, the locked column.limits.toml, and pending |
-| doc/ | design review record and failure notes |
+| benches/ | decks, post scripts, generated stimulus and its generators, crossings.toml |
+| tests/ | tests of the measurement code; tests/cases holds the project's own stand-ins, tests/faults the planted faults |
+| signoff/ | column.toml and sa_core.toml, the locked limits, and pending |
+| doc/ | design review table, offset budget, crossings, failure notes, layout picture |

@@ -188,7 +188,56 @@ next steps; the own row read_swing (at most 1.6 V) holds what is reached.
 capacitors saved about 2 uA, but se now also drives the wordline's end gate and
 the amplifier's se inverter.
 
-## 4. Benches
+## 4. Drawn core
+
+**First cut slow and mistrimmed** (decide bench, extracted; decision_time_drawn
+attempt 1). A spread floorplan put 9.7 fF of wire on x, 12.1 fF on sa and
+17.3 fF on the trim summing node ma (caps bench), against 0.5 to 1 fF in the
+schematic's estimates: 672 ps at tt, 125 C (schematic 425 ps), 810 ps at
+fs_hot, 125 C, and no full decision inside the bench's window at ss_cold. The
+second cut stacks the trim row under the amplifier, puts the se inverter under
+the tail and the buffers beside the latch.
+
+**Second cut still slow** (decide bench, extracted; decision_time_drawn
+attempt 2): 688 ps at ss_cold and 629 ps at fs_hot, 125 C, against 501 and
+466 ps on the schematic, with C(x) 4.7 fF, C(sa) 5.6 fF and C(ma) 8.6 fF. The
+trim span shrinks by 47 to 90% and reverses at ss_cold. Removing one group's
+extracted capacitors at a time (tt, -40 C) showed sa's wire setting the
+decision (378 to 315 ps without it) and ma's setting the span (20.7 to
+35.5 mV without it): ma's charge reaches x through the evaluation feed at se.
+A trim and latch arrangement with less wire on sa and ma is needed; the row
+stays open and the column keeps the schematic.
+
+**Crossing bands unbalanced** (first cut, caps and offset benches, tt):
+C(sa) - C(sab) +0.25 fF and C(ma) - C(mb) -0.52 fF, then -2.34 mV of
+systematic offset after equal shields, from cross couplings of trunks that
+left a band on one side only. Stacked met1 and met3 shields with every trunk
+through both make each band its own mirror: +0.03 mV.
+
+**seb's wire collapsed the span** (intermediate cut, tt, -40 C): 18.7 mV
+against 57.6 mV on the schematic. The se inverter sat on top with seb running
+down both sides (8.3 fF), which delays the evaluation feeds that carry the
+trim current into x. The inverter moved under the tail: seb 2.3 fF.
+
+**Code-0 offset of +1.03 mV** (intermediate cut, decide bench, tt, -40 C).
+seb's crossing ran beside the unshielded dl band, so dl and dlb coupled to
+seb unequally (0.175 against 0.082 fF). The crossing moved down to the
+inverter.
+
+**Planted layout fault shorted x to vdd.** The extra trunk, drawn upward,
+landed on the sa band's shield post; it is drawn downward.
+
+**Cells with no layout failed the drawn core's rows.** With trim_bias and
+outlatch listed as schematic cells in sa_core.toml, every row there failed as
+"no layout yet". The configuration lists sa_core alone, and the offset and
+decide decks include the bias and latch schematics, which column.toml's cell
+list replaces.
+
+**Decide bench's memory check stopped on the extracted core** (tt and fs_hot,
+-40 C): a fully low output settled at -0.2 uV and was taken for a failed
+measure, whose marker is -1. The check now takes levels above -0.5 V.
+
+## 5. Benches
 
 **Read bench took 75 s a corner.** A 2 ps print step also caps ngspice's time
 step. With 20 ps the adaptive step does the work, the figures move by 2 ps and
