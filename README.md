@@ -186,15 +186,17 @@ doc/failures.md).
 There is no feedback amplifier and no self-biased block: trim_bias is a chain
 of a long input-device replica and a threshold across a poly resistor into one
 mirror, with no loop, so no stability or start-up row applies. It stays a
-schematic; its static current is 5.1 uA (power bench, tt).
+schematic; its static current is 5.1 uA (power bench, tt, schematic, in the
+clean-clone run of section 2).
 
-Two faults are planted as patches in tests/faults/: the trim bias's mirror
-input with one half missing (caught by trim_step, 7.75 mV at ff_hot) and one
-internal-node wire of the drawn core 3 um longer on one side (caught by
-systematic_offset_drawn, 9.03 mV). The test of se's reset edge against its
-sense edge (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset
-devices, which cut its short-circuit current, made the reset edge 401 ps
-against 379 ps at tt.
+Two faults are planted as patches in tests/faults/. In the clean-clone run of
+section 2, the trim bias's mirror input with one half missing was caught by
+trim_step (7.75 mV at ff_hot, schematic), and one internal-node wire of the
+drawn core 3 um longer on one side by systematic_offset_drawn (9.03 mV,
+extracted). The test of se's reset edge against its sense edge
+(tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
+which cut its short-circuit current, made the reset edge 401 ps against 379 ps
+(logic-cell deck at tt, schematic, in the same run's tests).
 
 The design review's findings and the tests that guard them are in
 doc/design_review.rst, the design failures met on the way in doc/failures.md,
