@@ -196,7 +196,8 @@ drawn core 3 um longer on one side by systematic_offset_drawn (9.03 mV,
 extracted). The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
 which cut its short-circuit current, made the reset edge 401 ps against 379 ps
-(logic-cell deck at tt, schematic, in the same run's tests).
+(logic-cell deck at tt, schematic, as the test's assertion reported it when
+run without its expected-failure mark).
 
 The design review's findings and the tests that guard them are in
 doc/design_review.rst, the design failures met on the way in doc/failures.md,
