@@ -29,17 +29,20 @@ cblb  dlb   0     40f                                     $ bitline and mux esti
 vse   ses   0     pulse(0 {vdd} 300p 40p 40p 10n 20n)
 rse   ses   se    200                                     $ sae_chain last stage
 
-* ---- Trim code lines: set at 20 ps, settled long before se -------------------
-vtp3  tp3s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtp2  tp2s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtp1  tp1s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtp0  tp0s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtn3  tn3s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtn2  tn2s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtn1  tn1s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vtn0  tn0s  0     pulse(0 0 20p 40p 40p 100n 200n)
-vhp   hps   0     pulse(0 0 20p 40p 40p 100n 200n)
-vhn   hns   0     pulse(0 0 20p 40p 40p 100n 200n)
+* ---- Trim code lines: held from the operating point --------------------------
+* sar_trim gives each code a whole cycle to settle before the next fire; the
+* units' steering nodes take about 1 ns. A code switched 280 ps before se
+* (this deck's first form) left them unsettled and shrank the span.
+vtp3  tp3s  0     dc 0
+vtp2  tp2s  0     dc 0
+vtp1  tp1s  0     dc 0
+vtp0  tp0s  0     dc 0
+vtn3  tn3s  0     dc 0
+vtn2  tn2s  0     dc 0
+vtn1  tn1s  0     dc 0
+vtn0  tn0s  0     dc 0
+vhp   hps   0     dc 0
+vhn   hns   0     dc 0
 rtp3  tp3s  tp3   1k                                      $ logic output
 rtp2  tp2s  tp2   1k                                      $ logic output
 rtp1  tp1s  tp1   1k                                      $ logic output
@@ -55,6 +58,8 @@ rhn   hns   hn    1k                                      $ logic output
 xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd 0 sa_core
 xbias vbt vdd 0 trim_bias
 xlat  out outb dout vdd 0 outlatch
+cwo   out   0     2f                                      $ wire to the output latch, ~20 um, not drawn
+cwob  outb  0     2f                                      $ wire to the output latch, ~20 um, not drawn
 
 .control
 set num_threads=1
@@ -92,25 +97,25 @@ while table lt 2
     let pos  = code*(code gt 0)
     let neg  = -code*(code lt 0)
     let lvl = vsup*(floor(neg/8) - 2*floor(neg/16))
-    alter @vtp3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtp3 dc = $&lvl
     let lvl = vsup*(floor(neg/4) - 2*floor(neg/8))
-    alter @vtp2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtp2 dc = $&lvl
     let lvl = vsup*(floor(neg/2) - 2*floor(neg/4))
-    alter @vtp1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtp1 dc = $&lvl
     let lvl = vsup*(neg - 2*floor(neg/2))
-    alter @vtp0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtp0 dc = $&lvl
     let lvl = vsup*(floor(pos/8) - 2*floor(pos/16))
-    alter @vtn3[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtn3 dc = $&lvl
     let lvl = vsup*(floor(pos/4) - 2*floor(pos/8))
-    alter @vtn2[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtn2 dc = $&lvl
     let lvl = vsup*(floor(pos/2) - 2*floor(pos/4))
-    alter @vtn1[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtn1 dc = $&lvl
     let lvl = vsup*(pos - 2*floor(pos/2))
-    alter @vtn0[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vtn0 dc = $&lvl
     let lvl = vsup*hpon
-    alter @vhp[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vhp dc = $&lvl
     let lvl = vsup*hnon
-    alter @vhn[pulse] = [ 0 $&lvl 20p 40p 40p 100n 200n ]
+    alter vhn dc = $&lvl
 
   * Each trial's sign is taken from the outputs at the end of the transient,
   * even if not yet fully apart. After the search, trials 2 mV either side of

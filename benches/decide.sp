@@ -33,8 +33,9 @@ vse   ses   0     pulse(0 {vdd} 300p 40p 40p 10n 20n)
 rse   ses   se    200                                     $ sae_chain last stage
 
 * ---- Trim code lines: codes +15 and -15 turn on one whole side ---------------
-vtn   tns   0     pulse(0 0 20p 40p 40p 100n 200n)
-vtp   tps   0     pulse(0 0 20p 40p 40p 100n 200n)
+* Held from the operating point, as sar_trim holds a code a whole cycle.
+vtn   tns   0     dc 0
+vtp   tps   0     dc 0
 vhalf hs    0     dc 0
 rtp3  tps   tp3   1k                                      $ logic output
 rtp2  tps   tp2   1k                                      $ logic output
@@ -51,6 +52,8 @@ rhn   hs    hn    1k                                      $ logic output
 xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd 0 sa_core
 xbias vbt vdd 0 trim_bias
 xlat  out outb dout vdd 0 outlatch
+cwo   out   0     2f                                      $ wire to the output latch, ~20 um, not drawn
+cwob  outb  0     2f                                      $ wire to the output latch, ~20 um, not drawn
 
 .control
 set num_threads=1
@@ -79,8 +82,8 @@ while pass lt 3
     let code = -15
     let lvlp = vsup
   end
-  alter @vtn[pulse] = [ 0 $&lvln 20p 40p 40p 100n 200n ]
-  alter @vtp[pulse] = [ 0 $&lvlp 20p 40p 40p 100n 200n ]
+  alter vtn dc = $&lvln
+  alter vtp dc = $&lvlp
 
 * ---- Offset at this code -----------------------------------------------------
 * Each trial's sign is taken from the outputs at the end of the transient.
@@ -191,8 +194,8 @@ end
 * the flip point between the two signs of the first decision. Each first
 * decision must be full and of its sign, and trials 2 mV either side of each
 * flip point must give full, opposite decisions.
-alter @vtn[pulse] = [ 0 0 20p 40p 40p 100n 200n ]
-alter @vtp[pulse] = [ 0 0 20p 40p 40p 100n 200n ]
+alter vtn dc = 0
+alter vtp dc = 0
 alter vcm dc = $&vsup
 alter @vse[pulse] = [ 0 $&vsup 300p 40p 40p 2.5n 5n ]
 let memory = 0

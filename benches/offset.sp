@@ -48,6 +48,8 @@ rhn   code  hn    1k                                      $ logic output
 xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd 0 sa_core
 xbias vbt vdd 0 trim_bias
 xlat  out outb dout vdd 0 outlatch
+cwo   out   0     2f                                      $ wire to the output latch, ~20 um, not drawn
+cwob  outb  0     2f                                      $ wire to the output latch, ~20 um, not drawn
 
 .control
 set num_threads=1

@@ -74,5 +74,9 @@ xlat out outb dout vdd_lat vss outlatch
 * control lines carry their wire in ctrl
 cw_dl  dl  vss 2f
 cw_dlb dlb vss 2f
+* amplifier outputs to the output latch, about 20 um (sa_core's own wiring is
+* in its extraction)
+cw_out  out  vss 2f
+cw_outb outb vss 2f
 
 .ends column_blocks

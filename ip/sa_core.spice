@@ -39,25 +39,25 @@ xpx1  x    se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 xpx2  xb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ resets xb: no memory
 
 * ---- Latch -------------------------------------------------------------------
-xpl1  sa   sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV x 0.07: conducts only after split
-xpl2  sab  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ 9.5 mV x 0.07: conducts only after split
+xpl1  sa   sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 13 mV x 0.07: conducts only after split; 2 um slowed the common-mode fall
+xpl2  sab  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 13 mV x 0.07: conducts only after split; 2 um slowed the common-mode fall
 xnl1  sa   sab  x    vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ sigma(Vt) 5.5 mV (1/sqrt(WL)) x 0.87 at input; L 0.25 keeps ss_cold under 530 ps
 xnl2  sab  sa   xb   vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.25 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ sigma(Vt) 5.5 mV (1/sqrt(WL)) x 0.87 at input; L 0.25 keeps ss_cold under 530 ps
 
 * ---- Input pair and tail -----------------------------------------------------
 xin1  x    dl   tail vss  sky130_fd_pr__nfet_01v8     w=2.00 l=1.00 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ WL x2: sigma(Vt) 2.8 mV x 1.34 at input; W/L kept: gm sets the trim step
 xin2  xb   dlb  tail vss  sky130_fd_pr__nfet_01v8     w=2.00 l=1.00 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ WL x2: sigma(Vt) 2.8 mV x 1.34 at input; W/L kept: gm sets the trim step
-xtl   tail se   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ common mode: speed only
+xtl   tail se   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.15 ad=4.640 as=4.640 pd=32.6 ps=32.6  $ common mode: speed only; 4 um was about 50 ps slower drawn at ss_cold, 125 C
 
 * ---- Output buffers ----------------------------------------------------------
 * Both latch nodes dip together before they part. The first stage switches
 * near 0.7 V, below that dip, and keeps the output latch's Miller kick, which
 * depends on the state it holds, off the latch nodes: unbuffered, it moved the
 * offset by more than 20 mV with the held state.
-xbn1  sai  sa   vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ equal to pmos: low threshold
-xbp1  sai  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ threshold ~0.7 V, below the dip
-xbn2  sabi sab  vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ equal to pmos: low threshold
-xbp2  sabi sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ threshold ~0.7 V, below the dip
+xbn1  sai  sa   vss  vss  sky130_fd_pr__nfet_01v8     w=1.60 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ equal to pmos: low threshold; 0.84 um was 25 ps slower drawn
+xbp1  sai  sa   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.60 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ threshold ~0.7 V, below the dip
+xbn2  sabi sab  vss  vss  sky130_fd_pr__nfet_01v8     w=1.60 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ equal to pmos: low threshold; 0.84 um was 25 ps slower drawn
+xbp2  sabi sab  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.60 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ threshold ~0.7 V, below the dip
 xbn3  out  sai  vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives one NAND input
 xbp3  out  sai  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ drives one NAND input
 xbn4  outb sabi vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives one NAND input
@@ -134,10 +134,12 @@ xtn3h  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
 xhn    mb   ma   hn   hnb   vbt  vss  sa_core_half
 
 * ---- Wire load estimates -----------------------------------------------------
+* For the schematic only (LVS and the drawn core's benches drop them: the
+* extraction carries the wiring). The drawn core's caps bench reads about
+* 5 fF on sa, x and ma, so these estimates are optimistic; the wire to the
+* output latch is the column's.
 cwa   sa   vss  0.5f  $ latch node, ~5 um
 cwab  sab  vss  0.5f  $ latch node, ~5 um
-cwo   out  vss  2f    $ to outlatch, ~20 um
-cwob  outb vss  2f    $ to outlatch, ~20 um
 cwx   x    vss  0.5f  $ to the feed, ~5 um
 cwxb  xb   vss  0.5f  $ to the feed, ~5 um
 cwm   ma   vss  1f    $ trim array strap, ~10 um

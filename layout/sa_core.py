@@ -38,12 +38,12 @@ SIZE = {
     'px':  ('reset x/xb',               0.42,  0.15, 1),
     'fa':  ('precharge feed ma/mb',     1.00,  0.15, 1),
     'ea':  ('evaluation feed',          1.00,  0.15, 1),
-    'pl':  ('latch pmos, 2.0 total',    1.00,  0.15, 2),
+    'pl':  ('latch pmos, 1.0 total',    0.50,  0.15, 2),
     'nl':  ('latch nmos lvt, 4.0',      2.00,  0.25, 2),
     'in':  ('input pair, 2.0 total',    1.00,  1.00, 2),
-    'tl':  ('tail lvt, 4.0 total',      1.00,  0.15, 4),
-    'bn1': ('buffer 1 nmos',            0.84,  0.15, 1),
-    'bp1': ('buffer 1 pmos',            0.84,  0.15, 1),
+    'tl':  ('tail lvt, 16.0 total',     4.00,  0.15, 4),
+    'bn1': ('buffer 1 nmos',            1.60,  0.15, 1),
+    'bp1': ('buffer 1 pmos',            1.60,  0.15, 1),
     'bn3': ('buffer 2 nmos',            0.84,  0.15, 1),
     'bp3': ('buffer 2 pmos',            1.26,  0.15, 1),
     'sbn': ('se inverter nmos',         0.42,  0.15, 1),
@@ -711,7 +711,7 @@ trunk_point(X_VSS, Y_BT, 'vss')
 # ==============================================================================
 L1 = Y_N + W['nl'] + PAD1 + LIC / 2      # pads: latch gates, buffer inputs
 L2 = L1 + 0.40                           # sab to A's gate; sai to buffer 2
-Y_P = Y_N + 2.93                         # pmos row
+Y_P = Y_N + 3.03                         # pmos row: its 0.5 um contacts clear of L2
 X_PCS = X_PC + width(['vdd', 0, 'sa'], L['pc']) - CR / 2     # precharge's sa
 jog(L1, 'sa', mcons=[X_GB, bn1[1]['x'] - 0.15, X_PCS], vias=[X_SA])
 gate_li(nA[1], L2)
@@ -735,7 +735,7 @@ pc, _ = island(X_PC, Y_P, W['pc'], ['vdd', ('se', L['pc'], 'T', 1), 'sa'], 'p')
 bp1, _ = island(X_B1, Y_P, W['bp1'], ['vdd', ('sa', L['bp1'], None, 0), 'sai'], 'p')
 bp3, _ = island(X_B3, Y_P, W['bp3'], ['out', ('sai', L['bp3'], None, 0), 'vdd'], 'p')
 for gn, gp in ((bn1[1], bp1[1]), (bn3[1], bp3[1])):
-    S.rect('poly', gn['x1'], YB_N + W['bn1'], gn['x2'], Y_P, gn['net'])
+    S.rect('poly', gn['x1'], YB_N + W['bn3'], gn['x2'], Y_P, gn['net'])
 strip_li(bn1[2], bn1[2]['ymid'], bp1[2]['ymid'])    # sai
 strip_li(bn3[0], bn3[0]['ymid'], bp3[0]['ymid'])    # out
 strip_li(pc[2], L1 - 0.085, pc[2]['ymid'])          # sa down to the jog
@@ -758,7 +758,7 @@ rail(Y_NT, X_VDD - 0.17, 0.0, 'vdd',
 via1(X_VDD, Y_NT, 'vdd')
 trunk_point(X_VDD, Y_NT, 'vdd')
 S.rect('nwell', X_PT - 0.2, Y_N + W['nl'] + 0.34, 0.0,
-       max(Y_NT + 0.4, Y_P + W['bp3'] + 0.2, Y_PCG + 0.2))
+       max(Y_NT + 0.4, Y_P + W['bp3'] + 0.2, Y_P + W['bp1'] + 0.2, Y_PCG + 0.2))
 
 # ==============================================================================
 # sa band on top

@@ -20,8 +20,11 @@ BIAS = CASES / "sa_standin_bias.spice"
 
 # Stand-in constants, as written in their files
 UNIT = 2.9
-TAU_FAST = 100e-12 * 0.6931 * 1e12
-TAU_SLOW = 150e-12 * 0.6931 * 1e12
+# 1 kohm into 100 fF (out) or 150 fF (outb), plus the deck's 2 fF wire to the
+# output latch on each output; ps from se at 50% to the output at 50%
+WIRE = 2e-15
+TAU_FAST = 1e3 * (100e-15 + WIRE) * 0.6931 * 1e12
+TAU_SLOW = 1e3 * (150e-15 + WIRE) * 0.6931 * 1e12
 
 
 # The offset and decide decks include the bias and latch schematics for the

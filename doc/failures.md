@@ -206,7 +206,28 @@ extracted capacitors at a time (tt, -40 C) showed sa's wire setting the
 decision (378 to 315 ps without it) and ma's setting the span (20.7 to
 35.5 mV without it): ma's charge reaches x through the evaluation feed at se.
 A trim and latch arrangement with less wire on sa and ma is needed; the row
-stays open and the column keeps the schematic.
+stays open and the column keeps the schematic. (The shrinking and reversed
+span was the decide bench's, not the core's: see "Trim code switched 280 ps
+before se" in section 5. With the code held, the same netlist moves the
+offset by 37 mV at ss_cold, -40 C and 73 mV at ff_hot, 125 C for code +15.)
+
+**Third attempt: 630 ps** (decide bench, extracted, `signoff sim
+signoff/sa_core.toml decide`; decision_time_drawn attempt 3). Changes to one
+group of devices at a time on the extracted netlist at ss_cold, 125 C showed
+where the time goes: the tail (4 um) left the common-mode fall slow, the
+2 um pmos latch fought it, and the first output buffer (0.84 um) was the
+slowest stage after the latch. A 16 um tail, a 1 um pmos latch (its
+mismatch enters at 0.07 of its value) and a 1.6 um first buffer brought the
+worst corner from 688 to 630 ps; every other corner is at 581 ps or less.
+One steering pair a bit instead of one a unit (ma/mb from 8.6 to 5.2 fF of
+wire and a third of the drains) reached 595 ps, but the dac bench (held
+codes, extracted and schematic) then showed the bits out of proportion at
+ff_hot: bit 0 moved the offset by 1.1 mV and the step from code 7 to 8 was
+15.6 mV. The likely cause, not separated by a run: each bit's node then
+carries one pair of steering drains whatever its unit count, and at ff_hot
+that charge cancels most of one unit's current. The pair a unit was
+restored. The row stays open at 630 ps; the
+column keeps the schematic (signoff/pending).
 
 **Crossing bands unbalanced** (first cut, caps and offset benches, tt):
 C(sa) - C(sab) +0.25 fF and C(ma) - C(mb) -0.52 fF, then -2.34 mV of
@@ -238,6 +259,15 @@ list replaces.
 measure, whose marker is -1. The check now takes levels above -0.5 V.
 
 ## 5. Benches
+
+**Trim code switched 280 ps before se** (dac and decide benches). Both decks
+raised the code lines at 20 ps and fired se at 300 ps, with a comment that
+the code had long settled. The trim units' steering nodes take about 1 ns to
+settle after a code change; sar_trim holds every code a whole cycle. The
+schematic's spans read low (34.5 mV at ss_cold against 37.3 mV with the code
+held) and the extracted core's, with more capacitance on those nodes, shrank
+and changed sign at ss_cold. The code lines are now DC sources, set before
+each transient's operating point.
 
 **Read bench took 75 s a corner.** A 2 ps print step also caps ngspice's time
 step. With 20 ps the adaptive step does the work, the figures move by 2 ps and
