@@ -65,15 +65,13 @@ xbp4  outb sabi vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=
 
 * ---- Trim drains: fed from vdd in precharge, from x/xb in evaluation --------
 * ma/mb carry ~15 fF of steer-switch drains, which follow x/xb through xea/xeb
-* in evaluation: the feed's Vt error moves that charge (0.24 at the input),
-* and at 3 um or more the feed's own charge outweighs the trim current at
-* 125 C (the trim reversed at ff_hot). Hence 1 um.
+* in evaluation: the feed's Vt error moves that charge (0.24 at the input).
 xsbn  seb  se   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ se inverter
 xsbp  seb  se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ se inverter
 xfa   ma   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
 xfb   mb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
-xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; wider reverses the trim hot
-xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; wider reverses the trim hot
+xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; trim_bias is matched to 1 um
+xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; trim_bias is matched to 1 um
 
 * ---- Code complements --------------------------------------------------------
 xitp0n tp0b tp0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement

@@ -219,18 +219,24 @@ run, all from the extracted layout.
 
 | item | limit | extracted | status |
 |---|---|---|---|
-| size | | 47.6 x 25.7 um (1222 um^2) | |
+| size | | 47.6 x 28.8 um (1369 um^2) | |
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 | met |
 | LVS | match | matched | met |
-| systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | +0.47 mV | met |
-| C(x) - C(xb), C(sa) - C(sab), C(ma) - C(mb) | | -0.0001, -0.0002, -0.008 fF | printed |
-| decision_time_drawn | at most 600 ps | 688 ps (ss_cold, 125 C) | open |
+| systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | -0.78 mV | met |
+| C(x) - C(xb), C(sa) - C(sab), C(ma) - C(mb) | | -0.0002, -0.0009, -0.008 fF | printed |
+| decision_time_drawn | at most 600 ps | 630 ps (ss_cold, 125 C); 581 ps or less elsewhere | open after three attempts |
 
-The extracted wiring is 4.7 fF on x, 5.6 fF on sa and 8.6 fF on the trim
-summing node ma, against the 0.5 to 1 fF that the schematic estimates. It
-slows the decision by 35 to 43% against the schematic and shrinks the trim
-span, which reverses at ss_cold, so column.toml keeps sa_core's schematic
-until a layout cut meets decision_time_drawn (signoff/pending).
+The extracted wiring is 4.9 fF on x, 5.6 fF on sa and 8.6 fF on the trim
+summing node ma, against the 0.5 to 1 fF that the schematic estimates. A
+16 um tail, a 1 um pmos latch and a 1.6 um first output buffer took the
+decision at ss_cold, 125 C from 688 to 630 ps; the rest is the wiring. On the
+extracted core the trim's offset per unit current also rises more with heat
+than on the schematic (code +15: 34 mV at ss_cold, -40 C, 69 mV at fs_hot,
+125 C), more than trim_span and trim_step leave room for with the present
+trim_bias. A re-weighted bias with a 2 um evaluation feed met the dac rows on
+the extracted core, but the whole-column search at ff_hot then missed
+residual_offset, so column.toml keeps sa_core's schematic (signoff/pending,
+column_extracted_core; doc/failures.md, section 4).
 
 ## 7. Layout of the repository
 

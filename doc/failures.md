@@ -258,6 +258,50 @@ list replaces.
 -40 C): a fully low output settled at -0.2 uV and was taken for a failed
 measure, whose marker is -1. The check now takes levels above -0.5 V.
 
+**The drawn core's trim spread twice over the corners** (dac and decide
+benches, extracted, codes held). Code +15 moved the offset by 34 mV at
+ss_cold, -40 C and by 69 mV at fs_hot, 125 C: a ratio of 2.0, where the
+specification's span (at least 32 mV) and step (at most 4.5 mV over fifteen
+steps) leave about 2.1 with nothing for the step's own spread. The bias
+current barely changed between the two (294 and 354 nA a unit); the offset
+per unit current did, by 1.7 times. Removing ma's extracted wiring brought
+the ratio to 1.6: the 8.6 fF on the summing node, behind a 1 um evaluation
+feed, lets less of the trim current reach x the colder and slower the
+corner. Tried: the evaluation feed in two fingers of 1 um (ratio 1.8; with
+the codes held, 3 um at fs_hot and 2 um at ff_hot, both 125 C, kept the
+trim's sign: the reversal noted in section 2 was measured with unsettled
+codes), and trim_bias re-weighted toward its input-replica leg, which falls
+by about 40% from -40 to 125 C (resistor leg 16 x 84 um, replica 3 x 7 um,
+mirror 1:2.8). Extracted, the dac bench then gave spans of 35.5 mV
+(ss_cold) to 61.6 mV (fs_hot) and steps of 2.1 to 4.25 mV at all five
+corners, but the whole-column search failed at ff_hot (next note), so
+neither change was kept: the column keeps sa_core's schematic with the
+1 um feed and the bias matched to it (signoff/pending, column_extracted_core).
+
+**Whole-column search at ff_hot left +6.65 mV** (trim bench, ff_hot, 10
+seeds, sa_core extracted, the re-weighted bias and 2 um feed above): 2 of
+10 seeds outside +/-5 mV, all three seeds with negative codes stopped short
+(+5.8 to +6.9 mV in both the read and the calibration bisections). In one
+of them the search saw V_os < 0 at code -4, where the bisection afterwards
+puts the offset at about +2.7 mV; a run that saved more vectors took a
+different code (-1, +3.6 mV), so the search's decisions were marginal. At
+each decision the floating data lines jumped by 7 to 45 mV (dl - dlb), the
+sign following the decision, where the bisections drive them through
+500 ohm. The likely cause, not separated by a run: kickback onto the
+floating inputs in calibration shifts the search's flip point by a
+seed-dependent few millivolts on the drawn core. Not mended.
+
+**Half units do little at ff_hot and sf_hot** (dac bench): the half unit
+moves the offset by 0.8 mV at ff_hot where half a step is 1.4 to 1.8 mV
+(schematic, the kept design), and by -0.3 and 0.4 mV at ff_hot and sf_hot
+with the re-weighted bias on the drawn core. The likely cause, not
+separated by a run: the half unit carries half a unit's current through a
+full unit's steering pair, and the charge of that pair's node (the same in
+every unit) takes a share of each unit's effect there, so the full units
+stay in proportion and the half unit loses most of its share. The search
+then rounds less well at the corners with the smallest steps. Not mended;
+the residual row carries it.
+
 ## 5. Benches
 
 **Trim code switched 280 ps before se** (dac and decide benches). Both decks
