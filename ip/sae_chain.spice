@@ -13,7 +13,7 @@
 * Tune with ldly (all delay stages) or by adding pairs.
 
 .subckt sae_chain in se vdd vss
-.param ldly = 0.52  lrst = 0.30
+.param ldly = 0.47  lrst = 0.30
 
 * ---- Stage 1: slow fall ------------------------------------------------------
 xp1   n1   in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fast reset
@@ -35,8 +35,8 @@ xn4   n4   n3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l={lrst} ad=0.122 as=0.
 xp5   n5   n4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fast reset
 xn5   n5   n4   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l={ldly} ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay current
 
-* ---- Stage 6: driver of the SA's se gates (~15 fF) and ctrl's (~8 fF) --------
-xp6   se   n5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.00 l=0.15   ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sharp se rise
+* ---- Stage 6: driver of the SA's se gates (~38 fF) and ctrl's (~8 fF) --------
+xp6   se   n5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.00 l=0.15   ad=1.740 as=1.740 pd=12.6 ps=12.6  $ sharp se rise; 3 um with the 16 um tail let the bitline swing 1.69 V
 xn6   se   n5   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l={lrst} ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak: SA reset has 5 ns
 
 * ---- Wire load estimates -----------------------------------------------------
