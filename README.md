@@ -43,62 +43,63 @@ corners, temperatures and seeds is shown.
 
 | row | limit | worst, schematic | where | status |
 |---|---|---|---|---|
-| access_time | at most 3.0 ns | 1.204 ns | ss_cold, 125 C | met |
-| access_time_stretch | at most 2.2 ns | 1.204 ns | ss_cold, 125 C | met (stretch) |
-| decision_time | at most 600 ps | 528 ps | ss_cold, 125 C | met |
-| offset_sigma | at most 10 mV | 10.32 mV | tt, 30 seeds | open after three attempts |
-| residual_offset | +/-5 mV | +4.76 mV | sf_hot, seed 7 (all 50 inside) | met |
-| trim_span_positive | at least 32 mV | 34.5 mV | ss_cold | met |
-| trim_span_negative | at most -32 mV | -34.6 mV | ss_cold | met |
-| trim_step | at most 4.5 mV | 4.38 mV | ff_hot | met |
+| access_time | at most 3.0 ns | 1.150 ns | ss_cold, 125 C | met |
+| access_time_stretch | at most 2.2 ns | 1.150 ns | ss_cold, 125 C | met (stretch) |
+| decision_time | at most 600 ps | 473 ps | ss_cold, 125 C | met |
+| offset_sigma | at most 10 mV | 10.84 mV | tt, 30 seeds | open after three attempts |
+| residual_offset | +/-5 mV | +3.86 mV | ff_hot, seed 7 (all 50 inside) | met |
+| trim_span_positive | at least 32 mV | 35.6 mV | ss_cold | met |
+| trim_span_negative | at most -32 mV | -35.6 mV | ss_cold | met |
+| trim_step | at most 4.5 mV | 4.06 mV | fs_hot | met |
 | pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
 | calibration_cycles | at most 40 | 11 | every corner | met |
-| supply_current | at most 80 uA | 64.2 uA | tt, codes +/-15 | met |
+| supply_current | at most 80 uA | 70.7 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model, model_agreement | | not built | | open |
 | logic_bench, logic_reset, flow rows | | not built | | open |
 
 The project's own rows in signoff/column.toml are met in the same run but
-one: read margin 178 mV (at least 125, fs_hot at -40 C), low bitline swing
+one: read margin 176 mV (at least 125, fs_hot at 125 C), low bitline swing
 1.57 V (at most 1.6 V, sf_hot at -40 C), pattern_hold 0 bits, decision memory
 0 mV (at most 0.3), and the bit cell's rows at both supply and temperature ends
 of every corner (write trip 0.409 V at fs_hot, 1.62 V; read current 17.4 uA at
 fs_hot; read disturb 354 mV at ff_hot, 1.98 V; precharge recovery 1.10 ns at
 ss_cold). The calibration-to-read term at code 0 (calibration_common_mode, at
-most 1 mV, 5 seeds at every corner) reads up to 3.0 mV at sf_hot and is open.
+most 1 mV, 5 seeds at every corner) reads up to 3.1 mV at fs_hot and is open.
 The verdict of that run is SIGNOFF OPEN for both configurations, and
 signoff/pending lists every open row with its reason.
 
 ### 2.1 Supply current by block
 
 The power bench meters each block through its own supply. The table below
-gives the shares at tt, code 0 (schematic, same run); the total is 64.1 uA
-at code 0 and 64.2 uA at codes +15 and -15. The other fifteen columns are
+gives the shares at tt, code 0 (schematic, same run); the total is 70.5 uA
+at code 0 and 70.7 uA at codes +15 and -15. The other fifteen columns are
 present only as wordline load, as the specification defines them: their pass
 devices load every wordline, but they have no bitlines, precharge or current.
 The pair's own unselected column is precharged and swings in every read.
 
 | block | current (uA) |
 |---|---|
-| sa_core (amplifier, steered trim units 11.5 uA static) | 24.26 |
-| ctrl | 15.94 |
-| sae_chain | 8.83 |
+| sa_core (amplifier, steered trim units 11.5 uA static) | 26.64 |
+| ctrl | 15.91 |
+| sae_chain | 12.89 |
 | trim_bias (static) | 5.12 |
-| wldrv x16 | 4.26 |
-| precharge x2 | 3.42 |
+| wldrv x16 | 4.27 |
+| precharge x2 | 3.46 |
 | outlatch | 2.26 |
 | array, colmux | below 0.001 |
-| total | 64.08 |
+| total | 70.54 |
 
 ### 2.2 Residual offset
 
 The trim bench bisects the offset left at the chosen code twice: at vdd -
 50 mV, as in a read (residual_mv, the row's figure), and at vdd, where the
 search decided. Their difference, the calibration-to-read term at the chosen
-code (trim.cm_mv), stays within -1.2 to +1.3 mV at every corner over the 50
+code (trim.cm_mv), stays within -1.4 to +1.1 mV at every corner over the 50
 seeds of the same run; the rest is rounding and the difference between the
 floating, equalized inputs of calibration and driven ones. The largest step
-between adjacent codes runs from 2.6 mV at ss_cold to 4.4 mV at ff_hot.
+between adjacent codes runs from 2.4 mV at ss_cold to 4.1 mV at fs_hot (dac
+bench, codes held from the operating point as sar_trim holds them).
 
 ## 3. Interface
 
@@ -147,9 +148,9 @@ The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
-and calls `make test`, which took 1969 s (33 minutes) on 8 cores in the
-clean-clone run of 2026-12-25: tests 101 s, column.toml 1345 s of simulation
-and 290 s for its fault, sa_core.toml 207 s and 13 s for its fault.
+and calls `make test`, which took 2014 s (34 minutes) on 8 cores in the
+clean-clone run of 2026-12-25: tests 128 s, column.toml 1306 s of simulation
+and 323 s for its fault, sa_core.toml 230 s and 13 s for its fault.
 
 ## 5. Verification
 
@@ -162,14 +163,14 @@ from the run folders that sign-off left.
 
 | bench | what it simulates | figures | runs, time |
 |---|---|---|---|
-| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 3384 s |
-| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 173 s |
-| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 2106 s |
-| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 470 s |
-| dac | sa_core, V_os at all 31 codes and each half unit, in read and in calibration conditions | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, cm_worst_mv | 5, 1473 s |
-| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv | 10, 892 s |
-| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 386 s |
-| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 225 s |
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 3160 s |
+| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 195 s |
+| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 1986 s |
+| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 460 s |
+| dac | sa_core, V_os at all 31 codes and each half unit, in read and in calibration conditions | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, cm_worst_mv | 5, 1456 s |
+| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv | 10, 993 s |
+| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 370 s |
+| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 220 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_diff_ff, csa_diff_ff, cm_diff_ff | 5 |
 | budget | outside CI: each device's weight at the input, by a 10 mV threshold shift, and its Pelgrom sigma | sigma a matched group | - |
 
@@ -191,8 +192,8 @@ clean-clone run of section 2).
 
 Two faults are planted as patches in tests/faults/. In the clean-clone run of
 section 2, the trim bias's mirror input with one half missing was caught by
-trim_step (7.75 mV at ff_hot, schematic), and one internal-node wire of the
-drawn core 3 um longer on one side by systematic_offset_drawn (9.03 mV,
+trim_step (6.88 mV at fs_hot, schematic), and one internal-node wire of the
+drawn core 3 um longer on one side by systematic_offset_drawn (7.53 mV,
 extracted). The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
 which cut its short-circuit current, made the reset edge 401 ps against 379 ps

@@ -188,6 +188,14 @@ next steps; the own row read_swing (at most 1.6 V) holds what is reached.
 capacitors saved about 2 uA, but se now also drives the wordline's end gate and
 the amplifier's se inverter.
 
+**Bitline swing 1.69 V after the tail grew to 16 um** (read bench, sf_hot,
+-40 C, schematic, clean-clone run; own row at most 1.6 V). The tail's gate
+added about 25 fF to se, whose 3 um driver then rose later, and the wordline
+ends on se. With a 4 um tail the same deck gave 1.57 V. Fix: a 6 um se driver
+and 0.47 um delay devices (0.52 um before, for the driver's larger gate):
+1.57 V at sf_hot, read margin 176 mV at fs_hot, 125 C (limit 125 mV), supply
+current 70.7 uA at tt (power bench; sae_chain 12.9 uA against 8.8 uA).
+
 ## 4. Drawn core
 
 **First cut slow and mistrimmed** (decide bench, extracted; decision_time_drawn
