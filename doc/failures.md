@@ -234,8 +234,8 @@ ff_hot: bit 0 moved the offset by 1.1 mV and the step from code 7 to 8 was
 15.6 mV. The likely cause, not separated by a run: each bit's node then
 carries one pair of steering drains whatever its unit count, and at ff_hot
 that charge cancels most of one unit's current. The pair a unit was
-restored. The row stays open at 630 ps; the
-column keeps the schematic (signoff/pending).
+restored. The row stays open at 630 ps; the column keeps the schematic
+(signoff/pending).
 
 **Crossing bands unbalanced** (first cut, caps and offset benches, tt):
 C(sa) - C(sab) +0.25 fF and C(ma) - C(mb) -0.52 fF, then -2.34 mV of
@@ -289,9 +289,9 @@ neither change was kept: the column keeps sa_core's schematic with the
 **Whole-column search at ff_hot left +6.65 mV** (trim bench, ff_hot, 10
 seeds, sa_core extracted, the re-weighted bias and 2 um feed above): 2 of
 10 seeds outside +/-5 mV, all three seeds with negative codes stopped short
-(+5.8 to +6.9 mV in both the read and the calibration bisections). In one
-of them the search saw V_os < 0 at code -4, where the bisection afterwards
-puts the offset at about +2.7 mV; a run that saved more vectors took a
+(+4.9 to +6.7 mV in the read bisection, +5.9 to +6.9 mV in the one at vdd).
+In one of them the search saw V_os < 0 at code -4, where the bisection at
+code -2 and the dac bench's steps put the offset at about +2.7 mV; a run that saved more vectors took a
 different code (-1, +3.6 mV), so the search's decisions were marginal. At
 each decision the floating data lines jumped by 7 to 45 mV (dl - dlb), the
 sign following the decision, where the bisections drive them through
@@ -314,8 +314,9 @@ the residual row carries it.
 
 **Trim code switched 280 ps before se** (dac and decide benches). Both decks
 raised the code lines at 20 ps and fired se at 300 ps, with a comment that
-the code had long settled. The trim units' steering nodes take about 1 ns to
-settle after a code change; sar_trim holds every code a whole cycle. The
+the code had long settled. The trim units' steering nodes take longer than
+that to settle after a code change (a few fF moved by a unit's 0.3 uA);
+sar_trim holds every code a whole cycle. The
 schematic's spans read low (34.5 mV at ss_cold against 37.3 mV with the code
 held) and the extracted core's, with more capacitance on those nodes, shrank
 and changed sign at ss_cold. The code lines are now DC sources, set before
