@@ -31,8 +31,9 @@ rse   ses   se    200                                     $ sae_chain last stage
 
 * ---- Trim code lines: held from the operating point --------------------------
 * sar_trim gives each code a whole cycle to settle before the next fire; the
-* units' steering nodes take about 1 ns. A code switched 280 ps before se
-* (this deck's first form) left them unsettled and shrank the span.
+* units' steering nodes take longer than 280 ps (a few fF moved by a unit's
+* 0.3 uA). A code switched 280 ps before se (this deck's first form) left
+* them unsettled and shrank the span.
 vtp3  tp3s  0     dc 0
 vtp2  tp2s  0     dc 0
 vtp1  tp1s  0     dc 0
