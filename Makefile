@@ -33,17 +33,11 @@ $(BUILD)/rtl/sar_trim_cosim.so: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 	mv $(BUILD)/rtl/.so $@
 
 # ---- drawn sense amplifier core ------------------------------------------------
-# The GDS, and the schematic without its wire-load estimates for LVS: the
-# extraction carries those loads.
-layout: $(BUILD)/layout/sa_core.gds $(BUILD)/layout/sa_core.spice
+layout: $(BUILD)/layout/sa_core.gds
 
 $(BUILD)/layout/sa_core.gds: layout/sa_core.py
 	@mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/sa_core.py $@
-
-$(BUILD)/layout/sa_core.spice: ip/sa_core.spice
-	@mkdir -p $(BUILD)/layout
-	grep -v '^cw' $< > $@
 
 # ---- column bench at tt ------------------------------------------------------
 column: setup rtl

@@ -21,7 +21,7 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 
 * ---- device under test -------------------------------------------------------
 xdut vdd 0 rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
-+ rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout column
++ rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout column
 
 * ---- inputs through the driver's resistance ----------------------------------
 rwle  wle_src  wle  {rsrc}

@@ -5,7 +5,7 @@ logic_cells: ctrl truth table, sae_chain and outlatch delays
 * Part A: ctrl alone (se from a source), all 32 input states, 2 ns each,
 *         sampled at 1.6 ns into each state and compared with its equations.
 * Part B: ctrl + sae_chain in their loop with estimated loads: a calibration
-*         fire, two reads and a write; delays of sae_in, se, wl_en, pre_b, eq_b.
+*         decision, two reads and a write; delays of sae_in, se, wl_en, pre_b, eq_b.
 * Part C: outlatch set and reset by SA-like edges, 5 fF load.
 * Prints ctrl_errors, chain_rise_ps, chain_fall_ps, chain_cal_ps, wle_se_ps, wle_wl_en_ps,
 * se_wl_off_ps, wle_pre_ps, wle_eq_ps, latch_set_ps, latch_reset_ps.
@@ -14,18 +14,17 @@ vdd   vdd  0  {vdd}
 vss   vss  0  0
 
 * ---- Part A: truth table of ctrl ---------------------------------------------
-* state k in [2k, 2k+2) ns: se = bit0, we = bit1, cal = bit2, fire = bit3, wle = bit4
+* state k in [2k, 2k+2) ns: se = bit0, we = bit1, cal = bit2, wle = bit4; bit3
+* drives nothing (ctrl takes no fire), so each state is met twice
 vase  sase 0  pulse(0 {vdd} 2n  50p 50p 1.95n  4n)
 vawe  sawe 0  pulse(0 {vdd} 4n  50p 50p 3.95n  8n)
 vaca  saca 0  pulse(0 {vdd} 8n  50p 50p 7.95n  16n)
-vafi  safi 0  pulse(0 {vdd} 16n 50p 50p 15.95n 32n)
 vawl  sawl 0  pulse(0 {vdd} 32n 50p 50p 31.95n 64n)
 rase  sase ase  500
 rawe  sawe awe  500
 raca  saca aca  500
-rafi  safi afi  500
 rawl  sawl awl  500
-xa    awl afi aca awe ase awl_en awr_en asae_in apre_b aeq_b vdd vss ctrl
+xa    awl aca awe ase awl_en awr_en asae_in apre_b aeq_b vdd vss ctrl
 * loads: pre_b 17 x 2 PMOS, eq_b 17 PMOS, wl_en 16 NAND inputs, wr_en write drv
 xalp  vdd apre_b vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=0 as=0 pd=0 ps=0
 xale  vdd aeq_b  vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=0 as=0 pd=0 ps=0
@@ -35,16 +34,16 @@ xalr  vss awr_en vss vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=0 as=0 pd=0 ps=0
 calsi asae_in 0 2f
 
 * ---- Part B: ctrl + sae_chain loop -------------------------------------------
-* cal high and fire for one 10 ns cycle, then reads at 22 and 42 ns, write at 32 ns
+* cal high with one 5 ns wle pulse, as sar_trim's fire cycle, then reads at 22
+* and 42 ns, write at 32 ns
 vbca  sbca 0  pwl(0 {vdd} 19n {vdd} 19.05n 0)
-vbfi  sbfi 0  pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0)
 vbwe  sbwe 0  pwl(0 0 29n 0 29.05n {vdd} 39n {vdd} 39.05n 0)
-vbwl  sbwl 0  pulse(0 {vdd} 22n 50p 50p 4.95n 10n)
+vbwl  sbwl 0  pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 22n 0 22.05n {vdd} 27n {vdd} 27.05n 0
++               32n 0 32.05n {vdd} 37n {vdd} 37.05n 0 42n 0 42.05n {vdd} 47n {vdd} 47.05n 0)
 rbca  sbca bca  500
-rbfi  sbfi bfi  500
 rbwe  sbwe bwe  500
 rbwl  sbwl bwl  500
-xb    bwl bfi bca bwe bse bwl_en bwr_en bsae_in bpre_b beq_b vdd vss ctrl
+xb    bwl bca bwe bse bwl_en bwr_en bsae_in bpre_b beq_b vdd vss ctrl
 xbc   bsae_in bse vdd vss sae_chain
 xblp  vdd bpre_b vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=0 as=0 pd=0 ps=0
 xble  vdd beq_b  vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=0 as=0 pd=0 ps=0
@@ -67,11 +66,11 @@ ccl   cdout 0 5f
 
 .control
 set num_threads=1
-save asae_in apre_b aeq_b awl_en awr_en ase awe aca afi awl
+save asae_in apre_b aeq_b awl_en awr_en ase awe aca awl
 + bwl bsae_in bse bwl_en bpre_b beq_b bwr_en cout coutb cdout vdd
 tran 5p 64n
 * uniform 5 ps grid: state k sits at index (2k + 1.6) ns / 5 ps
-linearize asae_in apre_b aeq_b awl_en awr_en ase awe aca afi awl
+linearize asae_in apre_b aeq_b awl_en awr_en ase awe aca awl
 + bwl bsae_in bse bwl_en bpre_b beq_b bwr_en cout coutb cdout vdd
 let tstep = 5p
 let vh = vdd[0]/2
@@ -112,10 +111,9 @@ while k < 32
   let b = floor(b/2)
   let cal_ = b - 2*floor(b/2)
   let b = floor(b/2)
-  let fi_  = b - 2*floor(b/2)
   let b = floor(b/2)
   let wle_ = b - 2*floor(b/2)
-  let e_sae = ((wle_ + fi_) gt 0)
+  let e_sae = wle_
   let e_eq  = e_sae * (1 - cal_)
   let e_wl  = wle_ * (1 - cal_) * ((we_ + 1 - se_) gt 0)
   let e_wr  = we_ * wle_ * (1 - cal_)
@@ -126,8 +124,8 @@ while k < 32
 end
 
 * ---- Part B and C: levels at fixed times ------------------------------------
-* 7 ns calibration fire: precharge off, equalize on, no wordline, no write
-let i = floor(7n/tstep + 0.5)
+* 5 ns calibration decision: precharge off, equalize on, no wordline, no write
+let i = floor(5n/tstep + 0.5)
 let err = err + (bpre_b[i] lt vh) + (beq_b[i] gt vh) + (bwl_en[i] gt vh) + (bwr_en[i] gt vh)
 * 26.5 ns read after se: wordline ended, no write
 let i = floor(26.5n/tstep + 0.5)

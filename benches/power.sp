@@ -27,7 +27,7 @@ vmlat  vdd vdd_lat  0
 * ---- device under test -------------------------------------------------------
 xdut vdd_ctrl vdd_sae vdd_wl vdd_arr vdd_pre vdd_mux vdd_sa vdd_bias vdd_lat 0
 + rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15 wle csel
-+ we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout bl0 blb0 bl1 blb1
++ we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout bl0 blb0 bl1 blb1
 + column_blocks
 cdout dout 0 5f
 
@@ -71,7 +71,6 @@ rcsel low csel {rsrc}
 rwe   low we   {rsrc}
 rdin  low din  {rsrc}
 rcal  low cal  {rsrc}
-rfire low fire {rsrc}
 rhp   low hp   {rsrc}
 rhn   low hn   {rsrc}
 

@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 
 * ---- device under test -------------------------------------------------------
 xdut vdd 0 rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
-+ rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout column
++ rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout column
 
 * ---- output load: the search logic's input and wire --------------------------
 cdout dout 0 5f
@@ -55,7 +55,6 @@ rrs15 low rs15 {rsrc}
 rwe   low we   {rsrc}
 rdin  low din  {rsrc}
 rcal  low cal  {rsrc}
-rfire low fire {rsrc}
 rtp3  low tp3  {rsrc}
 rtp2  low tp2  {rsrc}
 rtp1  low tp1  {rsrc}

@@ -31,4 +31,7 @@ rsar_tn0  tn0_s  tn0  500
 rsar_hp   hp_s   hp   500
 rsar_hn   hn_s   hn   500
 rsar_done done_s done 500
+* fire marks the search's decision cycles; the column does not take it: its
+* amplifier fires from wle in every cycle
+cfire     fire   0    2f
 cdone     done   0    2f

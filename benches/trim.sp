@@ -18,7 +18,7 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 
 * ---- device under test -------------------------------------------------------
 xdut vdd 0 rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
-+ rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
++ rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
 + bl0 blb0 bl1 blb1 column_core
 cdout dout 0 5f
 

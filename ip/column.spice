@@ -3,10 +3,10 @@
 * ==============================================================================
 
 .subckt column vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12
-+ rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn
++ rs13 rs14 rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn
 + dout
 xcore vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
-+ rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
++ rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
 + bl0 blb0 bl1 blb1 column_core
 .ends column
 
@@ -14,11 +14,11 @@ xcore vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
 * Only the trim bench reaches the bitlines, to apply a differential through a
 * source impedance in read-like cycles.
 .subckt column_core vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11
-+ rs12 rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp
++ rs12 rs13 rs14 rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp
 + hn dout bl0 blb0 bl1 blb1
 * every block's supply on the one vdd
 xb vdd vdd vdd vdd vdd vdd vdd vdd vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8
-+ rs9 rs10 rs11 rs12 rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3
++ rs9 rs10 rs11 rs12 rs13 rs14 rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3
 + tn2 tn1 tn0 hp hn dout bl0 blb0 bl1 blb1 column_blocks
 .ends column_core
 
@@ -28,11 +28,11 @@ xb vdd vdd vdd vdd vdd vdd vdd vdd vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8
 * amplifier, trim bias, output latch.
 .subckt column_blocks vdd_ctrl vdd_sae vdd_wl vdd_arr vdd_pre vdd_mux vdd_sa
 + vdd_bias vdd_lat vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12
-+ rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn
++ rs13 rs14 rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn
 + dout bl0 blb0 bl1 blb1
 
 * ---- timing and control ------------------------------------------------------
-xctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd_ctrl vss ctrl
+xctrl wle cal we se wl_en wr_en sae_in pre_b eq_b vdd_ctrl vss ctrl
 xsae  sae_in se vdd_sae vss sae_chain
 
 * ---- wordline drivers --------------------------------------------------------

@@ -1,7 +1,7 @@
 * ==============================================================================
 * ctrl.spice: read/write/calibration enables of the column
 * ==============================================================================
-* sae_in = wle | fire            pre_b = sae_in (precharge on while low)
+* sae_in = wle                   pre_b = sae_in (precharge on while low)
 * eq_b   = sae_in & !cal         wl_en = wle & !cal & !(se & !we)
 * wr_en  = we & wle & !cal
 * Loads (bench or column): pre_b 2 x 2 PMOS gates W 0.6 um (~5 fF), eq_b
@@ -9,7 +9,7 @@
 * write driver (~6 fF), sae_in the chain's first gate; wire estimates below.
 * Output drivers: about 1 um of driver width for each 15 fF of load.
 
-.subckt ctrl wle fire cal we se wl_en wr_en sae_in pre_b eq_b vdd vss
+.subckt ctrl wle cal we se wl_en wr_en sae_in pre_b eq_b vdd vss
 
 * ---- Input inverters: calb = !cal, web = !we ---------------------------------
 xpc   calb cal  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ min, 2x nmos
@@ -17,11 +17,15 @@ xnc   calb cal  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xpw   web  we   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ min, 2x nmos
 xnw   web  we   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min
 
-* ---- sae_n = !(wle | fire) ---------------------------------------------------
-xpo1  so1  wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.315 pd=3.58 ps=3.42  $ stack of 2, drives 2 inv
-xpo2  saen fire so1  vdd  sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.315 as=0.435 pd=3.42 ps=3.58  $ stack of 2
+* ---- sae_n = !wle -------------------------------------------------------------
+* The amplifier fires from wle in every cycle, calibration included, so that
+* the search decides under a read's se timing: the trim bias vbt sags while
+* se is high (the units' drains follow ma/mb down) and recovers in precharge,
+* so the trim's effect depends on se's duty. With se held through sar_trim's
+* whole fire cycle (wle | fire, 15 of 20 ns), the search saw the offset up to
+* 7 mV away from where 50% reads see it (ff_hot, drawn core).
+xpo1  saen wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08  $ as the former stack of 2 x 1.5 um
 xno1  saen wle  vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ fast wle rise
-xno2  saen fire vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ fast fire rise
 
 * ---- sae_in = !sae_n (to sae_chain and eq_b gate) ----------------------------
 xpsi  sae_in saen vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ chain + nand input

@@ -70,8 +70,8 @@ xsbn  seb  se   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=
 xsbp  seb  se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ se inverter
 xfa   ma   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
 xfb   mb   se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ precharge feed, ~20 mV at 9 uA
-xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; trim_bias is matched to 1 um
-xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 15 mV x 0.24 at input; trim_bias is matched to 1 um
+xea   ma   seb  x    vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.290 pd=3.16 ps=0.58  $ 2 um: ma's 8.6 fF of wiring reaches x at the cold corners; sigma(Vt) 11 mV x 0.24 at input
+xeb   mb   seb  xb   vdd  sky130_fd_pr__pfet_01v8     w=2.00 l=0.15 ad=0.580 as=0.290 pd=3.16 ps=0.58  $ 2 um: ma's 8.6 fF of wiring reaches x at the cold corners; sigma(Vt) 11 mV x 0.24 at input
 
 * ---- Code complements --------------------------------------------------------
 xitp0n tp0b tp0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ complement
@@ -131,17 +131,9 @@ xtn3g  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
 xtn3h  mb   ma   tn3  tn3b  vbt  vss  sa_core_unit
 xhn    mb   ma   hn   hnb   vbt  vss  sa_core_half
 
-* ---- Wire load estimates -----------------------------------------------------
-* For the schematic only (LVS and the drawn core's benches drop them: the
-* extraction carries the wiring). The drawn core's caps bench reads about
-* 5 fF on sa, x and ma, so these estimates are optimistic; the wire to the
-* output latch is the column's.
-cwa   sa   vss  0.5f  $ latch node, ~5 um
-cwab  sab  vss  0.5f  $ latch node, ~5 um
-cwx   x    vss  0.5f  $ to the feed, ~5 um
-cwxb  xb   vss  0.5f  $ to the feed, ~5 um
-cwm   ma   vss  1f    $ trim array strap, ~10 um
-cwmb  mb   vss  1f    $ trim array strap, ~10 um
-cwt   tail vss  0.5f  $ pair to tail, ~5 um
+* ---- Wiring ------------------------------------------------------------------
+* None here: every bench simulates the drawn core's extracted netlist
+* (build/layout/sa_core.gds), which carries its wiring (caps bench: about 5 fF
+* on x and sa, 8.6 fF on ma). The wire to the output latch is the column's.
 
 .ends sa_core

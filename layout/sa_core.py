@@ -37,7 +37,7 @@ SIZE = {
     'pc':  ('precharge sa/sab',         0.84,  0.15, 1),
     'px':  ('reset x/xb',               0.42,  0.15, 1),
     'fa':  ('precharge feed ma/mb',     1.00,  0.15, 1),
-    'ea':  ('evaluation feed',          1.00,  0.15, 1),
+    'ea':  ('evaluation feed, 2.0',     1.00,  0.15, 2),
     'pl':  ('latch pmos, 1.0 total',    0.50,  0.15, 2),
     'nl':  ('latch nmos lvt, 4.0',      2.00,  0.25, 2),
     'in':  ('input pair, 2.0 total',    1.00,  1.00, 2),
@@ -635,7 +635,7 @@ S.rect('m2', -0.07, Y_SEB, 0.07, Y_EG, 'seb', whole=True)
 via2(0.0, Y_EG, 'seb', whole=True)
 # x: jog from the quad's lower row, met2 down to the feed's x contact
 jog(Y_QX, 'x', vias=[X_X, ex[0]['x']], trunks=False)
-Y_EX = YE + W['ea'] - 0.3
+Y_EX = YE + W['ea'] - 0.25
 S.rect('m2', ex[0]['x'] - 0.07, Y_EX, ex[0]['x'] + 0.07, Y_QX, 'x')
 via1(ex[0]['x'], Y_EX, 'x')
 mcon_pad(ex[0]['x'], Y_EX, 'x')

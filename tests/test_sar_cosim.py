@@ -148,12 +148,12 @@ def test_chain_resets_faster_than_it_fires():
 
 
 def test_cells_catch_equalize_fault(tmp_path):
-    # eq_b no longer sees cal: 12 states of the table (cal, wle or fire)
-    # plus the calibration fire of part B
+    # eq_b no longer sees cal: the 8 states of the table with cal and wle
+    # high, plus the calibration decision of part B
     ctrl = faulty(tmp_path, "ctrl.spice",
                   "xne2  ne   calb vss", "xne2  ne   vdd  vss")
     rc, fig, log = deckrun.run(CELLS, cells(ctrl=ctrl))
-    assert fig["ctrl_errors"] == 13, log
+    assert fig["ctrl_errors"] == 9, log
 
 
 def test_cells_catch_inverted_latch(tmp_path):

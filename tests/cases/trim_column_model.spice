@@ -4,11 +4,11 @@
 * Test stand-in, not IP. V_os = vos0 + 3 mV x code + 1.5 mV x (hn - hp), with
 * code = tn - tp, plus cmk for each 50 mV that the bitlines' mean lies above
 * vdd - 50 mV (cmk at vdd, where the search decides). 1 ns after each rise of
-* wle or fire, as sense enable comes, dout takes (v(bl0) - v(blb0) > V_os)
+* wle, as sense enable comes, dout takes (v(bl0) - v(blb0) > V_os)
 * 1.5 ns later and holds it.
 
 .subckt column_core vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11
-+ rs12 rs13 rs14 rs15 wle csel we din cal fire tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp
++ rs12 rs13 rs14 rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp
 + hn dout bl0 blb0 bl1 blb1
 .param vos0=0 step=3m cmk=0
 bcode code vss v = 8*(v(tn3) > v(vdd)/2) + 4*(v(tn2) > v(vdd)/2) + 2*(v(tn1) > v(vdd)/2) + (v(tn0) > v(vdd)/2)
@@ -16,7 +16,7 @@ bcode code vss v = 8*(v(tn3) > v(vdd)/2) + 4*(v(tn2) > v(vdd)/2) + 2*(v(tn1) > v
 bvos  vos  vss v = {vos0} + {step}*v(code) + {step/2}*((v(hn) > v(vdd)/2) - (v(hp) > v(vdd)/2))
 +              + {cmk}*((v(bl0) + v(blb0))/2 - v(vdd) + 0.05)/0.05
 bcmp  cmp  vss v = (v(bl0) - v(blb0) > v(vos)) ? v(vdd) : 0
-bsae  sae  vss v = max(v(wle), v(fire))
+bsae  sae  vss v = v(wle)
 acmp  [cmp] [cmp_d] model_in
 asae  [sae] [sae_d] model_se
 aff   cmp_d sae_d null null q_d null model_ff
