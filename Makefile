@@ -40,7 +40,7 @@ $(BUILD)/layout/sa_core.gds: layout/sa_core.py
 	$(PYTHON) layout/sa_core.py $@
 
 # ---- column bench at tt ------------------------------------------------------
-column: setup rtl
+column: setup rtl layout
 	$(SIGNOFF) sim signoff/column.toml column --corner tt
 
 # ---- tests and sign-off ------------------------------------------------------
@@ -69,7 +69,7 @@ pending:
 # corner runs even after a failure, and the record keeps what each printed.
 CROSSINGS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
 
-crossings: setup rtl
+crossings: setup rtl layout
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  command="$(SIGNOFF) sim benches/crossings.toml cell dac decide read --corner $$corner"; \

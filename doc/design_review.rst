@@ -6,8 +6,9 @@ The plan was reviewed before any circuit was drawn, a second reading of the
 interface added case R1, and the first build was reviewed again by reading its
 circuits and the read bench's waveforms (DR11 to DR16). Each line gives the
 failing case, its severity, the fix or the reason for none, and the test or
-run that guards it, with that guard's result in the clean-clone sign-off run
-(``make test``, schematic unless the line says extracted). "Open" means the
+run that guards it, with that guard's result in the sign-off run of
+2026-12-25 (``make test``'s two configurations; sa_core extracted in every
+row, the other blocks schematic). "Open" means the
 guard runs and still fails, and the row stands in signoff/pending with its
 best figure. Severity is high where the case breaks a binding row or the main
 function.
@@ -32,7 +33,7 @@ function.
      - tests/test_sar_cosim.py (16 offsets at k x step +/- 0.1 mV around a
        stand-in amplifier); the dac bench prints each half unit's shift;
        residual_offset row.
-     - test passes (16 offsets round); half units 0.75 to 2.25 mV against largest steps of 2.4 to 4.1 mV, about a quarter step at ff_hot and sf_hot (doc/failures.md); residual_offset met: +3.86 mV worst, all 50 seeds inside
+     - test passes (16 offsets round); half units 1.3 to 2.3 mV at tt, ss_cold and fs_hot, under 0.4 mV at ff_hot and sf_hot, where the search truncates (doc/failures.md); residual_offset met: +3.06 mV worst, all 50 seeds inside
    * - DR2
      - A trim unit gated straight to vdd as a fraction of the input device
        needs a size ratio of about 200.
@@ -41,7 +42,7 @@ function.
        replica; every bit's cell on both sides.
      - dac bench at every corner (trim_span_positive, trim_span_negative,
        trim_step), in transient; planted fault trim_bias_half_mirror.
-     - met at every corner: span 35.6 and -35.6 mV at ss_cold, largest step 4.06 mV at fs_hot (codes held from the operating point); the fault is caught (6.88 mV step)
+     - met at every corner: span 35.5 and -35.5 mV at ss_cold, largest step 4.25 mV at fs_hot (codes held from the operating point); the fault is caught (6.88 mV step)
    * - DR3
      - The foundry cell's netlist names special_pfet_pass.
      - medium
@@ -63,12 +64,14 @@ function.
      - Calibration at a common mode above a read's and without kickback; the
        trim bench had no ctrl.
      - medium
-     - During calibration the precharge releases with fire and the equalizer
-       stays on; the trim bench is the whole column with its search
-       co-simulated and measures in read-like cycles about vdd - 50 mV.
+     - During calibration the precharge releases with wle, in every cycle
+       as in reads (sae_in = wle; sar_trim's fire only marks the sampled
+       cycle), and the equalizer stays on; the trim bench is the whole column
+       with its search co-simulated and measures in read-like cycles about
+       vdd - 50 mV.
      - trim bench, residual_offset row at five corners and ten seeds; its
        second bisection at vdd prints the term at the chosen code (trim.cm_mv).
-     - met: residual_offset +3.86 mV worst; the term at the chosen code is -1.4 to +1.1 mV; at code 0 it reaches 3.1 mV (calibration_common_mode, open)
+     - met: residual_offset +3.06 mV worst; the term at the chosen code is -1.9 to +1.8 mV; at code 0 it reaches 3.63 mV (calibration_common_mode, open)
    * - DR6
      - The kit's section names are swapped against its header, so the hard
        write at low supply was in no corner.
@@ -83,14 +86,14 @@ function.
      - The load columns' bitline and storage nodes sit at vss (DR11); a read's
        wordline ends when se rises.
      - power bench, supply_current row at codes 0, +15 and -15.
-     - met: 70.7 uA at tt, codes 0 and +/-15
+     - met: 74.7 uA at tt, codes 0 and +/-15
    * - DR8
      - Rows that depend on the trim code were only simulated near code 0.
      - medium
      - decide bisects V_os at codes 0, +15 and -15 and applies V_os +/- 50 mV
        at each; power runs at the same codes.
      - decision_time and supply_current rows.
-     - met: decision time 473 ps worst over the three codes (schematic); supply current 70.5 to 70.7 uA
+     - decision time 640.6 ps worst over the three codes at ss_cold, 125 C (open after three attempts, signoff/pending); supply current 74.5 to 74.7 uA
    * - DR9
      - The weakest sense margin is fs_hot at 1.62 V with a weak cell, which no
        nominal bench sees.
@@ -99,7 +102,7 @@ function.
        samples give the derating.
      - read_margin row (125 mV nominal, every corner);
        cell_read_current_spread row.
-     - met: 176 mV at fs_hot, 125 C; weakest sampled read current 41.5 uA at tt
+     - met: 153 mV at fs_hot, 125 C; weakest sampled read current 41.5 uA at tt
    * - DR10
      - A static latch makes no edge when a read returns the value it holds.
      - medium
@@ -117,7 +120,7 @@ function.
        precharged in every read.
      - supply_current row; the power bench prints each block's current;
        cell_wordline_rise and access_time rows see the heavier wordline.
-     - met: 70.5 uA at tt, code 0 (sa_core 26.6, ctrl 15.9, sae_chain 12.9, trim_bias 5.1, wldrv 4.3, precharge 3.5, outlatch 2.3); wordline rise 137 ps at ss_cold
+     - met: 74.5 uA at tt, code 0 (sa_core 29.2, ctrl 15.3, sae_chain 14.7, trim_bias 5.3, wldrv 4.3, precharge 3.5, outlatch 2.3); wordline rise 137 ps at ss_cold
    * - DR12
      - A one-row ABBA input pair cannot be drawn as mirror images: 0.5 to
        0.7 fF more on x than on xb, 12 to 17 mV of systematic offset.
@@ -128,7 +131,7 @@ function.
      - sa_core.toml: own row systematic_offset_drawn (offset bench, nominal,
        extracted, tt, within +/-1.5 mV); caps bench; planted fault
        layout_long_x.
-     - met on the extracted core: -0.78 mV; C(x) - C(xb) -0.0002 fF, C(sa) - C(sab) -0.0009 fF; the fault is caught (7.53 mV)
+     - met on the extracted core: -0.84 mV; C(x) - C(xb) -0.0002 fF, C(sa) - C(sab) -0.0009 fF; the fault is caught (7.34 mV)
    * - DR13
      - The model's access time spans a different interval from the
        transistors' figure (wordline 50% to dout 50%).
@@ -156,7 +159,7 @@ function.
        faults aim at the dac bench and at a tt-only offset row.
      - .ci/run prints its time at the end of every run; tests of
        column_post.py for a search still running at cycle 14.
-     - met: make test took 2014 s on 8 cores; column_post.py tests pass
+     - met: column.toml 1575 s of simulation and 420 s for its fault, sa_core.toml 256 s, on 8 cores; column_post.py tests pass
    * - DR16
      - The wordline stayed on 220 to 400 ps after se, so the low bitline swung
        0.69 to 1.84 V where the amplifier needs a fraction of that.
@@ -167,7 +170,7 @@ function.
        se: the swing fell less than planned.
      - read bench's swing figure, own row read_swing (at most 1.6 V, every
        corner, -40 and 125 C); supply_current row.
-     - met at 1.57 V worst (sf_hot, -40 C), 1.14 to 1.17 V at tt; the swing is cut less than planned, and the 16 um tail's load on se needed a 6 um se driver to hold it there
+     - met at 1.50 V worst (sf_hot, -40 C), 1.10 to 1.15 V at tt; the swing is cut less than planned, and the 16 um tail's load on se needed a 6 um se driver to hold it there
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

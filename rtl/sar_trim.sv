@@ -1,20 +1,22 @@
 // =============================================================================
 // sar_trim.sv: power-up offset search of the sense amplifier
 // =============================================================================
-// After reset the SA is fired once at code 0 (sign), then once for each of the
-// magnitude bits 8, 4, 2, 1 on that sign's side, with the half unit on the
-// opposite side so the search rounds instead of truncating. Each fire is one
-// cycle high and one cycle low (SA reset); dec is sampled on the edge that ends
-// the fire, the code changes on that edge and settles for a whole cycle.
+// After reset the SA's decision is taken once at code 0 (sign), then once for
+// each of the magnitude bits 8, 4, 2, 1 on that sign's side, with the half unit
+// on the opposite side so the search rounds instead of truncating. fire marks
+// the cycle whose decision counts, one cycle high and one low; the column fires
+// the SA from wle in every cycle, as in reads, so the search decides under a
+// read's sense-enable timing. dec is sampled on the edge that ends the fire
+// cycle, the code changes on that edge and settles for a whole cycle.
 //
 //   dec = 1: v(dl) > v(dlb) won at equal inputs, V_os < 0, code goes up (tn)
 //   dec = 0: V_os > 0, code goes down (tp)
 //   code +c: tn = c, tp = 0;  code -c: tp = c, tn = 0
 //
 // Cycles from reset release to done: 1 settle + 5 x 2 decisions = 11.
-// dec comes from a static latch that settles about 1.5 ns after fire rises and
-// holds until the next fire, so it is sampled about 8 ns after it settles and
-// needs no synchroniser.
+// dec comes from a static latch that settles about 1.5 ns after wle rises and
+// holds until the next decision, so it is sampled about 8 ns after it settles
+// and needs no synchroniser.
 
 `timescale 1ns / 1ps
 

@@ -21,7 +21,7 @@ are drawn by a klayout.db script (layout/sa_core.py).
  rs0..rs15 --> wldrv x16 --wl0..wl15--> array: 16 rows x 2 columns of bitcell
                   ^                     + wl_load (15 more columns' gates) per row
  wle --> ctrl --wl_en                          |  bl0 blb0   bl1 blb1
- fire -->  |  --pre_b, eq_b--> precharge x2    |      |        |
+           |  --pre_b, eq_b--> precharge x2    |      |        |
  cal  -->  |  --wr_en---------> colmux (2:1 TG + write driver) <-- csel, din
  we   -->  |  --sae_in--> sae_chain --se--+            | dl, dlb
            |  <---------------------------+            v
@@ -29,77 +29,99 @@ are drawn by a klayout.db script (layout/sa_core.py).
            |                     trim_bias --vbt--^  | out, outb
            |                                 v
            |                        outlatch --> dout --> sar_trim (dec)
- sar_trim (clk, rst_n, dec) --> cal, fire, tp[3:0], tn[3:0], hp, hn, done
+ sar_trim (clk, rst_n, dec) --> cal, tp[3:0], tn[3:0], hp, hn, done
 ```
+
+The amplifier fires from wle in every cycle, calibration included, so the
+search decides under the same sense-enable timing as a read (doc/failures.md,
+section 4: the trim bias sags while se is high, so the trim's effect follows
+se's duty). sar_trim's fire output marks the cycle whose decision it samples;
+the column does not take it.
 
 ## 2. Results
 
-The table below gives every binding row of the last `signoff run
-signoff/column.toml`, made by `make test` in a clean clone on 2026-12-25.
-Every figure of the column comes from the schematic: sa_core is drawn
-(section 6), but its extracted netlist does not yet meet its own rows, so
-column.toml still simulates its schematic. The worst value over the row's
-corners, temperatures and seeds is shown.
+The table below gives every binding row of `signoff run signoff/column.toml`
+as `make test` runs it, in the sign-off run of 2026-12-25 on this machine
+(8 cores). Every row simulates sa_core's extracted netlist (section 6); the
+other blocks are schematics. The worst value over the row's corners,
+temperatures and seeds is shown.
 
-| row | limit | worst, schematic | where | status |
+| row | limit | worst, sa_core extracted | where | status |
 |---|---|---|---|---|
-| access_time | at most 3.0 ns | 1.150 ns | ss_cold, 125 C | met |
-| access_time_stretch | at most 2.2 ns | 1.150 ns | ss_cold, 125 C | met (stretch) |
-| decision_time | at most 600 ps | 473 ps | ss_cold, 125 C | met |
-| offset_sigma | at most 10 mV | 10.84 mV | tt, 30 seeds | open after three attempts |
-| residual_offset | +/-5 mV | +3.86 mV | ff_hot, seed 7 (all 50 inside) | met |
-| trim_span_positive | at least 32 mV | 35.6 mV | ss_cold | met |
-| trim_span_negative | at most -32 mV | -35.6 mV | ss_cold | met |
-| trim_step | at most 4.5 mV | 4.06 mV | fs_hot | met |
+| access_time | at most 3.0 ns | 1.380 ns | ss_cold, 125 C | met |
+| access_time_stretch | at most 2.2 ns | 1.380 ns | ss_cold, 125 C | met (stretch) |
+| decision_time | at most 600 ps | 640.6 ps | ss_cold, 125 C (fs_hot, 125 C 599.8 ps) | open after three attempts |
+| offset_sigma | at most 10 mV | 11.93 mV | tt, 30 seeds | open after three attempts |
+| residual_offset | +/-5 mV | +3.06 mV | ff_hot, seed 5 (all 50 inside) | met |
+| trim_span_positive | at least 32 mV | 35.5 mV | ss_cold | met |
+| trim_span_negative | at most -32 mV | -35.5 mV | ss_cold | met |
+| trim_step | at most 4.5 mV | 4.25 mV | fs_hot | met |
 | pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
 | calibration_cycles | at most 40 | 11 | every corner | met |
-| supply_current | at most 80 uA | 70.7 uA | tt, codes +/-15 | met |
+| supply_current | at most 80 uA | 74.7 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model, model_agreement | | not built | | open |
 | logic_bench, logic_reset, flow rows | | not built | | open |
 
+decision_time is the same figure as the drawn core's decision_time_drawn
+(section 6), open after three recorded attempts (doc/failures.md, section
+4). offset_sigma is
+11.93 mV on the extracted core against 10.84 mV on the schematic with the same
+sizes, after three recorded attempts on the schematic (doc/failures.md).
+
 The project's own rows in signoff/column.toml are met in the same run but
-one: read margin 176 mV (at least 125, fs_hot at 125 C), low bitline swing
-1.57 V (at most 1.6 V, sf_hot at -40 C), pattern_hold 0 bits, decision memory
-0 mV (at most 0.3), and the bit cell's rows at both supply and temperature ends
-of every corner (write trip 0.409 V at fs_hot, 1.62 V; read current 17.4 uA at
-fs_hot; read disturb 354 mV at ff_hot, 1.98 V; precharge recovery 1.10 ns at
-ss_cold). The calibration-to-read term at code 0 (calibration_common_mode, at
-most 1 mV, 5 seeds at every corner) reads up to 3.1 mV at fs_hot and is open.
-The verdict of that run is SIGNOFF OPEN for both configurations, and
-signoff/pending lists every open row with its reason.
+one: read margin 153 mV (at least 125, fs_hot at 125 C), low bitline swing
+1.50 V (at most 1.6 V, sf_hot at -40 C), pattern_hold 0 bits, decision memory
+0.02 mV (at most 0.3), and the bit cell's rows at both supply and temperature
+ends of every corner (write trip 0.409 V at fs_hot, 1.62 V; read current
+17.4 uA at fs_hot; read disturb 354 mV at ff_hot, 1.98 V; precharge recovery
+1.10 ns at ss_cold). The calibration-to-read term at code 0
+(calibration_common_mode, at most 1 mV, 5 seeds at every corner) reads up to
+3.63 mV at sf_hot and is open. signoff/pending lists every open row with
+its reason; with it, the verdict is SIGNOFF OPEN for both configurations.
 
 ### 2.1 Supply current by block
 
 The power bench meters each block through its own supply. The table below
-gives the shares at tt, code 0 (schematic, same run); the total is 70.5 uA
-at code 0 and 70.7 uA at codes +15 and -15. The other fifteen columns are
-present only as wordline load, as the specification defines them: their pass
-devices load every wordline, but they have no bitlines, precharge or current.
-The pair's own unselected column is precharged and swings in every read.
+gives the shares at tt, code 0 (sa_core extracted, same run); the total is
+74.5 uA at code 0 and 74.7 uA at codes +15 and -15. The other fifteen columns
+are present only as wordline load, as the specification defines them: their
+pass devices load every wordline, but they have no bitlines, precharge or
+current. The pair's own unselected column is precharged and swings in every
+read.
 
 | block | current (uA) |
 |---|---|
-| sa_core (amplifier, steered trim units 11.5 uA static) | 26.64 |
-| ctrl | 15.91 |
-| sae_chain | 12.89 |
-| trim_bias (static) | 5.12 |
-| wldrv x16 | 4.27 |
-| precharge x2 | 3.46 |
-| outlatch | 2.26 |
+| sa_core (amplifier, steered trim units static) | 29.19 |
+| ctrl | 15.29 |
+| sae_chain | 14.74 |
+| trim_bias (static) | 5.32 |
+| wldrv x16 | 4.26 |
+| precharge x2 | 3.48 |
+| outlatch | 2.25 |
 | array, colmux | below 0.001 |
-| total | 70.54 |
+| total | 74.53 |
 
 ### 2.2 Residual offset
 
 The trim bench bisects the offset left at the chosen code twice: at vdd -
 50 mV, as in a read (residual_mv, the row's figure), and at vdd, where the
 search decided. Their difference, the calibration-to-read term at the chosen
-code (trim.cm_mv), stays within -1.4 to +1.1 mV at every corner over the 50
+code (trim.cm_mv), stays within -1.9 to +1.8 mV at every corner over the 50
 seeds of the same run; the rest is rounding and the difference between the
 floating, equalized inputs of calibration and driven ones. The largest step
-between adjacent codes runs from 2.4 mV at ss_cold to 4.1 mV at fs_hot (dac
-bench, codes held from the operating point as sar_trim holds them).
+between adjacent codes runs from 2.4 mV at ss_cold to 4.25 mV at fs_hot (dac
+bench, codes held from the operating point as sar_trim holds them). The half
+units shift the offset by 1.3 to 2.3 mV at tt, ss_cold and fs_hot but by less
+than 0.4 mV at ff_hot and sf_hot, where the search then truncates instead of
+rounding (steps 2.8 and 3.0 mV there).
+
+The search decides on the same sense-enable timing as back-to-back reads.
+The trim bias sags while se is high, so reads at another rate see the trim
+at another strength: in a copy of the trim deck at ff_hot (one seed, code
+-6), se high 5 of every 20 ns moved the flip point by +2.7 mV against se in
+every cycle (doc/failures.md, section 4). No bench measures it at other codes
+and corners.
 
 ## 3. Interface
 
@@ -112,7 +134,7 @@ The top level `column` (ip/column.spice) has the ports below, in SPICE order.
 | wle | in | wordline enable, high for the first half of each 10 ns cycle |
 | csel | in | column select: 0 reads or writes column 0 |
 | we, din | in | write enable and write data |
-| cal, fire | in | from sar_trim: calibration in progress, amplifier fire request |
+| cal | in | from sar_trim: calibration in progress |
 | tp3..tp0, tn3..tn0 | in | trim code from sar_trim: code +c sets tn = c, code -c sets tp = c |
 | hp, hn | in | half-unit trim cells, used only during the search |
 | dout | out | read data, held until the next read |
@@ -124,6 +146,7 @@ The timing rules of the inputs are given in the following table.
 | rs, csel, we, din stable before wle rises (setup) | 0.5 ns |
 | rs, csel, we, din stable after wle falls (hold) | 0.5 ns |
 | clock of sar_trim | 100 MHz, in phase with wle |
+| wle during calibration | clocking, high for the first half of each cycle: the search decides on it |
 | reads allowed | after sar_trim's done rises |
 
 The hold time is needed because the wordline and the write driver stay on for
@@ -148,9 +171,10 @@ The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
-and calls `make test`, which took 2014 s (34 minutes) on 8 cores in the
-clean-clone run of 2026-12-25: tests 128 s, column.toml 1306 s of simulation
-and 323 s for its fault, sa_core.toml 230 s and 13 s for its fault.
+and calls `make test`, and prints its own time at the end. In the sign-off
+run of section 2 (8 cores), column.toml took 1575 s of simulation and 420 s
+for its fault, sa_core.toml 242 s and 14 s for its fault; the tests take
+about two minutes.
 
 ## 5. Verification
 
@@ -158,19 +182,20 @@ Every bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners its rows name. Post scripts (`*_post.py`) measure from the waveforms
 that a deck writes; the measurement code and the decks' own bisections are
 tested in tests/ around stand-ins with known answers. The last column gives
-each bench's runs and its summed ngspice time in the clean-clone run, read
-from the run folders that sign-off left.
+each bench's runs and its summed ngspice time in the sign-off run of section
+2, read from the run folders that sign-off left; sa_core is extracted in
+every bench.
 
 | bench | what it simulates | figures | runs, time |
 |---|---|---|---|
-| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 3160 s |
-| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 195 s |
-| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 1986 s |
-| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 460 s |
-| dac | sa_core, V_os at all 31 codes and each half unit, in read and in calibration conditions | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, cm_worst_mv | 5, 1456 s |
-| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv | 10, 993 s |
-| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 370 s |
-| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 220 s |
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 3717 s |
+| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 220 s |
+| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 2268 s |
+| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 640 s |
+| dac | sa_core, V_os at all 31 codes and each half unit, in read and in calibration conditions | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, cm_worst_mv | 5, 2027 s |
+| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv | 10, 1164 s |
+| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 440 s |
+| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 259 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_diff_ff, csa_diff_ff, cm_diff_ff | 5 |
 | budget | outside CI: each device's weight at the input, by a 10 mV threshold shift, and its Pelgrom sigma | sigma a matched group | - |
 
@@ -187,13 +212,13 @@ doc/failures.md).
 There is no feedback amplifier and no self-biased block: trim_bias is a chain
 of a long input-device replica and a threshold across a poly resistor into one
 mirror, with no loop, so no stability or start-up row applies. It stays a
-schematic; its static current is 5.1 uA (power bench, tt, schematic, in the
-clean-clone run of section 2).
+schematic; its static current is 5.3 uA (power bench, tt, in the run of
+section 2).
 
-Two faults are planted as patches in tests/faults/. In the clean-clone run of
-section 2, the trim bias's mirror input with one half missing was caught by
-trim_step (6.88 mV at fs_hot, schematic), and one internal-node wire of the
-drawn core 3 um longer on one side by systematic_offset_drawn (7.53 mV,
+Two faults are planted as patches in tests/faults/. In the run of section 2,
+the trim bias's mirror input with one half missing was caught by trim_step
+(6.88 mV at tt, sa_core extracted), and one internal-node wire of the drawn
+core 3 um longer on one side by systematic_offset_drawn (7.34 mV,
 extracted). The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
 which cut its short-circuit current, made the reset edge 401 ps against 379 ps
@@ -211,33 +236,33 @@ output buffers) from the kit's layers in two halves mirrored about a vertical
 centre line: the input pair as a two-row cross-quad with dummies, each latch
 pair interdigitated, the trim units of both sides mirrored with each bit's
 units spread and dummies at the row ends, and x/xb, sa/sab and ma/mb in
-shielded bands that are their own mirror images. The schematic's wire-load
-capacitors are left out of the copy that LVS compares. A picture is in
+shielded bands that are their own mirror images. ip/sa_core.spice carries no
+wire-load estimates: every bench of both configurations simulates the
+extracted netlist, which carries the wiring. A picture is in
 doc/sa_core_layout.png.
 
-The table below gives signoff/sa_core.toml's results in the same clean-clone
-run, all from the extracted layout.
+The table below gives signoff/sa_core.toml's results in the sign-off run of
+section 2, all from the extracted layout.
 
 | item | limit | extracted | status |
 |---|---|---|---|
 | size | | 47.6 x 28.8 um (1369 um^2) | |
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 | met |
 | LVS | match | matched | met |
-| systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | -0.78 mV | met |
-| C(x) - C(xb), C(sa) - C(sab), C(ma) - C(mb) | | -0.0002, -0.0009, -0.008 fF | printed |
-| decision_time_drawn | at most 600 ps | 630 ps (ss_cold, 125 C); 581 ps or less elsewhere | open after three attempts |
+| systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | -0.84 mV | met |
+| C(x) - C(xb), C(sa) - C(sab), C(ma) - C(mb) | | -0.0002, -0.0009, -0.0067 fF | printed |
+| decision_time_drawn | at most 600 ps | 640.6 ps (ss_cold, 125 C); 599.8 ps at fs_hot, 125 C; 510 ps or less elsewhere | open after three attempts |
 
-The extracted wiring is 4.9 fF on x, 5.6 fF on sa and 8.6 fF on the trim
-summing node ma, against the 0.5 to 1 fF that the schematic estimates. A
-16 um tail, a 1 um pmos latch and a 1.6 um first output buffer took the
+The extracted wiring is 5.0 fF on x, 5.6 fF on sa and 8.9 fF on the trim
+summing node ma, against the 0.5 to 1 fF that the first schematic estimated.
+A 16 um tail, a 1 um pmos latch and a 1.6 um first output buffer took the
 decision at ss_cold, 125 C from 688 to 630 ps; the rest is the wiring. On the
-extracted core the trim's offset per unit current also rises more with heat
-than on the schematic (code +15: 34 mV at ss_cold, -40 C, 69 mV at fs_hot,
-125 C), more than trim_span and trim_step leave room for with the present
-trim_bias. A re-weighted bias with a 2 um evaluation feed met the dac rows on
-the extracted core, but the whole-column search at ff_hot then missed
-residual_offset, so column.toml keeps sa_core's schematic (signoff/pending,
-column_extracted_core; doc/failures.md, section 4).
+drawn core the trim's offset per unit current rises more with heat than on
+the schematic, so the evaluation feeds are 2 um and trim_bias leans on its
+input-replica leg, which falls with heat (with both, the decision at
+ss_cold, 125 C went from 630 to 640.6 ps): the dac
+rows are met with spans of 35.5 to 61.6 mV and steps of at most 4.25 mV
+(doc/failures.md, section 4).
 
 ## 7. Layout of the repository
 

@@ -234,8 +234,7 @@ ff_hot: bit 0 moved the offset by 1.1 mV and the step from code 7 to 8 was
 15.6 mV. The likely cause, not separated by a run: each bit's node then
 carries one pair of steering drains whatever its unit count, and at ff_hot
 that charge cancels most of one unit's current. The pair a unit was
-restored. The row stays open at 630 ps; the column keeps the schematic
-(signoff/pending).
+restored. The row stays open at 630 ps (signoff/pending).
 
 **Crossing bands unbalanced** (first cut, caps and offset benches, tt):
 C(sa) - C(sab) +0.25 fF and C(ma) - C(mb) -0.52 fF, then -2.34 mV of
@@ -270,34 +269,42 @@ measure, whose marker is -1. The check now takes levels above -0.5 V.
 benches, extracted, codes held). Code +15 moved the offset by 34 mV at
 ss_cold, -40 C and by 69 mV at fs_hot, 125 C: a ratio of 2.0, where the
 specification's span (at least 32 mV) and step (at most 4.5 mV over fifteen
-steps) leave about 2.1 with nothing for the step's own spread. The bias
-current barely changed between the two (294 and 354 nA a unit); the offset
-per unit current did, by 1.7 times. Removing ma's extracted wiring brought
-the ratio to 1.6: the 8.6 fF on the summing node, behind a 1 um evaluation
-feed, lets less of the trim current reach x the colder and slower the
-corner. Tried: the evaluation feed in two fingers of 1 um (ratio 1.8; with
-the codes held, 3 um at fs_hot and 2 um at ff_hot, both 125 C, kept the
-trim's sign: the reversal noted in section 2 was measured with unsettled
-codes), and trim_bias re-weighted toward its input-replica leg, which falls
-by about 40% from -40 to 125 C (resistor leg 16 x 84 um, replica 3 x 7 um,
-mirror 1:2.8). Extracted, the dac bench then gave spans of 35.5 mV
-(ss_cold) to 61.6 mV (fs_hot) and steps of 2.1 to 4.25 mV at all five
-corners, but the whole-column search failed at ff_hot (next note), so
-neither change was kept: the column keeps sa_core's schematic with the
-1 um feed and the bias matched to it (signoff/pending, column_extracted_core).
+steps) leave about 2.1 with nothing for the step's own spread; the dac bench
+gave a largest step of 4.81 mV at fs_hot. The bias current barely changed
+between the two (294 and 354 nA a unit); the offset per unit current did, by
+1.7 times. Removing ma's extracted wiring brought the ratio to 1.6: the
+8.6 fF on the summing node, behind a 1 um evaluation feed, lets less of the
+trim current reach x the colder and slower the corner. Fix: the evaluation
+feed is 2 um, and trim_bias leans on its input-replica leg, which falls by
+about 40% from -40 to 125 C (resistor leg 16 x 84 um, replica 3 x 7 um,
+mirror 1:2.8). Extracted, the dac bench then gives spans of 35.5 mV (ss_cold)
+to 61.6 mV (fs_hot) and steps of 2.4 to 4.25 mV.
 
-**Whole-column search at ff_hot left +6.65 mV** (trim bench, ff_hot, 10
-seeds, sa_core extracted, the re-weighted bias and 2 um feed above): 2 of
-10 seeds outside +/-5 mV, all three seeds with negative codes stopped short
-(+4.9 to +6.7 mV in the read bisection, +5.9 to +6.9 mV in the one at vdd).
-In one of them the search saw V_os < 0 at code -4, where the bisection at
-code -2 and the dac bench's steps put the offset at about +2.7 mV; a run that saved more vectors took a
-different code (-1, +3.6 mV), so the search's decisions were marginal. At
-each decision the floating data lines jumped by 7 to 45 mV (dl - dlb), the
-sign following the decision, where the bisections drive them through
-500 ohm. The likely cause, not separated by a run: kickback onto the
-floating inputs in calibration shifts the search's flip point by a
-seed-dependent few millivolts on the drawn core. Not mended.
+**Whole-column search at ff_hot left up to +8.3 mV** (trim bench, ff_hot, 10
+seeds, sa_core extracted): +6.65 mV with the fix above (2 of 10 seeds
+outside +/-5 mV), +8.31 mV with the 1 um feed and the old bias; the residual's
+spread (sigma 3.6 mV, 1 um feed) was about twice the schematic's (1.9 mV). First taken
+for kickback onto the floating data lines; a dl-dlb equalizer in the mux,
+on through every calibration decision, left it as it was (-6.53 to
++4.64 mV). Cause, found with a copy of the trim deck that holds the code
+from sources and bisects at ff_hot, seed 4, code -6: the flip point in
+search-like cycles (cal high, se held through sar_trim's fire cycle and the
+next wle, 15 ns of every 20) was -1.22 mV, in read-like cycles at the same
+common mode (5 of every 10 ns) 5.65 mV, and with se 5 ns of every 20 ns
+8.37 mV; cal alone moved it by 0.7 mV. In the search the trim bias vbt sagged
+by about 60 mV while se was high and recovered in precharge, so the unit
+current at a decision, and the trim's effect, follows se's duty. The likely
+path, not separated by a run: ma/mb fall with x/xb after each decision and
+couple into vbt through the units' drains and the straps' wiring. A five times larger lift capacitor on vbt cut the difference from
+6.9 to 2.6 mV. Fix: ctrl fires the amplifier from wle alone, in every cycle,
+calibration included, so the search decides under a read's timing; sar_trim's
+fire only marks the cycle whose decision counts. With it the residual at
+ff_hot is -1.85 to +3.86 mV (10 seeds) and at every other corner within
+-3.60 to +2.71 mV (trim bench, extracted, fire tied off in a copy of ctrl).
+Reads at another rate than back-to-back still see the trim bias at another
+level: in the same deck, se for 5 of every 20 ns moved the flip point by
++2.7 mV against reads in every cycle (code -6). No bench measures it at
+other codes and corners.
 
 **Half units do little at ff_hot and sf_hot** (dac bench): the half unit
 moves the offset by 0.8 mV at ff_hot where half a step is 1.4 to 1.8 mV
@@ -321,6 +328,13 @@ schematic's spans read low (34.5 mV at ss_cold against 37.3 mV with the code
 held) and the extracted core's, with more capacitance on those nodes, shrank
 and changed sign at ss_cold. The code lines are now DC sources, set before
 each transient's operating point.
+
+**A run folder rerun by hand took another code** (trim bench, ff_hot,
+seed 4, extracted core). ngspice started in the run folder without
+sign-off's start-up file (SPICE_USERINIT_DIR, with `set ngbehavior=hsa`)
+gave other figures, the cause not separated: code +1 and 1.49 mV against sign-off's
+code -5 and 8.31 mV. Reruns by hand now point SPICE_USERINIT_DIR at the run's spice
+folder and reproduce sign-off's figures.
 
 **Read bench took 75 s a corner.** A 2 ps print step also caps ngspice's time
 step. With 20 ps the adaptive step does the work, the figures move by 2 ps and
