@@ -1,0 +1,234 @@
+# ==============================================================================
+# test_model.py: the model bench's parsing, parameters and figures
+# ==============================================================================
+"""Around stand-in logs with known answers (tests/cases/model_*.txt): the
+dac tables, the block figures, the parameter file, the model's search and
+access time in Icarus, and the agreement figure. A garbled or missing table
+or figure must fail."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+import deckrun
+
+ROOT = deckrun.ROOT
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+TSA = ("tsa_50_ps", "tsa_100_ps", "tsa_200_ps")
+LOGIC = ("wle_se_ps", "wle_wl_en_ps", "latch_set_ps", "latch_reset_ps")
+
+
+def case(name):
+    return (CASES / f"model_{name}.txt").read_text()
+
+
+def standin_params():
+    return model.parameters(model.dac_tables(case("dac_log")),
+                            model.figures(case("tsa_log"), TSA, "tsa"),
+                            model.figures(case("logic_log"), LOGIC, "logic"),
+                            model.figures(case("cell_log"), model.CELL_FIGURES, "cell"))
+
+
+# ---- dac tables ---------------------------------------------------------------
+
+def test_tables_give_shifts_from_code_zero():
+    params = standin_params()
+    assert params["vos_read_mv[5]"] == pytest.approx(15.0)
+    assert params["vos_read_mv[-15]"] == pytest.approx(-45.0)
+    assert params["vos_cal_mv[-3]"] == pytest.approx(-7.5)
+    assert params["vos_cal_mv[0]"] == pytest.approx(0.0)
+    assert params["vos_read_mv[0]"] == pytest.approx(0.0)
+
+
+def test_half_units_come_from_the_calibration_table():
+    # the read table's half units are -1.4 and +1.6 mV: a swap would show
+    params = standin_params()
+    assert params["half_p_mv"] == pytest.approx(-1.2)
+    assert params["half_n_mv"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("dac cal entry 7 code -8 hp 0 hn 0 vos_mv -18\n", ""),
+    lambda t: t.replace("dac read entry 32 code 0 hp 0 hn 1 vos_mv 2.6\n", ""),
+    lambda t: t.replace("vos_mv -18\n", "vos_mv -1.8.0\n"),
+    lambda t: t.replace("vos_mv -18\n", "vos_mv nan\n"),
+    lambda t: t.replace("entry 7 code -8", "entry 7 code 8"),
+    lambda t: t.replace("dac cal entry 7 code -8 hp 0 hn 0", "dac cal entry 7 code -8 hp 0"),
+    lambda t: t + "dac read entry 4 code -11 hp 0 hn 0 vos_mv -32\n",
+    lambda t: "\n".join(line for line in t.splitlines() if "dac cal" not in line),
+])
+def test_garbled_or_missing_table_fails(edit):
+    text = case("dac_log")
+    garbled = edit(text)
+    assert garbled != text
+    with pytest.raises(model.BenchError):
+        model.dac_tables(garbled)
+
+
+# ---- block figures --------------------------------------------------------------
+
+def test_timing_parameters():
+    params = standin_params()
+    assert params["t_wle_se_ns"] == pytest.approx(0.450)
+    assert params["t_wle_wl_ns"] == pytest.approx(0.225)   # wl_en 125 + wordline 100
+    assert params["t_latch_ns"] == pytest.approx(0.100)    # the slower of set and reset
+    assert params["t_sa_50_ns"] == pytest.approx(0.400)
+    assert params["t_sa_200_ns"] == pytest.approx(0.250)
+    assert params["c_bl_ff"] == pytest.approx(30.0)
+    assert params["i_cell_ua"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("name, edit", [
+    ("tsa_log", lambda t: t.replace("tsa_100_ps = 300\n", "")),
+    ("tsa_log", lambda t: t.replace("tsa_100_ps = 300", "tsa_100_ps = 3OO")),
+    ("tsa_log", lambda t: t + "tsa_50_ps = 410\n"),
+    ("logic_log", lambda t: t.replace("latch_set_ps = 100\n", "error: a delay measure failed\n")),
+    ("cell_log", lambda t: t.replace("cbl_ff = 30", "cbl_ff = inf")),
+])
+def test_garbled_or_missing_figure_fails(name, edit):
+    text = case(name)
+    garbled = edit(text)
+    assert garbled != text
+    names = {"tsa_log": TSA, "logic_log": LOGIC, "cell_log": model.CELL_FIGURES}[name]
+    with pytest.raises(model.BenchError):
+        model.figures(garbled, names, name)
+
+
+def test_se_before_the_wordline_fails():
+    tables = model.dac_tables(case("dac_log"))
+    logic = model.figures(case("logic_log"), LOGIC, "logic")
+    logic["wle_se_ps"] = 200.0
+    with pytest.raises(model.BenchError):
+        model.parameters(tables, model.figures(case("tsa_log"), TSA, "tsa"), logic,
+                         model.figures(case("cell_log"), model.CELL_FIGURES, "cell"))
+
+
+def test_error_line_or_exit_code_fails_a_deck():
+    model.check_run("cell", 0, case("cell_log"))
+    with pytest.raises(model.BenchError):
+        model.check_run("cell", 1, case("cell_log"))
+    with pytest.raises(model.BenchError):
+        model.check_run("dac", 0, "dac: error: no full out decision 2 mV above the offset, entry 3")
+    with pytest.raises(model.BenchError):
+        model.check_run("logic", 0, "Error: no such vector wle_se")
+
+
+# ---- transistor access and agreement ---------------------------------------------
+
+def test_read_access_is_the_slowest_read():
+    assert model.read_access(case("read_post")) == pytest.approx(0.75)
+
+
+def test_read_access_needs_four_reads():
+    text = case("read_post").replace("access_ns = 0.7500\n", "")
+    with pytest.raises(model.BenchError):
+        model.read_access(text)
+
+
+@pytest.mark.parametrize("model_ns, transistor_ns, expected", [
+    (0.675, 0.75, 10.0), (0.825, 0.75, 10.0), (0.375, 0.75, 50.0), (1.5, 0.75, 100.0)])
+def test_error_pct(model_ns, transistor_ns, expected):
+    assert model.error_pct(model_ns, transistor_ns) == pytest.approx(expected)
+
+
+# ---- the model in Icarus ---------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    if not shutil.which("iverilog"):
+        pytest.skip("Icarus Verilog is not installed")
+    work = tmp_path_factory.mktemp("model")
+    model.write_params(standin_params(), work / "params.txt")
+    return model.run_model(work, work / "params.txt")
+
+
+def test_model_access_time(model_run):
+    # t(wle to se) - t(wle to wl) = 0.225 ns; dV = 10 uA x 0.225 ns / 30 fF =
+    # 75 mV, halfway from 50 to 100 mV: t_sa = 0.35 ns; t_latch 0.1 ns
+    cycles, residual, access = model.model_results(model_run)
+    assert "dv_se_mv 75.000" in model_run
+    assert access == pytest.approx(0.675, abs=1e-4)
+
+
+def test_model_search_codes(model_run):
+    # calibration table 2.5 mV a code: the code nearest -V_sys / 2.5, within
+    # +/-15; the residual on the read table (3 mV a code)
+    lines = [line.split() for line in model_run.splitlines() if line.startswith("search")]
+    codes = [int(fields[6]) for fields in lines]
+    assert codes == [15, 7, 2, 0, -1, -4, -10, -15]
+    residuals = [float(fields[8]) for fields in lines]
+    assert residuals[1] == pytest.approx(-18.4 + 3.0 * 7)
+    cycles, residual, access = model.model_results(model_run)
+    assert cycles == 11
+    assert residual == pytest.approx(8.0)    # -37 + 45 at code +15
+
+
+def test_model_results_need_search_and_access_lines():
+    text = ("search offset_mv -6.3 cycles 11 code 2 residual_mv -0.3\n"
+            "access dv_se_mv 75.000 access_ns 0.6750\n")
+    assert model.model_results(text) == (11, pytest.approx(0.3), pytest.approx(0.675))
+    with pytest.raises(model.BenchError):
+        model.model_results(text.splitlines()[0])
+    with pytest.raises(model.BenchError):
+        model.model_results(text.splitlines()[1])
+
+
+def test_model_rejects_a_partial_table(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.skip("Icarus Verilog is not installed")
+    params = standin_params()
+    del params["vos_cal_mv[4]"]
+    model.write_params(params, tmp_path / "params.txt")
+    with pytest.raises(model.BenchError):
+        model.run_model(tmp_path, tmp_path / "params.txt")
+
+
+# ---- composing a deck ------------------------------------------------------------
+
+def test_compose_drops_listed_cells_and_sets_params(tmp_path):
+    text = model.compose(ROOT / "benches/model_tsa.sp", "/h.spice", "/n.spice",
+                         {"sa_core", "trim_bias", "outlatch"}, {"cdata": "23.6f"})
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    assert ".param cdata = 23.6f" in text and "24f" not in text
+    read = model.compose(ROOT / "benches/read.sp", "/h.spice", "/n.spice",
+                         {"bitcell", "colmux", "sa_core"})
+    assert "$ROOT" not in read
+    assert ".subckt array" in read and ".subckt column " in read
+    with pytest.raises(model.BenchError):
+        model.compose(ROOT / "benches/read.sp", "/h", "/n", set(), {"cdata": "1f"})
+
+
+# ---- the t_sa deck around a stand-in ---------------------------------------------
+
+# sa_standin_pos.spice: offset 7.3 mV; the losing output falls through 1 kohm
+# into 150 fF plus the deck's 2 fF wire, 105.4 ps from se at 50% to 50%
+TAU_SLOW = 1e3 * 152e-15 * 0.6931 * 1e12
+
+
+def tsa_deck(standin):
+    return deckrun.run(ROOT / "benches" / "model_tsa.sp",
+                       cells=[CASES / f"sa_standin_{standin}.spice",
+                              CASES / "sa_standin_outlatch.spice",
+                              CASES / "sa_standin_bias.spice"],
+                       models=False, timeout=300)
+
+
+def test_tsa_deck_times_the_slower_side():
+    code, figures, log = tsa_deck("pos")
+    assert code == 0, log[-2000:]
+    assert "model_tsa vos_mv 7.2" in log
+    for name in TSA:
+        assert figures[name] == pytest.approx(TAU_SLOW, abs=1.0)
+
+
+@pytest.mark.parametrize("standin", ["dead", "swapped"])
+def test_tsa_deck_fails_without_decision(standin):
+    code, figures, log = tsa_deck(standin)
+    assert code != 0
+    assert not set(TSA) & set(figures)
