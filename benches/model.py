@@ -18,18 +18,20 @@ $SIGNOFF_DIR, two at a time:
 
 It writes model_params.txt, runs sar_trim with the model in Icarus
 (model/model_top.sv) over fixed untrimmed offsets, and prints the model's
-figures: cal_cycles (the longest search), access_ns (the model's access
-time), read_access_ns (the slowest of the read bench's four reads),
-access_error_pct (|model - transistors| / transistors) and residual_mv (the
-largest residual on the read table). A failed deck, a missing or garbled
-figure or a failed model run prints no figure and exits 1."""
+figures: cal_cycles (the longest search), residual_mv (the largest residual
+on the read table) and access_ns (the model's access time); beside them the
+transistors' transistor_access_ns (the slowest of the read bench's four
+reads) and access_error_pct (|model - transistors| / transistors). A failed
+deck, a missing or garbled figure or a failed model run prints no figure and
+exits 1."""
 
 import math
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -230,20 +232,51 @@ def netlist_cells(netlist):
             if line.lower().startswith(".subckt")}
 
 
-def run_deck(name, work, header, netlist, cells, params=None):
-    """Runs one deck in work/name; returns its log, BenchError on failure."""
-    folder = work / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(ROOT / DECKS[name], header, netlist, cells, params))
-    try:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=DECK_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: no end after {DECK_TIMEOUT_S} s") from None
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    check_run(name, proc.returncode, log)
-    return log
+class Decks:
+    """Runs decks, each in its own folder under work; the first failure
+    stops the others, so a failed bench ends without waiting for the dac."""
+
+    def __init__(self, work, header, netlist):
+        self.work, self.header, self.netlist = work, header, netlist
+        self.cells = netlist_cells(netlist)
+        self.running = {}
+        self.failed = threading.Event()
+
+    def run(self, name, params=None):
+        """Runs one deck; returns its log, BenchError on failure."""
+        folder = self.work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(
+            compose(ROOT / DECKS[name], self.header, self.netlist, self.cells, params))
+        if self.failed.is_set():
+            raise BenchError(f"{name}: not run after a failure")
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.running[name] = proc
+        if self.failed.is_set():
+            proc.terminate()
+        try:
+            log, _ = proc.communicate(timeout=DECK_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            proc.communicate()
+            self.stop()
+            raise BenchError(f"{name}: no end after {DECK_TIMEOUT_S} s") from None
+        finally:
+            self.running.pop(name, None)
+        (folder / "run.log").write_text(log)
+        try:
+            check_run(name, proc.returncode, log)
+        except BenchError:
+            self.stop()
+            raise
+        return log
+
+    def stop(self):
+        """Ends the decks still running (only those this bench started)."""
+        self.failed.set()
+        for proc in list(self.running.values()):
+            proc.terminate()
 
 
 def check_run(name, returncode, log):
@@ -275,21 +308,26 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    cells = netlist_cells(netlist)
+    decks = Decks(work, header, netlist)
 
     def cell_then_tsa():
-        log = run_deck("cell", work, header, netlist, cells)
+        log = decks.run("cell")
         cbl = figures(log, CELL_FIGURES, "cell")["cbl_ff"]
-        return log, run_deck("tsa", work, header, netlist, cells, {"cdata": f"{cbl:.4g}f"})
+        return log, decks.run("tsa", {"cdata": f"{cbl:.4g}f"})
 
     # the dac deck, the longest, runs beside all the others
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        dac = pool.submit(run_deck, "dac", work, header, netlist, cells)
-        cell_tsa = pool.submit(cell_then_tsa)
-        read = pool.submit(run_deck, "read", work, header, netlist, cells)
-        logic = pool.submit(run_deck, "logic", work, header, netlist, cells)
-        logs = {"dac": dac.result(), "read": read.result(), "logic": logic.result()}
-        logs["cell"], logs["tsa"] = cell_tsa.result()
+        jobs = {"dac": pool.submit(decks.run, "dac"),
+                "cell_tsa": pool.submit(cell_then_tsa),
+                "read": pool.submit(decks.run, "read"),
+                "logic": pool.submit(decks.run, "logic")}
+        wait(jobs.values(), return_when=FIRST_EXCEPTION)
+        for job in jobs.values():
+            if job.done() and job.exception():
+                decks.stop()
+                raise job.exception()
+        logs = {name: job.result() for name, job in jobs.items() if name != "cell_tsa"}
+        logs["cell"], logs["tsa"] = jobs["cell_tsa"].result()
 
     post = subprocess.run([sys.executable, str(ROOT / "benches/read_post.py"), str(work / "read")],
                           capture_output=True, text=True)
@@ -311,7 +349,7 @@ def main():
     print(f"cal_cycles = {cycles}")
     print(f"residual_mv = {residual:.3f}")
     print(f"access_ns = {model_ns:.4f}")
-    print(f"read_access_ns = {transistor_ns:.4f}")
+    print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"access_error_pct = {error_pct(model_ns, transistor_ns):.2f}")
     return 0
 

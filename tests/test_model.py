@@ -8,6 +8,8 @@ or figure must fail."""
 
 import shutil
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -232,3 +234,25 @@ def test_tsa_deck_fails_without_decision(standin):
     code, figures, log = tsa_deck(standin)
     assert code != 0
     assert not set(TSA) & set(figures)
+
+
+# ---- a failed deck ends the bench -------------------------------------------------
+
+def test_a_failed_deck_stops_the_others(tmp_path, monkeypatch):
+    (tmp_path / "slow.sp").write_text(
+        "slow\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1p 100u 0 1p\n.endc\n.end\n")
+    (tmp_path / "fail.sp").write_text(
+        "fail\n.control\necho \"fail: error: stand-in failure\"\nquit 1\n.endc\n.end\n")
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    monkeypatch.setattr(model, "DECKS", {"slow": tmp_path / "slow.sp",
+                                         "fail": tmp_path / "fail.sp"})
+    decks = model.Decks(tmp_path, tmp_path / "empty.spice", tmp_path / "empty.spice")
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        slow = pool.submit(decks.run, "slow")
+        time.sleep(0.5)
+        with pytest.raises(model.BenchError):
+            decks.run("fail")
+        with pytest.raises(model.BenchError):
+            slow.result(timeout=60)
+    assert time.monotonic() - start < 30
