@@ -20,11 +20,11 @@ xnw   web  we   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * ---- sae_n = !wle -------------------------------------------------------------
 * The amplifier fires from wle in every cycle, calibration included, so that
 * the search decides under a read's se timing: the trim bias vbt sags while
-* se is high (the units' drains follow ma/mb down) and recovers in precharge,
-* so the trim's effect depends on se's duty. With se held through sar_trim's
-* whole fire cycle (wle | fire, 15 of 20 ns), the search saw the offset up to
-* 7 mV away from where 50% reads see it (ff_hot, drawn core).
-xpo1  saen wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08  $ as the former stack of 2 x 1.5 um
+* se is high and recovers in precharge, so the trim's effect follows se's
+* duty. With se held through sar_trim's whole fire cycle (wle | fire, 15 of
+* 20 ns), the search saw the offset 6.9 mV away from where reads in every
+* cycle see it (ff_hot, drawn core, one seed at code -6).
+xpo1  saen wle  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08  $ wle fall: the reset edge, not timed by a read
 xno1  saen wle  vss  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ fast wle rise
 
 * ---- sae_in = !sae_n (to sae_chain and eq_b gate) ----------------------------
