@@ -65,9 +65,9 @@ temperatures and seeds is shown.
 
 decision_time is the same figure as the drawn core's decision_time_drawn
 (section 6), open after three recorded attempts (doc/failures.md, section
-4). offset_sigma is
-11.93 mV on the extracted core against 10.84 mV on the schematic with the same
-sizes, after three recorded attempts on the schematic (doc/failures.md).
+4). offset_sigma is 11.93 mV on the extracted core with 2 um evaluation
+feeds, against 10.84 mV on the schematic with 1 um feeds after three
+recorded attempts there (doc/failures.md).
 
 The project's own rows in signoff/column.toml are met in the same run but
 one: read margin 153 mV (at least 125, fs_hot at 125 C), low bitline swing
