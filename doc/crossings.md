@@ -8,10 +8,8 @@ more at the crossings that the specification's ranges allow, outside CI, with
 
 which runs `signoff sim benches/crossings.toml cell dac decide read --corner C`
 for each corner C below and writes build/crossings/record.txt. Every figure
-here comes from the schematic (sa_core not extracted), nominal devices, from
-the run of that target on commit 35c5303, in which the dac and decide decks
-hold the trim code from the operating point. The bit cell's rows read as in
-the record before it.
+here comes from sa_core's extracted netlist with the other blocks as
+schematics, nominal devices, from the run of that target on commit bad6c84.
 
 ## 1. Corners
 
@@ -37,19 +35,23 @@ bench's cases. No bench failed and no block stopped working.
 | cell read disturb (mV) | at most 450 | 166 | 270 | 166 | 354 |
 | cell wordline rise (ps) | at most 200 | 132 | 110 | 132 | 87 |
 | cell precharge recovery (ps) | at most 2500 | 1103 | 626 | 1103 | 536 |
-| dac span positive (mV) | at least 32 | 37.25 | 46.81 | 39.50 | 42.50 |
-| dac span negative (mV) | at most -32 | -37.31 | -46.88 | -39.56 | -42.56 |
-| dac step, largest (mV) | at most 4.5 | 2.50 | 3.19 | 2.69 | 3.25 |
-| dac calibration-to-read, largest (mV) | own budget 1 | 0.62 | 4.44 | 0.62 | 6.94 |
-| decide decision time (ps) | at most 600 | 360.9 | 368.7 | 360.8 | 296.9 |
-| decide memory (mV) | at most 0.3 | 0 | 0 | 0 | 0 |
-| read access time (ns) | at most 3.0 | 0.923 | 0.866 | 0.922 | 0.676 |
-| read margin (mV) | at least 125 | 244.8 | 346.1 | 244.8 | 434.2 |
-| read low bitline swing (mV) | at most 1600 | 1094 | 1083 | 1094 | 1357 |
+| dac span positive (mV) | at least 32 | 36.13 | 44.31 | 37.00 | 35.56 |
+| dac span negative (mV) | at most -32 | -36.13 | -44.38 | -37.00 | -35.50 |
+| dac step, largest (mV) | at most 4.5 | 2.44 | 3.13 | 2.50 | 2.69 |
+| dac calibration-to-read, largest (mV) | own budget 1 | 0.38 | 5.06 | 0.38 | 8.13 |
+| decide decision time (ps) | at most 600 | 509.3 | 493.8 | 509.3 | 398.6 |
+| decide memory (mV) | at most 0.3 | 0.02 | 0 | 0.02 | 0 |
+| read access time (ns) | at most 3.0 | 1.093 | 1.024 | 1.093 | 0.793 |
+| read margin (mV) | at least 125 | 211.0 | 266.8 | 211.0 | 328.9 |
+| read low bitline swing (mV) | at most 1600 | 1068 | 1002 | 1068 | 1253 |
 
 The trim span falls as the resistors rise, since the trim bias's resistor leg
-sets part of the unit current: at slow and cold it is 39.50 mV with low
-resistors, 37.25 mV with typical ones and 35.6 mV with the high ones of the
-ss_cold sign-off corner (dac bench, schematic), so that corner stays the
-narrowest. The calibration-to-read term misses its own 1 mV budget at the
-fast crossings, as it does at the sign-off corners (signoff/pending).
+sets part of the unit current: at slow and cold it is 37.00 mV with low
+resistors, 36.13 mV with typical ones and 35.5 mV with the high ones of the
+ss_cold sign-off corner, and at fast and hot 35.56 mV with high resistors
+against 37.75 mV with the low ones of the ff_hot sign-off corner (dac bench,
+sa_core extracted). The fast, hot crossing with high resistors is thus as
+narrow as ss_cold, 3.5 mV above the row. Its half units move the offset the
+wrong way by 0.4 to 0.5 mV, as they nearly vanish at ff_hot, so the search
+truncates there. The calibration-to-read term misses its own 1 mV budget at
+the fast crossings, as it does at the sign-off corners (signoff/pending).
