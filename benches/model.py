@@ -250,13 +250,14 @@ class Decks:
             compose(ROOT / DECKS[name], self.header, self.netlist, self.cells, params))
         if self.failed.is_set():
             raise BenchError(f"{name}: not run after a failure")
+        # stdout and stderr apart: merged, ngspice's notes split echoed lines
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE)
         self.running[name] = proc
         if self.failed.is_set():
             proc.terminate()
         try:
-            log, _ = proc.communicate(timeout=DECK_TIMEOUT_S)
+            out, err = proc.communicate(timeout=DECK_TIMEOUT_S)
         except subprocess.TimeoutExpired:
             proc.kill()
             proc.communicate()
@@ -264,6 +265,7 @@ class Decks:
             raise BenchError(f"{name}: no end after {DECK_TIMEOUT_S} s") from None
         finally:
             self.running.pop(name, None)
+        log = out + err
         (folder / "run.log").write_text(log)
         try:
             check_run(name, proc.returncode, log)
@@ -291,7 +293,8 @@ def check_run(name, returncode, log):
 def run_model(work, params_file):
     """Compiles and runs model_top in Icarus; returns its output."""
     image = work / "model_top.vvp"
-    sources = [ROOT / "model/model_top.sv", ROOT / "model/column_model.sv", ROOT / "rtl/sar_trim.sv"]
+    sources = [ROOT / "model/model_top.sv", ROOT / "model/column_model.sv",
+               ROOT / "rtl/sar_trim.sv"]
     compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
                               capture_output=True, text=True)
     if compile_.returncode != 0:
