@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: all setup rtl layout column test pytest signoff pending crossings clean
+.PHONY: all setup rtl layout column test pytest signoff pending crossings flow plots clean
 
 all: rtl layout column
 
@@ -14,7 +14,7 @@ all: rtl layout column
 setup: $(BUILD)/.setup
 
 $(BUILD)/.setup: requirements.txt
-	@for tool in ngspice verilator g++ $(SIGNOFF); do \
+	@for tool in ngspice verilator g++ iverilog vvp yosys openroad sta $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(BUILD) && touch $@
@@ -63,6 +63,10 @@ signoff: setup rtl layout
 pending:
 	@echo "---- signoff/pending: open rows, cells and faults ----"
 	@cat signoff/pending
+
+# ---- search logic through the stock flow, into build/flow ------------------------
+flow:
+	flow/run.sh
 
 # ---- crossings, outside CI ---------------------------------------------------
 # Each block's shortest bench once at the crossings of the ranges; every

@@ -31,9 +31,10 @@ function.
      - Half-unit cells hp and hn, on during the magnitude trials on the side
        opposite to the sign, off at done.
      - tests/test_sar_cosim.py (16 offsets at k x step +/- 0.1 mV around a
-       stand-in amplifier); the dac bench prints each half unit's shift;
-       residual_offset row.
-     - test passes (16 offsets round); half units 1.3 to 2.3 mV at tt, ss_cold and fs_hot, under 0.4 mV at ff_hot and sf_hot, where the search truncates (doc/failures.md); residual_offset met: +3.06 mV worst, all 50 seeds inside
+       stand-in amplifier); the logic bench (every rounding boundary +/-
+       0.1 mV around the model); the dac bench prints each half unit's
+       shift; residual_offset row.
+     - test passes (16 offsets round); logic bench 0 failed checks; half units 1.3 to 2.3 mV at tt, ss_cold and fs_hot, under 0.4 mV at ff_hot and sf_hot, where the search truncates (doc/failures.md); residual_offset met: +3.06 mV worst, all 50 seeds inside
    * - DR2
      - A trim unit gated straight to vdd as a fraction of the input device
        needs a size ratio of about 200.
@@ -138,8 +139,9 @@ function.
      - medium
      - access = t(wle to se) - t(wle to wl) + t_sa(dV at se) + t_latch.
      - model_agreement row.
-     - not built yet: the real-number model is still to come
-       (signoff/pending)
+     - met: the model's access time 0.774 ns against the transistors'
+       0.855 ns at tt, 9.47 % (model bench, sa_core extracted); the planted
+       slow se driver moves it to 21.6 % and is caught
    * - DR14
      - The model's search would run on the read common mode's offset table,
        so it could not show the calibration-to-read term.
@@ -147,8 +149,10 @@ function.
      - The dac bench prints V_os(code) in both conditions; the model searches
        on the calibration table and reads its residual on the read table.
      - calibration_cycles_model row; the logic bench's residual cases.
-     - not built yet for the model; the dac bench prints both tables at every
-       corner (dac cal entry, dac read entry)
+     - met: the model searches on the calibration table and reads its
+       residual on the read table, both from the dac bench at tt; 11 cycles
+       over eight offsets, residual 2.5 mV worst (model bench); the logic
+       bench's 311 offsets, 0 failed checks
    * - DR15
      - CI runs out of time: the trim and column decks idled from the
        search's end (about cycle 11) to 440 ns.

@@ -41,10 +41,13 @@ the column does not take it.
 ## 2. Results
 
 The table below gives every binding row of `signoff run signoff/column.toml`
-as `make test` runs it, in the sign-off run of 2026-12-25 on this machine
-(8 cores). Every row simulates sa_core's extracted netlist (section 6); the
-other blocks are schematics. The worst value over the row's corners,
-temperatures and seeds is shown.
+as `make test` runs it. The transistor rows come from the sign-off run of
+2026-12-25 on this machine (8 cores): every one simulates sa_core's extracted
+netlist (section 6), the other blocks are schematics. The model, logic and
+flow rows come from their own benches' runs at tt of the same day (model,
+logic and flow below). The worst value over the row's corners, temperatures
+and seeds is shown. doc/datasheet.md gives every row with its margin, the
+timing diagram and the main curves.
 
 | row | limit | worst, sa_core extracted | where | status |
 |---|---|---|---|---|
@@ -60,8 +63,13 @@ temperatures and seeds is shown.
 | calibration_cycles | at most 40 | 11 | every corner | met |
 | supply_current | at most 80 uA | 74.7 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
-| calibration_cycles_model, model_agreement | | not built | | open |
-| logic_bench, logic_reset, flow rows | | not built | | open |
+| calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets | met |
+| model_agreement | at most 15 % | 9.47 % (model 0.774 ns, transistors 0.855 ns) | tt | met |
+| logic_bench | 0 checks | 0 of 32371 | no corner | met |
+| logic_reset | 0 outputs | 0 | no corner | met |
+| flow_routing | 0 violations | 0 | sky130hd stock flow | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.294, 0.835 ns | ss, 1.60 V, -40 C Liberty, 5% derate | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 1.462, 0.190 ns | ff, 1.95 V, -40 C Liberty, 5% derate | met |
 
 decision_time is the same figure as the drawn core's decision_time_drawn
 (section 6), open after three recorded attempts (doc/failures.md, section
@@ -158,14 +166,16 @@ which its decision flips; a positive code moves V_os up.
 ## 4. Use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45,
-Verilator 5, g++, Python with klayout, Magic, netgen and `signoff` installed, as
-on the `chip` machine):
+Verilator 5, g++, Icarus Verilog 13, Python with klayout, Magic, netgen, the
+OpenROAD flow scripts under $FLOW_HOME with yosys, openroad and sta, and
+`signoff` installed, as on the `chip` machine):
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python test package, builds the search logic for co-simulation, draws build/layout/sa_core.gds, and runs the column bench at tt, printing its figures |
 | `make test` | the tests of the project's own measurement code, then `signoff run` on signoff/column.toml and signoff/sa_core.toml, then prints signoff/pending |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
+| `make flow` | sar_trim through the kit's stock OpenROAD flow into build/flow, printing its figures (the flow bench of `make test` runs the same script) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
@@ -198,12 +208,27 @@ every bench.
 | cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 259 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_diff_ff, csa_diff_ff, cm_diff_ff | 5 |
 | budget | outside CI: each device's weight at the input, by a 10 mV threshold shift, and its Pelgrom sigma | sigma a matched group | - |
+| model | command bench benches/model.py: the dac, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, two at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight offsets | cal_cycles, residual_mv, access_ns (all three from the model), transistor_access_ns (the read deck's), access_error_pct | 1, about 7 min |
+| logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, seconds |
+| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, about 90 s on 2 cores |
 
 Each whole-column deck starts its work on the search's `done` rather than at
 its 40-cycle limit: the trim deck moves its injection source once done has
 risen, and the column deck's pattern begins at cycle 14, the search taking 11;
 column_post.py fails if done has not risen by then. The calibration_cycles row
 still holds the count to 40.
+
+The real-number model (model/column_model.sv) reads like its equations:
+V_os(code) = V_sys + the dac bench's calibration or read table, dout =
+(v(dl) - v(dlb) > V_os) at each rise of wle, and access = t(wle to se) -
+t(wle to wl) + t_sa(dV at se) + t_latch, each term a parameter that a block
+deck prints at the same corner. In the model bench's run at tt its access
+time is 81 ps (9.5%) short of the transistors': t(wl to se) is 206 ps in the
+model against 240 ps in the read, because the logic-cell deck loads se with
+one 4 um gate rather than the drawn tail, and se to dout 567 against 615 ps.
+Its dV at se, I_cell x t / C_bl, is 417 mV where the read bench measures
+283 mV: the model's access time holds, but it does not predict the read
+margin.
 
 The search logic is co-simulated with Verilator rather than Icarus Verilog,
 because ngspice 45's Icarus shim deadlocks in about one run in three (see
@@ -215,11 +240,14 @@ mirror, with no loop, so no stability or start-up row applies. It stays a
 schematic; its static current is 5.3 uA (power bench, tt, in the run of
 section 2).
 
-Two faults are planted as patches in tests/faults/. In the run of section 2,
+Four faults are planted as patches in tests/faults/. In the run of section 2,
 the trim bias's mirror input with one half missing was caught by trim_step
 (6.88 mV at tt, sa_core extracted), and one internal-node wire of the drawn
 core 3 um longer on one side by systematic_offset_drawn (7.34 mV,
-extracted). The test of se's reset edge against its sense edge
+extracted). The sense-enable driver at minimum width moves the model's
+access time: model_agreement read 21.6 % with it (model bench at tt, run on a
+patched copy). The search's kept bit cleared on the wrong decision polarity
+fails 622 checks of the logic bench. The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
 which cut its short-circuit current, made the reset edge 401 ps against 379 ps
 (logic-cell deck at tt, schematic, as the test's assertion reported it when
@@ -271,6 +299,9 @@ rows are met with spans of 35.5 to 61.6 mV and steps of at most 4.25 mV
 | ip/ | one subcircuit a block, array.spice (generated by ip/gen_array.py) and column.spice |
 | layout/ | sa_core.py, the klayout.db script of the drawn core |
 | rtl/ | sar_trim.sv and its co-simulation wrapper |
+| tb/ | the search logic's self-checking bench and reset test (Icarus) |
+| model/ | column_model.sv, the real-number model, and its top for the model bench |
+| flow/ | config.mk, SDC and scripts of sar_trim through the stock sky130hd flow |
 | benches/ | decks, post scripts, generated stimulus and its generators, crossings.toml |
 | tests/ | tests of the measurement code; tests/cases holds the project's own stand-ins, tests/faults the planted faults |
 | signoff/ | column.toml and sa_core.toml, the locked limits, and pending |

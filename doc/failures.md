@@ -196,6 +196,43 @@ and 0.47 um delay devices (0.52 um before, for the driver's larger gate):
 1.57 V at sf_hot, read margin 176 mV at fs_hot, 125 C (limit 125 mV), supply
 current 70.7 uA at tt (power bench; sae_chain 12.9 uA against 8.8 uA).
 
+**The logic bench took every code for an unknown** (logic bench, first run
+around a stand-in model): all 311 cases failed the "is a code" check. Icarus
+13's `$isunknown` returned 1 for a concatenation of known vectors ({tp, tn})
+and answered right on a single variable. The bench checks the bits one by
+one.
+
+**The reset test set the model's offset at time 0** (found on reading): the
+model's own initial block also writes v_sys_mv at time 0, so the order
+decided which value stood. The bench sets the model's variables 1 ns in.
+
+**Flow's slow corner taken hot** (flow bench, attempt 1 at flow_setup_slow):
+with the ss_100C_1v60 Liberty the setup slack was +0.0064 ns; the same routed
+netlist timed with ss_n40C_1v60 gives -0.2252 ns. At 1.6 V the cells are
+slower cold, and the specification's slow corner is cold. The slow corner is
+ss_n40C_1v60.
+
+**Setup at the slow corner with the output budget from the clock port**
+(flow bench, attempt 2): -0.1993 ns from the cal register (a set-type flop,
+1.35 ns clock to output) through a buffer to the cal port, 2.10 ns against
+1.90 ns required: the clock tree's 0.49 ns latency was charged to the 2 ns
+output budget, and the stock repair did not close it. The SDC counts the
+port budgets from the registers' mean clock arrival once the tree is built,
+sign-off's convention: +0.2939 ns. The 2 ns budget itself is unchanged.
+
+**Model access time 19.6% short** (model bench at tt, attempt 1 at
+model_agreement): t_sa measured with the decide deck's data lines, driven
+through 2 kohm onto 40 fF, was 335 ps at 200 mV against about 470 ps in the
+column. In a read the rise of se kicks the floating data lines down through
+the input pair (dl from 1.863 to 1.409 V within 50 ps); driven lines pull
+the kick back, the column's keep it. The model's t_sa deck floats the lines
+behind 1 Mohm on the cell bench's C_bl: 9.47%.
+
+**Model bench read a garbled table** (model bench, third run): with
+ngspice's stdout and stderr merged, a note ("Starting dynamic gmin stepping")
+landed inside a "dac read entry" line and the parser refused it. The bench
+reads the two streams apart.
+
 ## 4. Drawn core
 
 **First cut slow and mistrimmed** (decide bench, extracted; decision_time_drawn
