@@ -1,0 +1,317 @@
+# sensetrim: self-calibrating SRAM column read path, datasheet
+
+## 1. Description
+
+sensetrim is the read path of one column pair of a 16-row 6T SRAM array on
+SKY130 (sky130A), for 1.62 to 1.98 V and -40 to 125 C. A 2:1
+transmission-gate mux with a write driver feeds a current-latched sense
+amplifier (sa_core) whose input offset is trimmed by a 4-bit signed current
+DAC with two half-unit cells. At power-up a successive-approximation search
+in SystemVerilog (sar_trim) sets the trim code in 11 cycles of a 100 MHz
+clock. An inverter chain fires sense enable from wordline enable, and a static
+latch holds the read data until the next read. The amplifier and its trim
+array are drawn (layout/sa_core.py), and every transistor figure in this
+datasheet comes from sa_core's extracted netlist with the other blocks as
+schematics.
+
+## 2. Block diagram
+
+The figure below shows the blocks and their signals. The fifteen other
+columns of a row are present only as wordline load (wl_load).
+
+```
+ rs0..rs15 --> wldrv x16 --wl0..wl15--> array: 16 rows x 2 columns of bitcell
+                  ^                     + wl_load (15 more columns' gates) per row
+ wle --> ctrl --wl_en                          |  bl0 blb0   bl1 blb1
+           |  --pre_b, eq_b--> precharge x2    |      |        |
+ cal  -->  |  --wr_en---------> colmux (2:1 TG + write driver) <-- csel, din
+ we   -->  |  --sae_in--> sae_chain --se--+            | dl, dlb
+           |  <---------------------------+            v
+           |                        sa_core (CLSA + trim DAC) <-- tp, tn, hp, hn
+           |                     trim_bias --vbt--^  | out, outb
+           |                                 v
+           |                        outlatch --> dout --> sar_trim (dec)
+ sar_trim (clk, rst_n, dec) --> cal, tp[3:0], tn[3:0], hp, hn, done
+```
+
+## 3. Pins
+
+The analog top level `column` (ip/column.spice) has the ports below, in
+SPICE order.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rs0..rs15 | in | row select, one hot |
+| wle | in | wordline enable, high for the first half of each 10 ns cycle |
+| csel | in | column select: 0 reads or writes column 0 |
+| we, din | in | write enable and write data |
+| cal | in | from sar_trim: calibration in progress |
+| tp3..tp0, tn3..tn0 | in | trim code from sar_trim: code +c sets tn = c, code -c sets tp = c |
+| hp, hn | in | half-unit trim cells, on only during the search |
+| dout | out | read data, held until the next read |
+
+The search logic sar_trim (rtl/sar_trim.sv) has the ports below.
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 100 MHz, in phase with wle |
+| rst_n | in | asynchronous reset, active low |
+| dec | in | the amplifier's decision, from dout |
+| cal, tp[3:0], tn[3:0], hp, hn | out | to the column pins of the same names |
+| fire | out | marks the cycle whose decision is sampled; the column does not use it |
+| done | out | the code is set; reads may start |
+
+`dout` is 1 when v(dl) > v(dlb), that is when the cell's bl side stores 1.
+The amplifier's offset V_os is the v(dl) - v(dlb) at which its decision
+flips, and a positive code moves V_os up.
+
+## 4. Timing
+
+The inputs must follow the rules in the table below.
+
+| rule | value |
+|---|---|
+| rs, csel, we, din stable before wle rises (setup) | 0.5 ns |
+| rs, csel, we, din stable after wle falls (hold) | 0.5 ns |
+| wle | high for the first 5 ns of each 10 ns cycle |
+| sar_trim clock | 100 MHz, rising with wle |
+| wle during calibration | clocking as in reads; the search decides on it |
+| first read | after done rises |
+
+The amplifier fires from wle in every cycle, calibration included, so the
+search decides under the same sense-enable timing as a read. The hold rule is
+needed because the wordline and the write driver stay on for about 200 ps
+after wle falls, and a row or select change inside that window can write a
+neighbouring cell. The column bench moves the inputs exactly at the setup and
+hold limits (pattern and pattern_hold rows, 0 errors at every corner).
+
+The diagram below shows one read cycle. The delays are typical values at tt,
+1.8 V, 27 C: wordline and se from the model's parameters (logic-cell deck,
+schematic), dout from the model bench's transistor read (sa_core extracted).
+The time axis is not to scale, and X marks where a signal may change (dout
+keeps the previous read's bit until the new one arrives).
+
+```
+ time (ns)       0    0.23 0.44     1.11                5.0  5.2        10.0
+                 :    :    :        :                   :    :          :
+ rs/csel/we/din X=============================================X============
+            -0.5 setup                                     5.5 hold
+ wle            _/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______________/~~
+ wl (read)      ______/~~~~~~\_____________________________________________
+                        ends about 120 ps after se (read only)
+ wl (write)     ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____________
+ se             ___________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________
+ dout           XXXXXXXXXXXXXXXXXXXX=======================================
+                                    valid, held until the next read
+```
+
+In calibration the row selects are idle and `cal` holds the wordlines and the
+write driver off, but wle, se and the precharge release run as above, so the
+amplifier decides on the equalized, floating data lines in every cycle.
+
+## 5. Operation
+
+### 5.1 Calibration
+
+After rst_n is released, sar_trim holds `cal` high and runs the search below
+on the amplifier's decisions, one decision every two cycles. Each decision is
+sampled from dout on the clock edge that ends its cycle, and the next code is
+applied on the same edge, so it settles for a whole cycle before the next
+decision.
+
+| cycles | step |
+|---|---|
+| 1 | settle: code 0, trim bias settling |
+| 2, 3 | sign: the decision at code 0 (dec = 1 means V_os < 0, so the code goes positive) |
+| 4 to 11 | magnitude bits 8, 4, 2 and 1 on that side, each kept if the decision has not flipped; the half unit on the side opposite to the sign (hp for a positive code, hn for a negative one) is on, so the search rounds to the nearest code instead of truncating |
+| end of 11 | done rises; cal, hp and hn fall; the code is held until the next reset |
+
+The whole search takes 11 cycles against the specification's 40 (column
+bench at every corner and the model). Where the half units move the offset
+by less than 0.4 mV (ff_hot and sf_hot, dac bench) the search truncates, and
+the residual stays within its row there (section 6).
+
+### 5.2 Read
+
+With `we` low, wle releases precharge and equalize and enables the selected
+wordline. The cell discharges one bitline of each column in the row, the
+selected pair reaches the amplifier's inputs through the mux, and sae_chain
+fires se from wle. The amplifier resolves, one of its outputs sets or resets
+the output latch, and dout holds the bit until the next read. se also ends
+the read's wordline, which holds the differential and limits the bitline
+swing. When wle falls, se falls and precharge and equalize turn on.
+
+### 5.3 Write
+
+With `we` high, the cycle runs as a read, but ctrl raises wr_en
+(we and wle and not cal). The write driver pulls dl or dlb low through the
+selected gate while precharge is off, and the wordline stays up for the whole
+high half of wle. The amplifier still fires, so dout shows the written bit.
+No write can happen during calibration.
+
+## 6. Results
+
+The figures come from the runs below. Every transistor figure simulates
+sa_core's extracted netlist with the other blocks as schematics.
+
+| run | what it is | folder of its figures |
+|---|---|---|
+| S | sign-off run of 2026-12-25, `signoff run` on signoff/column.toml and signoff/sa_core.toml | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
+| M | model bench at tt, 2026-12-25: block decks at tt (sa_core extracted), the real-number model with sar_trim in Icarus, one transistor read | build/modeltest/run4 |
+| L | logic bench and reset test of sar_trim around the real-number model, Icarus | build/logic |
+| F | sar_trim through the stock sky130hd OpenROAD flow, OpenSTA with a 5% derate; slow = ss_n40C_1v60, fast = ff_n40C_1v95 Liberty | build/flow |
+
+The table below gives every row of the specification with the worst figure
+over its corners, temperatures and seeds. The margin is the distance to the
+limit, negative where the row is missed.
+
+| row | limit | worst | margin | where | source, run |
+|---|---|---|---|---|---|
+| access_time, wordline 50% to dout 50% | at most 3.0 ns | 1.380 ns | 1.620 ns | ss_cold, 125 C | extracted, S (read) |
+| access_time_stretch | at most 2.2 ns | 1.380 ns | 0.820 ns | ss_cold, 125 C | extracted, S (read) |
+| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15 | at most 600 ps | 640.6 ps | -40.6 ps, open | ss_cold, 125 C | extracted, S (decide) |
+| offset_sigma, code 0 | at most 10 mV | 11.93 mV | -1.93 mV, open | tt, 30 seeds | extracted, S (offset) |
+| residual_offset after the search | within +/-5 mV | +3.06 mV | 1.94 mV | ff_hot, seed 5 (50 seeds, all inside) | extracted, S (trim) |
+| trim_span_positive | at least 32 mV | 35.5 mV | 3.5 mV | ss_cold | extracted, S (dac) |
+| trim_span_negative | at most -32 mV | -35.5 mV | 3.5 mV | ss_cold | extracted, S (dac) |
+| trim_step, largest between adjacent codes | at most 4.5 mV | 4.25 mV | 0.25 mV | fs_hot | extracted, S (dac) |
+| pattern, wrong bits | 0 | 0 | | every corner, -40 and 125 C | extracted, S (column) |
+| calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, S (column) |
+| calibration_cycles_model | at most 40 | 11 | 29 cycles | tt | model, M |
+| supply_current, 100 MHz reads | at most 80 uA | 74.66 uA | 5.34 uA | tt, codes +15 and -15 (74.53 uA at code 0) | extracted, S (power) |
+| model_agreement, access time | within 15% | 9.47% | 5.53 points | tt: model 0.7737 ns, transistors 0.8546 ns | model, M; the transistor figure extracted, M |
+| function_typical, wrong bits | 0 | 0 | | tt | extracted, S (column) |
+| logic_bench, failed checks | 0 | 0 of 32371 | | 311 cases | model, L |
+| logic_reset, unknown outputs | 0 | 0 | | 718 samples after reset | model, L |
+| flow_routing, violations | 0 | 0 | | | routed netlist, F |
+| flow_setup_slow | at least 0 ns | 0.2939 ns | 0.2939 ns | ss_n40C_1v60 | routed netlist, F |
+| flow_hold_slow | at least 0 ns | 0.8348 ns | 0.8348 ns | ss_n40C_1v60 | routed netlist, F |
+| flow_setup_fast | at least 0 ns | 1.462 ns | 1.462 ns | ff_n40C_1v95 | routed netlist, F |
+| flow_hold_fast | at least 0 ns | 0.1899 ns | 0.1899 ns | ff_n40C_1v95 | routed netlist, F |
+
+The drawn core's own rows are given in the table below.
+
+| row | limit | worst | margin | where | source, run |
+|---|---|---|---|---|---|
+| DRC (KLayout deck and Magic) | 0 errors | 0 | | | layout, S |
+| LVS | match | 141 devices and 18 ports match | | | layout, S |
+| decision_time_drawn | at most 600 ps | 640.6 ps | -40.6 ps, open | ss_cold, 125 C (fs_hot, 125 C 599.8 ps) | extracted, S (decide) |
+| systematic_offset_drawn, nominal devices | within +/-1.5 mV | -0.84 mV | 0.66 mV | tt | extracted, S (offset) |
+| C(x) - C(xb), C(sa) - C(sab) | within +/-0.06 fF | -0.0002, -0.0009 fF | | | extracted, S (caps) |
+
+Two rows of the specification are open and printed unmet with their best
+figures after three recorded attempts each: decision_time (640.6 ps at
+ss_cold, 125 C, the same figure as decision_time_drawn) and offset_sigma
+(11.93 mV at tt, against 10.84 mV on the schematic). The project's own
+calibration_common_mode row is also open. It is the offset with the inputs
+floating at vdd less the offset at vdd - 50 mV at code 0, which reads up to 3.63 mV at sf_hot against its 1 mV
+budget (offset bench, 5 seeds at every corner, extracted, S). At the code
+that the search picks, the same term stays within -1.9 to +1.8 mV (trim
+bench, S), and the residual offset row is met.
+
+The plot below gives V_os against the trim code at every corner, from the dac
+bench's two tables in run S (extracted): solid lines as in a read (inputs
+driven about vdd - 50 mV), dashed lines as in calibration (inputs equalized
+and floating at vdd). In the read table the span from code 0 to code +15 is
+35.5 mV at ss_cold, 37.8 mV at ff_hot and 39.7 mV at sf_hot, against 59.0 mV
+at tt and 61.6 mV at fs_hot.
+
+![V_os against code](vos_code.png)
+
+The plot below gives the offset before trim (offset bench, code 0, 30 seeds
+at tt) and the offset left after the search (trim bench, 10 seeds at each
+corner), both from run S, extracted. The residual runs from -2.20 to
++3.06 mV over the 50 seeds.
+
+![Offset before and after trim](offset_trim.png)
+
+## 7. Supply current and energy
+
+The power bench meters each block through its own supply over 20
+back-to-back reads of alternating data at 100 MHz. The table below gives the
+shares simulated at tt, 1.8 V, code 0 (run S, extracted). The total is
+74.53 uA at code 0 and 74.66 uA at codes +15 and -15.
+
+| block | current (uA) |
+|---|---|
+| sa_core (amplifier, steered trim units static) | 29.19 |
+| ctrl | 15.29 |
+| sae_chain | 14.74 |
+| trim_bias (static) | 5.32 |
+| wldrv x16 | 4.26 |
+| precharge x2 | 3.48 |
+| outlatch | 2.25 |
+| array, colmux | below 0.001 |
+| total | 74.53 |
+
+The fifteen other columns of the specification are wordline load only, so
+their share is already in the wldrv figure. A wider array adds real
+half-selected columns, whose bitlines also swing in every read. The estimate
+below is computed from the figures above and is not a simulation of a wider
+array.
+
+| part | computed from | charge a read | energy a read | current at 100 MHz |
+|---|---|---|---|---|
+| wordline load of one column | wldrv 4.26 uA x 10 ns = 42.6 fC a read, shared by the 17 columns whose access gates the wordline carries (2 of the pair and 15 in wl_load) | at most 2.5 fC (1.4 fF at 1.8 V) | at most 4.5 fJ | at most 0.25 uA |
+| bitline recharge of one half-selected column | precharge x2 3.48 uA x 10 ns = 34.8 fC a read for both columns of the pair, half of it for the unselected one | about 17.4 fC | about 31.3 fJ | about 1.74 uA |
+| one more half-selected column | sum | at most 19.9 fC | at most 35.8 fJ | at most 2.0 uA |
+
+The energy is the charge times vdd (C x vdd^2 for the wordline). The
+wordline share is an upper bound, because the 42.6 fC also holds the
+driver's own nodes. The half split of the precharge current is used because
+the cell removes about its read current times the wordline's on-time from
+either column, whatever the line's capacitance, while the selected column
+also takes the amplifier's kickback, so half is on the high side for the
+unselected one. In wl_load each column is two access gates of W 0.14 um,
+L 0.15 um and 0.24 fF of wire. These figures hold at tt, 1.8 V and 100 MHz
+only; no other corner or rate was simulated for them.
+
+## 8. Access time
+
+The read bench, and the access_time row, measure from the selected
+wordline's 50% point at its driver to dout's 50% point, with a 5 fF load on
+dout. A user clocks the column by wle. doc/plots.py also reads the read
+bench's waveform files of run S and measures from the 50% point of wle's
+source, before the bench's 500 ohm source resistance and with its 100 ps
+edge, to dout's 50% point. The table below gives the worst of the four
+measured reads of each run (each measured read follows a read of the
+opposite bit, so dout moves).
+
+| corner | vdd (V) | temperature (C) | wordline to dout (ns) | wle to dout (ns) |
+|---|---|---|---|---|
+| ff_hot | 1.98 | -40 | 0.566 | 0.751 |
+| ff_hot | 1.98 | 125 | 0.792 | 0.996 |
+| sf_hot | 1.98 | -40 | 0.631 | 0.847 |
+| sf_hot | 1.98 | 125 | 0.882 | 1.108 |
+| tt | 1.80 | -40 | 0.748 | 0.999 |
+| tt | 1.80 | 125 | 1.013 | 1.272 |
+| fs_hot | 1.62 | -40 | 0.945 | 1.254 |
+| fs_hot | 1.62 | 125 | 1.219 | 1.530 |
+| ss_cold | 1.62 | -40 | 1.092 | 1.466 |
+| ss_cold | 1.62 | 125 | 1.380 | 1.732 |
+
+Simulated at tt, 1.8 V, 27 C in the model bench's own transistor read (run
+M, extracted), the same two figures are 0.855 and 1.108 ns. From wle, the
+worst access is 1.73 ns at ss_cold (1.62 V), 125 C, so data is valid well
+inside the 5 ns high half of wle at every corner. The wle-to-dout figure
+includes the source resistance's delay at the wle pin. It is not a row of the
+specification, no bench measures it against a limit, and it was not measured
+for other dout loads.
+
+The plot below gives both figures against temperature for each corner, with
+its supply in the legend (run S, extracted).
+
+![Access time against supply and temperature](access.png)
+
+## 9. Drawn core
+
+sa_core and its trim array are drawn in two halves mirrored about a vertical
+centre line, 47.6 x 28.8 um (1369 um^2). The picture below is the drawn
+core from layout/sa_core.py.
+
+![Drawn sa_core](sa_core_layout.png)
+
+The curves of sections 6 and 8 are drawn by `python3 doc/plots.py RUN`,
+where RUN is the column configuration's run folder (build/signoff/column
+after `make test`).
