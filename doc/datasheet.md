@@ -106,8 +106,9 @@ keeps the previous read's bit until the new one arrives).
                                     valid, held until the next read
 ```
 
-In calibration the row selects are idle and `cal` holds the wordlines and the
-write driver off, but wle, se and the precharge release run as above, so the
+In calibration `cal` holds the wordlines and the write driver off whatever rs
+and we are (the column bench keeps a row selected and we high through the
+search), but wle, se and the precharge release run as above, so the
 amplifier decides on the equalized, floating data lines in every cycle.
 
 ## 5. Operation
