@@ -68,6 +68,10 @@ pending:
 flow:
 	flow/run.sh
 
+# ---- datasheet plots from the last sign-off run of column.toml --------------------
+plots: setup
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/column
+
 # ---- crossings, outside CI ---------------------------------------------------
 # Each block's shortest bench once at the crossings of the ranges; every
 # corner runs even after a failure, and the record keeps what each printed.

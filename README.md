@@ -175,6 +175,7 @@ OpenROAD flow scripts under $FLOW_HOME with yosys, openroad and sta, and
 | `make` | installs the Python test package, builds the search logic for co-simulation, draws build/layout/sa_core.gds, and runs the column bench at tt, printing its figures |
 | `make test` | the tests of the project's own measurement code, then `signoff run` on signoff/column.toml and signoff/sa_core.toml, then prints signoff/pending |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
+| `make plots` | redraws the datasheet's plots from build/signoff/column, the last sign-off run |
 | `make flow` | sar_trim through the kit's stock OpenROAD flow into build/flow, printing its figures (the flow bench of `make test` runs the same script) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge
@@ -305,4 +306,4 @@ rows are met with spans of 35.5 to 61.6 mV and steps of at most 4.25 mV
 | benches/ | decks, post scripts, generated stimulus and its generators, crossings.toml |
 | tests/ | tests of the measurement code; tests/cases holds the project's own stand-ins, tests/faults the planted faults |
 | signoff/ | column.toml and sa_core.toml, the locked limits, and pending |
-| doc/ | design review table, offset budget, crossings, failure notes, layout picture |
+| doc/ | datasheet with its plots and their script (plots.py), design review table, offset budget, crossings, failure notes, layout picture |
