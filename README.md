@@ -131,6 +131,20 @@ at another strength: in a copy of the trim deck at ff_hot (one seed, code
 every cycle (doc/failures.md, section 4). No bench measures it at other codes
 and corners.
 
+### 2.3 Release
+
+`signoff run --release` was run once on each configuration, on 2026-12-25,
+on the tree of this landing. Both gave SIGNOFF FAIL: at a release an open row
+fails, and the open rows carry no out_of_reach record. column.toml passed 33
+of its 36 items; it failed on decision_time (640.6 ps), offset_sigma
+(11.93 mV) and the project's own calibration_common_mode (3.63 mV). It caught
+all three of its planted faults: trim_step 6.88 mV, model_agreement 21.57 %
+and logic_bench 622 checks. sa_core.toml failed on decision_time_drawn
+(640.6 ps) and caught its layout fault. decision_time, decision_time_drawn
+and offset_sigma each stand after three recorded attempts (doc/failures.md),
+but they are binding rows of the locked limits, where no out_of_reach record
+can be added. The IP is therefore not released.
+
 ## 3. Interface
 
 The top level `column` (ip/column.spice) has the ports below, in SPICE order.
