@@ -2,13 +2,16 @@ budget: sa_core offset budget by matched group, threshold sensitivity
 * ==============================================================================
 * budget.sp: offset sigma of each matched group of sa_core
 * ==============================================================================
-* Nominal devices, code 0, read common mode (vdd - 50 mV), as the offset
-* bench. The offset is bisected once as is, then once with each listed
-* device's threshold raised by dvt (its BSIM4 delvto); the shift over dvt is
-* the device's weight at the input. budget_post.py turns weights into each
-* group's sigma. Devices are named as in the schematic; budget_map.py finds
-* each one's instances (an extracted core's renumbered fingers) in the
-* netlist of the run, cells.spice.
+* Nominal devices, code 0, in the offset bench's two conditions: as in a read
+* (common mode vdd - 50 mV, driven) and as in calibration (common mode at vdd,
+* floating behind 1 Mohm, as the equalized bitlines float). In each, the
+* offset is bisected once as is, then once with each listed device's
+* threshold raised by dvt (its BSIM4 delvto); the shift over dvt is the
+* device's weight at the input in that condition. budget_post.py turns
+* weights into each group's sigma in both conditions and the group's
+* common-mode weight, which the real-number model takes. Devices are named as
+* in the schematic; budget_map.py finds each one's instances (an extracted
+* core's renumbered fingers) in the netlist of the run, cells.spice.
 
 .param vcm = {vdd-0.05}
 
@@ -16,7 +19,8 @@ budget: sa_core offset budget by matched group, threshold sensitivity
 vsup  vdd   0     {vdd}
 
 * ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
-vcm   cm    0     {vcm}
+vcm   cm0   0     {vcm}
+rcm   cm0   cm    1
 vdp   sp    cm    dc 0
 vdn   sn    cm    dc 0
 rsp   sp    dl    2k                                      $ bitline and mux
@@ -84,92 +88,109 @@ if budget_owner[length(budget_owner)-1] ne length(group) - 1
 end
 let vos0  = 0
 let vos   = 0
+let nominal = vector(2)*0
 
-* index 0 is the nominal run; device k (from 1) is the k-th of devs
-let index = 0
-foreach dev none $devs
-  let j = 0
-  foreach finger $budget_fingers
-    if budget_owner[j] eq index
-      alter m.xsa.$finger delvto = $&dvt
-      let shift = 0
-      let shift = @m.xsa.{$finger}[delvto]
-      if abs(shift - dvt) gt 1e-6
-        echo "budget: error: delvto of $finger not set"
-        quit 1
-      end
-    end
-    let j = j + 1
-  end
-
-* Bisection about the nominal offset; trials 2 mV either side of the result
-* must give full, opposite decisions.
-  let lo = vos0 - 0.064
-  let hi = vos0 + 0.064
-  if index eq 0
-    let lo = -0.128
-    let hi = 0.128
-  end
-  let trial = 0
-  while trial lt 16
-    let mid = (lo + hi)/2
-    if trial eq 14
-      let mid = (lo + hi)/2 + 0.002
-    end
-    if trial eq 15
-      let mid = (lo + hi)/2 - 0.002
-    end
-    let half = mid/2
-    let nhalf = -half
-    alter vdp dc = $&half
-    alter vdn dc = $&nhalf
-    tran 5p 1.5n
-    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
-    set result = "$&final"
-    destroy all
-    let dmid = $result
-    if trial lt 14
-      if dmid gt 0
-        let hi = mid
-      else
-        let lo = mid
-      end
-    end
-    if trial eq 14
-      if dmid lt swing
-        echo "budget: error: no full out decision 2 mV above the offset, $dev"
-        quit 1
-      end
-    end
-    if trial eq 15
-      if dmid gt -swing
-        echo "budget: error: no full outb decision 2 mV below the offset, $dev"
-        quit 1
-      end
-    end
-    let trial = trial + 1
-  end
-  let vos = (lo + hi)/2
-  if index eq 0
-    let vos0 = vos
-    let vos0mv = 1000*vos0
-    echo "budget nominal vos_mv $&vos0mv"
+* cond 0: read, cond 1: calibration
+let cond = 0
+while cond lt 2
+  if cond eq 1
+    alter vcm dc = $&vsup
+    alter rcm = 1e6
+    set condname = cal
   else
+    set condname = read
+  end
+* index 0 is the nominal run; device k (from 1) is the k-th of devs
+  let index = 0
+  foreach dev none $devs
     let j = 0
     foreach finger $budget_fingers
       if budget_owner[j] eq index
-        alter m.xsa.$finger delvto = 0
+        alter m.xsa.$finger delvto = $&dvt
+        let shift = 0
+        let shift = @m.xsa.{$finger}[delvto]
+        if abs(shift - dvt) gt 1e-6
+          echo "budget: error: delvto of $finger not set"
+          quit 1
+        end
       end
       let j = j + 1
     end
-    let weight = (vos - vos0)/dvt
-    let g = group[index]
-    let u = units[index]
-    echo "budget device $dev group $&g units $&u weight $&weight"
+
+* Bisection about the nominal offset; trials 2 mV either side of the result
+* must give full, opposite decisions.
+    let lo = vos0 - 0.064
+    let hi = vos0 + 0.064
+    if index eq 0
+      let lo = -0.128
+      let hi = 0.128
+    end
+    let trial = 0
+    while trial lt 16
+      let mid = (lo + hi)/2
+      if trial eq 14
+        let mid = (lo + hi)/2 + 0.002
+      end
+      if trial eq 15
+        let mid = (lo + hi)/2 - 0.002
+      end
+      let half = mid/2
+      let nhalf = -half
+      alter vdp dc = $&half
+      alter vdn dc = $&nhalf
+      tran 5p 1.5n
+      let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+      set result = "$&final"
+      destroy all
+      let dmid = $result
+      if trial lt 14
+        if dmid gt 0
+          let hi = mid
+        else
+          let lo = mid
+        end
+      end
+      if trial eq 14
+        if dmid lt swing
+          echo "budget: error: no full out decision 2 mV above the offset, $dev, $condname"
+          quit 1
+        end
+      end
+      if trial eq 15
+        if dmid gt -swing
+          echo "budget: error: no full outb decision 2 mV below the offset, $dev, $condname"
+          quit 1
+        end
+      end
+      let trial = trial + 1
+    end
+    let vos = (lo + hi)/2
+    if index eq 0
+      let vos0 = vos
+      let vos0mv = 1000*vos0
+      echo "budget nominal $condname vos_mv $&vos0mv"
+      let nominal[cond] = vos0mv
+    else
+      let j = 0
+      foreach finger $budget_fingers
+        if budget_owner[j] eq index
+          alter m.xsa.$finger delvto = 0
+        end
+        let j = j + 1
+      end
+      let weight = (vos - vos0)/dvt
+      let g = group[index]
+      let u = units[index]
+      echo "budget device $dev $condname group $&g units $&u weight $&weight"
+    end
+    let index = index + 1
   end
-  let index = index + 1
+  let cond = cond + 1
 end
+let vos0mv = nominal[0]
+let vos0calmv = nominal[1]
 echo "vos_nominal_mv = $&vos0mv"
+echo "vos_nominal_cal_mv = $&vos0calmv"
 quit 0
 .endc
 

@@ -10,6 +10,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST in a folder of its own under
 $SIGNOFF_DIR, two at a time:
 
   dac    benches/dac.sp           V_os(code), read and calibration tables
+  budget benches/budget.sp        each matched group's sigma in a read and
+                                  its common-mode weight (budget_post.py)
   cell   benches/cell.sp          wl_en to wl, C_bl, I_cell
   tsa    benches/model_tsa.sp     t_sa at 50, 100 and 200 mV beyond the offset,
                                   on data lines of the cell bench's C_bl
@@ -17,9 +19,11 @@ $SIGNOFF_DIR, two at a time:
   logic  benches/logic_cells.sp   t(wle to se), t(wle to wl_en), latch delay
 
 It writes model_params.txt, runs sar_trim with the model in Icarus
-(model/model_top.sv) over fixed untrimmed offsets, and prints the model's
-figures: cal_cycles (the longest search), residual_mv (the largest residual
-on the read table) and access_ns (the model's access time); beside them the
+(model/model_top.sv) over fixed untrimmed offsets and fixed-seed draws of
+the groups' mismatch terms, and prints the model's figures: cal_cycles (the
+longest search), residual_mv (the largest residual on the read table),
+cm_min_mv and cm_max_mv (the calibration-to-read term at code 0 over the
+draws) and access_ns (the model's access time); beside them the
 transistors' transistor_access_ns (the slowest of the read bench's four
 reads) and access_error_pct (|model - transistors| / transistors). A failed
 deck, a missing or garbled figure or a failed model run prints no figure and
@@ -37,24 +41,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-PROCESSES = 2                 # decks at a time
+PROCESSES = 3                 # decks at a time
 DECK_TIMEOUT_S = 1800         # a deck's own limit
 ENTRIES = 33                  # dac entries: codes -15..+15, hp alone, hn alone
 
 # ---- Decks -------------------------------------------------------------------
 DECKS = {
-    "dac":   "benches/dac.sp",
+    "dac":    "benches/dac.sp",
+    "budget": "benches/budget.sp",
     "cell":  "benches/cell.sp",
     "tsa":   "benches/model_tsa.sp",
     "read":  "benches/read.sp",
     "logic": "benches/logic_cells.sp",
 }
 CELL_FIGURES = ("wl_rise_ps", "cbl_ff", "read_ua")
+GROUPS = ("input_pair", "nmos_latch", "pmos_latch", "x_reset", "precharge",
+          "trim_units", "trim_feeds_cascodes", "buffers", "tail")  # budget bench's order
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 DAC_ENTRY = re.compile(r"^dac (read|cal) entry (\S+) code (\S+) hp (\S+) hn (\S+) vos_mv (\S+)\s*$")
 ERROR = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
-SEARCH = re.compile(r"^search offset_mv (\S+) cycles (\S+) code (\S+) residual_mv (\S+)\s*$")
+SEARCH = re.compile(r"^search (fixed|draw)\d+ offset_mv (\S+) cycles (\S+) code (\S+) "
+                    r"residual_mv (\S+) cm_mv (\S+)\s*$")
 ACCESS = re.compile(r"^access dv_se_mv (\S+) access_ns (\S+)\s*$")
 
 
@@ -129,11 +137,13 @@ def read_access(post_output):
 
 # ---- Parameters ----------------------------------------------------------------
 
-def parameters(tables, tsa, logic, cell):
+def parameters(tables, budget, tsa, logic, cell):
     """The model's parameter file's entries, in its order, from the parsed
     block figures; BenchError if one is out of its physical sign."""
     params = {}
     read, cal = tables["read"], tables["cal"]
+    params["vsys_cal_mv"] = cal[15]
+    params["vsys_read_mv"] = read[15]
     for code in range(-15, 16):
         params[f"vos_cal_mv[{code}]"] = cal[code + 15] - cal[15]
     for code in range(-15, 16):
@@ -141,6 +151,11 @@ def parameters(tables, tsa, logic, cell):
     # the half units act in calibration only
     params["half_p_mv"] = cal[31] - cal[15]
     params["half_n_mv"] = cal[32] - cal[15]
+    for index, group in enumerate(GROUPS, start=1):
+        if budget[f"{group}_mv"] < 0:
+            raise BenchError(f"budget: {group}_mv negative")
+        params[f"sigma_mv[{index}]"] = budget[f"{group}_mv"]
+        params[f"cm_weight[{index}]"] = budget[f"{group}_cm_weight"]
     params["t_wle_se_ns"] = logic["wle_se_ps"] / 1000
     params["t_wle_wl_ns"] = (logic["wle_wl_en_ps"] + cell["wl_rise_ps"]) / 1000
     params["t_sa_50_ns"] = tsa["tsa_50_ps"] / 1000
@@ -167,20 +182,27 @@ def write_params(params, path):
 # ---- Model run -------------------------------------------------------------------
 
 def model_results(output):
-    """(longest search in cycles, largest |residual| in mV, model access_ns)
-    from model_top's lines."""
+    """(longest search in cycles, largest |residual| in mV, lowest and
+    highest common-mode term of the draws in mV, model access_ns) from
+    model_top's lines."""
     searches = [m for m in map(SEARCH.match, output.splitlines()) if m]
     access = [m for m in map(ACCESS.match, output.splitlines()) if m]
-    if not searches:
+    garbled = [line for line in output.splitlines()
+               if line.startswith("search") and not SEARCH.match(line)]
+    if garbled:
+        raise BenchError(f"model: garbled line: {garbled[0]}")
+    draws = [m for m in searches if m.group(1) == "draw"]
+    if not searches or not draws:
         raise BenchError("model: no search results")
     if len(access) != 1:
         raise BenchError(f"model: {len(access)} access lines, 1 expected")
-    cycles = max(int(number(m.group(2), "model: cycles")) for m in searches)
-    residual = max(abs(number(m.group(4), "model: residual_mv")) for m in searches)
+    cycles = max(int(number(m.group(3), "model: cycles")) for m in searches)
+    residual = max(abs(number(m.group(5), "model: residual_mv")) for m in searches)
+    cm = [number(m.group(6), "model: cm_mv") for m in draws]
     access_ns = number(access[0].group(2), "model: access_ns")
     if access_ns <= 0:
         raise BenchError("model: access_ns not positive")
-    return cycles, residual, access_ns
+    return cycles, residual, min(cm), max(cm), access_ns
 
 
 def error_pct(model_ns, transistor_ns):
@@ -244,6 +266,9 @@ class Decks:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(
             compose(ROOT / DECKS[name], self.header, self.netlist, self.cells, params))
+        # the run's netlist under the name that sign-off gives it in a run
+        # folder, where the budget deck's device map reads it
+        (folder / "cells.spice").write_text(Path(self.netlist).read_text())
         if self.failed.is_set():
             raise BenchError(f"{name}: not run after a failure")
         # stdout and stderr apart: merged, ngspice's notes split echoed lines
@@ -286,6 +311,15 @@ def check_run(name, returncode, log):
         raise BenchError(f"{name}: {errors[0]}")
 
 
+def post_run(name, work):
+    """Runs benches/NAME_post.py on the deck's folder; returns its output."""
+    post = subprocess.run([sys.executable, str(ROOT / f"benches/{name}_post.py"), str(work / name)],
+                          capture_output=True, text=True)
+    if post.returncode != 0:
+        raise BenchError(f"{name}: {name}_post failed: {post.stderr.strip()}")
+    return post.stdout
+
+
 def run_model(work, params_file):
     """Compiles and runs model_top in Icarus; returns its output."""
     image = work / "model_top.vvp"
@@ -317,6 +351,7 @@ def main():
     # the dac deck, the longest, runs beside all the others
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         jobs = {"dac": pool.submit(decks.run, "dac"),
+                "budget": pool.submit(decks.run, "budget"),
                 "cell_tsa": pool.submit(cell_then_tsa),
                 "read": pool.submit(decks.run, "read"),
                 "logic": pool.submit(decks.run, "logic")}
@@ -328,25 +363,27 @@ def main():
         logs = {name: job.result() for name, job in jobs.items() if name != "cell_tsa"}
         logs["cell"], logs["tsa"] = jobs["cell_tsa"].result()
 
-    post = subprocess.run([sys.executable, str(ROOT / "benches/read_post.py"), str(work / "read")],
-                          capture_output=True, text=True)
-    if post.returncode != 0:
-        raise BenchError(f"read: read_post failed: {post.stderr.strip()}")
+    post = post_run("read", work)
+    budget = figures(post_run("budget", work),
+                     [f"{group}{suffix}" for group in GROUPS for suffix in ("_mv", "_cm_weight")],
+                     "budget")
 
     tables = dac_tables(logs["dac"])
     tsa = figures(logs["tsa"], ("tsa_50_ps", "tsa_100_ps", "tsa_200_ps"), "tsa")
     logic = figures(logs["logic"], ("wle_se_ps", "wle_wl_en_ps", "latch_set_ps",
                                     "latch_reset_ps"), "logic")
     cell = figures(logs["cell"], CELL_FIGURES, "cell")
-    transistor_ns = read_access(post.stdout)
+    transistor_ns = read_access(post)
 
-    params = parameters(tables, tsa, logic, cell)
+    params = parameters(tables, budget, tsa, logic, cell)
     params_file = work / "model_params.txt"
     write_params(params, params_file)
-    cycles, residual, model_ns = model_results(run_model(work, params_file))
+    cycles, residual, cm_min, cm_max, model_ns = model_results(run_model(work, params_file))
 
     print(f"cal_cycles = {cycles}")
     print(f"residual_mv = {residual:.3f}")
+    print(f"cm_min_mv = {cm_min:.3f}")
+    print(f"cm_max_mv = {cm_max:.3f}")
     print(f"access_ns = {model_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"access_error_pct = {error_pct(model_ns, transistor_ns):.2f}")

@@ -108,7 +108,7 @@ module sar_trim_reset_tb;
   initial begin
     #1;                                   // after the model's own defaults
     model.v_in_mv  = 0.0;
-    model.v_sys_mv = -7.9;
+    model.v_os0_mv = -7.9;
     repeat (3) @(negedge clk);            // power-up: clock running, state unknown
 
     // reset asserted between edges, held three cycles
@@ -124,7 +124,7 @@ module sar_trim_reset_tb;
     rst_n = 1'b0;
     phase = "during the second reset";
     repeat (2) @(negedge clk);
-    model.v_sys_mv = 22.6;
+    model.v_os0_mv = 22.6;
     rst_n = 1'b1;
     phase = "second search";
     repeat (5) @(posedge clk);

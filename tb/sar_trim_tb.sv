@@ -2,15 +2,15 @@
 // sar_trim_tb.sv: self-checking bench of sar_trim around the column model
 // =============================================================================
 // sar_trim searches on the model's calibration table with wle = clk, as in the
-// column. For each offset v_sys the bench computes the expected code itself
+// column. For each offset v_os0 the bench computes the expected code itself
 // (the code whose calibration offset is nearest zero, clamped to +/-15) and
 // checks the search against it, the residual on the read table, the fire
 // pattern, the half units, done's cycle, and the code held after done.
 // Runs with the model's default linear table (no +params).
 //
 // Cases, fixed seed:
-//   every code       v_sys = -(c x step) + a draw within +/-0.4 step
-//   boundaries       v_sys = +/-(k x step + step/2) +/- 0.1 mV, k = 0..14
+//   every code       v_os0 = -(c x step) + a draw within +/-0.4 step
+//   boundaries       v_os0 = +/-(k x step + step/2) +/- 0.1 mV, k = 0..14
 //   beyond the span  the code must saturate at +/-15, not wrap
 //   random           uniform in +/-50 mV
 //   reset            reset asserted in each cycle of a search, then a new
@@ -68,14 +68,14 @@ module sar_trim_tb;
   int    failures = 0;
   int    n_case   = 0;
   string case_what;
-  real   case_v_sys;
+  real   case_v_os0;
 
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL case %0d (%s, v_sys %0.3f mV) at %0.1f ns: %s",
-               n_case, case_what, case_v_sys, $realtime, what);
+      $display("FAIL case %0d (%s, v_os0 %0.3f mV) at %0.1f ns: %s",
+               n_case, case_what, case_v_os0, $realtime, what);
     end
   endtask
 
@@ -96,20 +96,20 @@ module sar_trim_tb;
   endfunction
 
   // Code whose calibration offset is nearest zero: rounding, clamped by the span
-  function automatic int expected_code(input real v_sys);
+  function automatic int expected_code(input real v_os0);
     int  best = 0;
-    real best_abs = abs_mv(v_sys + model.vos_cal_mv[0]);
+    real best_abs = abs_mv(v_os0 + model.vos_cal_mv[0]);
     for (int c = -15; c <= 15; c++)
-      if (abs_mv(v_sys + model.vos_cal_mv[c]) < best_abs) begin
+      if (abs_mv(v_os0 + model.vos_cal_mv[c]) < best_abs) begin
         best     = c;
-        best_abs = abs_mv(v_sys + model.vos_cal_mv[c]);
+        best_abs = abs_mv(v_os0 + model.vos_cal_mv[c]);
       end
     return best;
   endfunction
 
   // Sign found at code 0: v_in (0) > V_os(0) means the code goes up
-  function automatic bit expected_pos(input real v_sys);
-    return (0.0 > v_sys + model.vos_cal_mv[0]);
+  function automatic bit expected_pos(input real v_os0);
+    return (0.0 > v_os0 + model.vos_cal_mv[0]);
   endfunction
 
   // Half the read table's step on the residual's side
@@ -121,9 +121,9 @@ module sar_trim_tb;
   endfunction
 
   // Inside the span: rounding can bring the residual within half a step
-  function automatic bit in_span(input real v_sys);
-    return (v_sys + model.vos_read_mv[-15] <= half_step_mv(-15, 1.0)) &&
-           (v_sys + model.vos_read_mv[15] >= -half_step_mv(15, -1.0));
+  function automatic bit in_span(input real v_os0);
+    return (v_os0 + model.vos_read_mv[-15] <= half_step_mv(-15, 1.0)) &&
+           (v_os0 + model.vos_read_mv[15] >= -half_step_mv(15, -1.0));
   endfunction
 
   // ---- Reset values -----------------------------------------------------------------
@@ -139,10 +139,10 @@ module sar_trim_tb;
 
   // ---- One search -----------------------------------------------------------------------
   // reset_at > 0: reset asserted reset_ns after the rise of that cycle; the
-  // search then restarts on v_sys_after.
-  task automatic run_case(input string what, input real v_sys,
+  // search then restarts on v_os0_after.
+  task automatic run_case(input string what, input real v_os0,
                           input int reset_at = 0, input real reset_ns = 3.0,
-                          input real v_sys_after = 0.0, input bit beyond = 1'b0);
+                          input real v_os0_after = 0.0, input bit beyond = 1'b0);
     int   cycles;
     int   code, exp_code;
     bit   pos;
@@ -151,12 +151,12 @@ module sar_trim_tb;
 
     n_case++;
     case_what  = what;
-    case_v_sys = v_sys;
+    case_v_os0 = v_os0;
 
     // reset, two cycles, released between edges
     @(negedge clk);
     rst_n = 1'b0;
-    model.v_sys_mv = v_sys;
+    model.v_os0_mv = v_os0;
     model.v_in_mv  = 0.0;
     #1;
     check_reset_values("in reset");
@@ -173,9 +173,9 @@ module sar_trim_tb;
         rst_n = 1'b0;
         #0.1;
         check_reset_values($sformatf("reset in cycle %0d", reset_at));
-        case_v_sys     = v_sys_after;
-        v_sys          = v_sys_after;
-        model.v_sys_mv = v_sys_after;
+        case_v_os0     = v_os0_after;
+        v_os0          = v_os0_after;
+        model.v_os0_mv = v_os0_after;
         reset_at       = 0;
         repeat (2) @(negedge clk);
         rst_n  = 1'b1;
@@ -184,7 +184,7 @@ module sar_trim_tb;
       end
       @(negedge clk);
       if (done === 1'b1) break;
-      pos = expected_pos(v_sys);
+      pos = expected_pos(v_os0);
       check(done === 1'b0, $sformatf("cycle %0d: done %b", cycles, done));
       check(cal === 1'b1, $sformatf("cycle %0d: cal %b before done", cycles, cal));
       check(fire === ((cycles % 2 == 1) && cycles < CYCLES_DESIGN - 1),
@@ -212,30 +212,30 @@ module sar_trim_tb;
     check(fire === 1'b0, $sformatf("with done: fire %b", fire));
 
     code     = code_of(tp, tn);
-    exp_code = expected_code(v_sys);
+    exp_code = expected_code(v_os0);
     check(known8({tp, tn}) && !(tp != 4'd0 && tn != 4'd0),
           $sformatf("code tp %b tn %b not a code", tp, tn));
     check(code == exp_code, $sformatf("code %0d, expected %0d", code, exp_code));
-    if (in_span(v_sys)) begin
-      residual = v_sys + model.vos_read_mv[code];
+    if (in_span(v_os0)) begin
+      residual = v_os0 + model.vos_read_mv[code];
       half     = half_step_mv(code, residual);
       check(abs_mv(residual) <= half,
             $sformatf("residual %0.3f mV at code %0d, more than half a step (%0.3f mV)",
                       residual, code, half));
     end else begin
-      check(code == ((v_sys > 0.0) ? -15 : 15),
+      check(code == ((v_os0 > 0.0) ? -15 : 15),
             $sformatf("beyond the span: code %0d, expected %0d", code,
-                      (v_sys > 0.0) ? -15 : 15));
+                      (v_os0 > 0.0) ? -15 : 15));
     end
     if (beyond)
-      check(!in_span(v_sys), "case meant beyond the span lies inside it");
+      check(!in_span(v_os0), "case meant beyond the span lies inside it");
 
     // ---- code held after done, the decision moved under it --------------------------
     tp_held = tp;
     tn_held = tn;
     for (int k = 1; k <= HOLD_CYCLES; k++) begin
       if (k == HOLD_CYCLES / 2)
-        model.v_sys_mv = -v_sys + ((v_sys > 0.0) ? -7.0 : 7.0);
+        model.v_os0_mv = -v_os0 + ((v_os0 > 0.0) ? -7.0 : 7.0);
       @(negedge clk);
       check(done === 1'b1 && cal === 1'b0 && fire === 1'b0 && hp === 1'b0 && hn === 1'b0,
             $sformatf("%0d cycles after done: done %b cal %b fire %b hp %b hn %b",

@@ -29,8 +29,12 @@ def case(name):
     return (CASES / f"model_{name}.txt").read_text()
 
 
+BUDGET = [f"{group}{suffix}" for group in model.GROUPS for suffix in ("_mv", "_cm_weight")]
+
+
 def standin_params():
     return model.parameters(model.dac_tables(case("dac_log")),
+                            model.figures(case("budget_post"), BUDGET, "budget"),
                             model.figures(case("tsa_log"), TSA, "tsa"),
                             model.figures(case("logic_log"), LOGIC, "logic"),
                             model.figures(case("cell_log"), model.CELL_FIGURES, "cell"))
@@ -45,6 +49,45 @@ def test_tables_give_shifts_from_code_zero():
     assert params["vos_cal_mv[-3]"] == pytest.approx(-7.5)
     assert params["vos_cal_mv[0]"] == pytest.approx(0.0)
     assert params["vos_read_mv[0]"] == pytest.approx(0.0)
+
+
+def test_systematic_offset_is_each_table_at_code_zero():
+    params = standin_params()
+    assert params["vsys_read_mv"] == pytest.approx(1.0)
+    assert params["vsys_cal_mv"] == pytest.approx(2.0)
+
+
+def test_groups_come_from_the_budget_in_its_order():
+    params = standin_params()
+    assert params["sigma_mv[1]"] == pytest.approx(4.0)
+    assert params["cm_weight[1]"] == pytest.approx(0.9)
+    assert params["sigma_mv[2]"] == pytest.approx(3.0)
+    assert params["cm_weight[2]"] == pytest.approx(0.5)
+    assert params["sigma_mv[9]"] == pytest.approx(0.0)
+    assert params["cm_weight[9]"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("nmos_latch_cm_weight = 0.5000\n", ""),
+    lambda t: t.replace("input_pair_mv = 4.000", "input_pair_mv = 4.0.0"),
+    lambda t: t + "tail_mv = 0.1\n",
+])
+def test_garbled_or_missing_budget_fails(edit):
+    text = case("budget_post")
+    garbled = edit(text)
+    assert garbled != text
+    with pytest.raises(model.BenchError):
+        model.figures(garbled, BUDGET, "budget")
+
+
+def test_negative_sigma_fails():
+    budget = model.figures(case("budget_post"), BUDGET, "budget")
+    budget["nmos_latch_mv"] = -3.0
+    with pytest.raises(model.BenchError):
+        model.parameters(model.dac_tables(case("dac_log")), budget,
+                         model.figures(case("tsa_log"), TSA, "tsa"),
+                         model.figures(case("logic_log"), LOGIC, "logic"),
+                         model.figures(case("cell_log"), model.CELL_FIGURES, "cell"))
 
 
 def test_half_units_come_from_the_calibration_table():
@@ -106,7 +149,8 @@ def test_se_before_the_wordline_fails():
     logic = model.figures(case("logic_log"), LOGIC, "logic")
     logic["wle_se_ps"] = 200.0
     with pytest.raises(model.BenchError):
-        model.parameters(tables, model.figures(case("tsa_log"), TSA, "tsa"), logic,
+        model.parameters(tables, model.figures(case("budget_post"), BUDGET, "budget"),
+                         model.figures(case("tsa_log"), TSA, "tsa"), logic,
                          model.figures(case("cell_log"), model.CELL_FIGURES, "cell"))
 
 
@@ -140,54 +184,89 @@ def test_error_pct(model_ns, transistor_ns, expected):
 
 # ---- the model in Icarus ---------------------------------------------------------
 
+def icarus(work, params):
+    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
+    model.write_params(params, work / "params.txt")
+    return model.run_model(work, work / "params.txt")
+
+
+def search_lines(output, kind):
+    """[(offset_mv, cycles, code, residual_mv, cm_mv)] of model_top's lines."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "search" and fields[1].startswith(kind):
+            rows.append((float(fields[3]), int(fields[5]), int(fields[7]),
+                         float(fields[9]), float(fields[11])))
+    return rows
+
+
 @pytest.fixture(scope="module")
 def model_run(tmp_path_factory):
-    if not shutil.which("iverilog"):
-        pytest.skip("Icarus Verilog is not installed")
-    work = tmp_path_factory.mktemp("model")
-    model.write_params(standin_params(), work / "params.txt")
-    return model.run_model(work, work / "params.txt")
+    return icarus(tmp_path_factory.mktemp("model"), standin_params())
 
 
 def test_model_access_time(model_run):
     # t(wle to se) - t(wle to wl) = 0.225 ns; dV = 10 uA x 0.225 ns / 30 fF =
     # 75 mV, halfway from 50 to 100 mV: t_sa = 0.35 ns; t_latch 0.1 ns
-    cycles, residual, access = model.model_results(model_run)
+    *_, access = model.model_results(model_run)
     assert "dv_se_mv 75.000" in model_run
     assert access == pytest.approx(0.675, abs=1e-4)
 
 
 def test_model_search_codes(model_run):
-    # calibration table 2.5 mV a code: the code nearest -V_sys / 2.5, within
-    # +/-15; the residual on the read table (3 mV a code)
-    lines = [line.split() for line in model_run.splitlines() if line.startswith("search")]
-    codes = [int(fields[6]) for fields in lines]
-    assert codes == [15, 7, 2, 0, -1, -4, -10, -15]
-    residuals = [float(fields[8]) for fields in lines]
-    assert residuals[1] == pytest.approx(-18.4 + 3.0 * 7)
-    cycles, residual, access = model.model_results(model_run)
+    # calibration table 2.5 mV a code and V_sys,cal 2 mV: the code nearest
+    # -(V_0 + 2) / 2.5, within +/-15; the residual on the read table (3 mV a
+    # code) with V_sys,read 1 mV
+    rows = search_lines(model_run, "fixed")
+    assert [row[2] for row in rows] == [14, 7, 2, -1, -2, -5, -10, -15]
+    assert rows[1][3] == pytest.approx(1.0 - 18.4 + 3.0 * 7)
+    assert [row[4] for row in rows] == [pytest.approx(1.0)] * 8   # V_0 alike in both
+    cycles, residual, *_ = model.model_results(model_run)
     assert cycles == 11
-    assert residual == pytest.approx(8.0)    # -37 + 45 at code +15
+    assert residual == pytest.approx(6.0)    # 1 - 37 + 42 at code +14, the largest
+
+
+def test_model_draws_carry_the_common_mode_weight(tmp_path):
+    # the NMOS latch alone, weight 0.5: at code 0 the calibration offset is
+    # 2 + 0.5 m and the read offset 1 + m, so cm = 1 - 0.5 (offset - 1) on
+    # every draw; a weight applied to the read, or with its sign swapped, fails
+    params = standin_params()
+    params["sigma_mv[1]"] = 0.0
+    rows = search_lines(icarus(tmp_path, params), "draw")
+    assert len(rows) == 50
+    for offset, _, _, _, cm in rows:
+        assert cm == pytest.approx(1.0 - 0.5 * (offset - 1.0), abs=2e-3)
+    spread = [row[0] - 1.0 for row in rows]
+    sigma = (sum(x * x for x in spread) / len(spread)) ** 0.5
+    assert 2.0 < sigma < 4.5          # sigma_mv 3 over 50 fixed-seed draws
+
+
+def test_model_draws_are_fixed(model_run, tmp_path):
+    again = icarus(tmp_path, standin_params())
+    assert search_lines(again, "draw") == search_lines(model_run, "draw")
 
 
 def test_model_results_need_search_and_access_lines():
-    text = ("search offset_mv -6.3 cycles 11 code 2 residual_mv -0.3\n"
+    text = ("search fixed0 offset_mv -6.3 cycles 11 code 2 residual_mv -0.3 cm_mv 1.0\n"
+            "search draw0 offset_mv 2.0 cycles 12 code -1 residual_mv 0.5 cm_mv -0.4\n"
+            "search draw1 offset_mv -3.0 cycles 11 code 1 residual_mv -0.2 cm_mv 0.7\n"
             "access dv_se_mv 75.000 access_ns 0.6750\n")
-    assert model.model_results(text) == (11, pytest.approx(0.3), pytest.approx(0.675))
-    with pytest.raises(model.BenchError):
-        model.model_results(text.splitlines()[0])
-    with pytest.raises(model.BenchError):
-        model.model_results(text.splitlines()[1])
+    assert model.model_results(text) == (12, pytest.approx(0.5), pytest.approx(-0.4),
+                                         pytest.approx(0.7), pytest.approx(0.675))
+    lines = text.splitlines(keepends=True)
+    for broken in ("".join(lines[:3]), lines[0] + lines[3], "".join(lines[1:3]) + lines[3][:-1] + " x\n",
+                   text.replace("cm_mv -0.4", "cm_mv"), text.replace("cm_mv 0.7", "cm_mv nan")):
+        with pytest.raises(model.BenchError):
+            model.model_results(broken)
 
 
-def test_model_rejects_a_partial_table(tmp_path):
-    if not shutil.which("iverilog"):
-        pytest.skip("Icarus Verilog is not installed")
+@pytest.mark.parametrize("entry", ["vos_cal_mv[4]", "sigma_mv[3]", "cm_weight[9]"])
+def test_model_rejects_a_partial_table(tmp_path, entry):
     params = standin_params()
-    del params["vos_cal_mv[4]"]
-    model.write_params(params, tmp_path / "params.txt")
+    del params[entry]
     with pytest.raises(model.BenchError):
-        model.run_model(tmp_path, tmp_path / "params.txt")
+        icarus(tmp_path, params)
 
 
 # ---- composing a deck ------------------------------------------------------------

@@ -209,19 +209,31 @@ finger xnl1 x0.msky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8 1 1
 finger xtp0.xc x9.msky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt 1 1
 """
 
-BUDGET_LOG = """budget nominal vos_mv 0.1
-budget device xin1 group 1 units 1 weight 1.5
-budget device xin2 group 1 units 1 weight -1.5
-budget device xnl1 group 2 units 1 weight 1
-budget device xtp0.xc group 6 units 15 weight 0.1
+BUDGET_LOG = """budget nominal read vos_mv 0.1
+budget device xin1 read group 1 units 1 weight 1.5
+budget device xin2 read group 1 units 1 weight -1.5
+budget device xnl1 read group 2 units 1 weight 1
+budget device xtp0.xc read group 6 units 15 weight 0.1
+budget nominal cal vos_mv 0.3
+budget device xin1 cal group 1 units 1 weight 1.2
+budget device xin2 cal group 1 units 1 weight -1.2
+budget device xnl1 cal group 2 units 1 weight 1
+budget device xtp0.xc cal group 6 units 15 weight 0.1
 vos_nominal_mv = 0.1
+vos_nominal_cal_mv = 0.3
 """
 
 # Expected: pfet 5.856/sqrt(4) x 1.5 = 4.392 mV each, 6.211 for the pair;
 # nfet_01v8 3.356 x 1.056 x 1.210 x 1.055 (kit size factor) = 4.524 mV;
-# lvt 5.456 x 0.1 x sqrt(15) = 2.113 mV.
+# lvt 5.456 x 0.1 x sqrt(15) = 2.113 mV. In calibration the pair's weights
+# are 0.8 of the read's: 4.969 mV, a common-mode term of 0.2 x 6.211 =
+# 1.242 mV and a common-mode weight of 0.8; the others are alike.
 BUDGET_EXPECTED = {"input_pair_mv": 6.211, "nmos_latch_mv": 4.524,
-                   "trim_units_mv": 2.113, "sigma_rss_mv": 7.969}
+                   "trim_units_mv": 2.113, "sigma_rss_mv": 7.969,
+                   "input_pair_cal_mv": 4.969, "input_pair_cm_mv": 1.242,
+                   "input_pair_cm_weight": 0.8, "nmos_latch_cm_weight": 1.0,
+                   "nmos_latch_cm_mv": 0.0, "sigma_rss_cm_mv": 1.242,
+                   "sigma_rss_cal_mv": 7.044}
 
 
 def budget_post(folder, log=BUDGET_LOG, fingers=BUDGET_MAP):
@@ -243,9 +255,24 @@ def test_budget_groups_known(tmp_path):
 
 def test_budget_independent_of_line_order(tmp_path):
     lines = BUDGET_LOG.splitlines()
-    code, figures = budget_post(tmp_path, log="\n".join(lines[:1] + lines[1:5][::-1] + lines[5:]))
+    code, figures = budget_post(tmp_path, log="\n".join(lines[::-1]))
     assert code == 0
-    assert figures["sigma_rss_mv"] == [pytest.approx(BUDGET_EXPECTED["sigma_rss_mv"], abs=0.01)]
+    for name in ("sigma_rss_mv", "input_pair_cm_weight", "sigma_rss_cal_mv"):
+        assert figures[name] == [pytest.approx(BUDGET_EXPECTED[name], abs=0.01)]
+
+
+@pytest.mark.parametrize("read, cal, weight", [(1.5, 0.75, 0.5), (0.75, 1.5, 2.0),
+                                               (1.5, -0.75, -0.5)])
+def test_budget_cm_weight_follows_the_calibration_weight(tmp_path, read, cal, weight):
+    # unequal weights in both orders and a sign change: the slope follows
+    log = (BUDGET_LOG.replace("xin1 read group 1 units 1 weight 1.5", f"xin1 read group 1 units 1 weight {read}")
+           .replace("xin2 read group 1 units 1 weight -1.5", f"xin2 read group 1 units 1 weight {-read}")
+           .replace("xin1 cal group 1 units 1 weight 1.2", f"xin1 cal group 1 units 1 weight {cal}")
+           .replace("xin2 cal group 1 units 1 weight -1.2", f"xin2 cal group 1 units 1 weight {-cal}"))
+    code, figures = budget_post(tmp_path, log=log)
+    assert code == 0
+    assert figures["input_pair_cm_weight"] == [pytest.approx(weight, abs=1e-3)]
+    assert figures["input_pair_cm_mv"] == [pytest.approx(6.211 * abs(cal - read) / 1.5, abs=0.01)]
 
 
 def test_budget_unequal_fingers(tmp_path):
@@ -265,15 +292,21 @@ def test_budget_unequal_fingers(tmp_path):
 @pytest.mark.parametrize("log, fingers", [
     (None, BUDGET_MAP),                                          # no run log
     (BUDGET_LOG, None),                                          # no device map
-    ("budget nominal vos_mv 0.1\nvos_nominal_mv = 0.1\n", BUDGET_MAP),   # no weights
-    (BUDGET_LOG.replace("vos_nominal_mv = 0.1\n", ""), BUDGET_MAP),     # deck did not finish
-    (BUDGET_LOG.replace("xnl1 group", "xnl9 group"), BUDGET_MAP),  # device not in the map
+    ("vos_nominal_mv = 0.1\nvos_nominal_cal_mv = 0.3\n", BUDGET_MAP),   # no weights
+    (BUDGET_LOG.replace("vos_nominal_cal_mv = 0.3\n", ""), BUDGET_MAP),  # deck did not finish
+    (BUDGET_LOG.replace("xnl1 read group", "xnl9 read group")
+     .replace("xnl1 cal group", "xnl9 cal group"), BUDGET_MAP),    # device not in the map
+    (BUDGET_LOG.replace("budget device xnl1 cal group 2 units 1 weight 1\n", ""),
+     BUDGET_MAP),                                                # weighed in a read only
+    (BUDGET_LOG.replace("xnl1 cal group 2", "xnl1 cal group 3"), BUDGET_MAP),  # groups differ
+    (BUDGET_LOG.replace("xnl1 cal group", "xnl1 calib group"), BUDGET_MAP),   # garbled condition
     (BUDGET_LOG, BUDGET_MAP + "finger xka x11.msky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8 1 1\n"),  # mapped, not weighed
     (BUDGET_LOG, BUDGET_MAP.replace(" 4 1\n", " 4\n")),           # garbled map line
     (BUDGET_LOG, BUDGET_MAP.replace("x3.", "x7.")),              # one finger mapped twice
     (BUDGET_LOG, BUDGET_MAP.replace("lvt 1 1", "lvt 0 1")),     # zero width
-    (BUDGET_LOG + "budget device xin1 group 1 units 1 weight 1.5\n", BUDGET_MAP),  # weighed twice
-    (BUDGET_LOG.replace("weight 1\n", "weight nan\n"), BUDGET_MAP),  # not a number
+    (BUDGET_LOG + "budget device xin1 read group 1 units 1 weight 1.5\n", BUDGET_MAP),  # weighed twice
+    (BUDGET_LOG.replace("read group 2 units 1 weight 1\n", "read group 2 units 1 weight nan\n"),
+     BUDGET_MAP),                                                # not a number
 ])
 def test_budget_missing_input_fails(tmp_path, log, fingers):
     code, figures = budget_post(tmp_path, log, fingers)

@@ -4,7 +4,7 @@
 // Test stand-in, not IP. Same ports, variables, tables and task as
 // model/column_model.sv, with the linear default only:
 //
-//   V_os(code) = v_sys + 3 mV x code + (hp ? -1.5 : 0) + (hn ? +1.5 : 0)
+//   V_os(code) = v_os0 + 3 mV x code + (hp ? -1.5 : 0) + (hn ? +1.5 : 0)
 //   code       = tn - tp
 //   dout       = v_in > V_os, 1.5 ns after each rise of wle, held between
 //
@@ -21,7 +21,7 @@ module column_model (
 );
 
   // ---- Bench-settable inputs (mV) ---------------------------------------------
-  real v_sys_mv = 0.0;          // untrimmed offset at code 0
+  real v_os0_mv = 0.0;          // untrimmed offset at code 0
   real v_in_mv  = 0.0;          // v(dl) - v(dlb) at the decision
 
   // ---- Tables: shift from code 0 (mV) ------------------------------------------
@@ -58,9 +58,9 @@ module column_model (
   always @(posedge wle) begin
     code = int'(tn) - int'(tp);
     if (cal)
-      vos = v_sys_mv + vos_cal_mv[code] + (hp ? half_p_mv : 0.0) + (hn ? half_n_mv : 0.0);
+      vos = v_os0_mv + vos_cal_mv[code] + (hp ? half_p_mv : 0.0) + (hn ? half_n_mv : 0.0);
     else
-      vos = v_sys_mv + vos_read_mv[code];
+      vos = v_os0_mv + vos_read_mv[code];
     d = (v_in_mv > vos);
     dout <= #(T_LATCH) d;
   end

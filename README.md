@@ -237,9 +237,9 @@ extracted in every bench.
 | power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 413 s |
 | cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 220 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_ff, csa_ff, cka_ff, cma_ff, cdn_ff, cdnb_ff and the differences of the mirrored pairs | 1 |
-| budget | outside CI: each device's weight at the input, by a 10 mV threshold shift, and its Pelgrom sigma; devices named as in the schematic and found in the run's netlist (the extracted core's renumbered fingers) by their nets and size (benches/budget_map.py) | sigma a matched group | - |
+| budget | outside CI as a bench of its own (the model bench runs its deck at tt): each device's weight at the input in a read and in calibration, by a 10 mV threshold shift, and its Pelgrom sigma; devices named as in the schematic and found in the run's netlist (the extracted core's renumbered fingers) by their nets and size (benches/budget_map.py) | sigma a matched group in both conditions, its share of the calibration-to-read term and its common-mode weight | - |
 | logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop with estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 6 s |
-| model | command bench benches/model.py: the dac, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, two at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight offsets | cal_cycles, residual_mv, access_ns (all three from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 331 s |
+| model | command bench benches/model.py: the dac, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 631 s (a working run at tt while other benches ran) |
 | logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, seconds |
 | flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 81 s |
 
@@ -250,10 +250,22 @@ column_post.py fails if done has not risen by then. The calibration_cycles row
 still holds the count to 40.
 
 The real-number model (model/column_model.sv) reads like its equations:
-V_os(code) = V_sys + the dac bench's calibration or read table, dout =
-(v(dl) - v(dlb) > V_os) at each rise of wle, and access = t(wle to se) -
-t(wle to wl) + t_sa(dV at se) + t_latch, each term a parameter that a block
-deck prints at the same corner. In the model bench's run at tt its access
+V_os,read(code) = V_sys,read + sum of m_g + the dac bench's read table and
+V_os,cal(code) = V_sys,cal + sum of k_g m_g + its calibration table, where
+m_g is matched group g's mismatch term in a read and k_g its common-mode
+weight; dout = (v(dl) - v(dlb) > V_os) at each rise of wle, the search on
+the calibration offset and the residual read on the read one; access =
+t(wle to se) - t(wle to wl) + t_sa(dV at se) + t_latch. Each term is a
+parameter that a block deck prints at the same corner: V_sys and the tables
+from the dac deck, each group's sigma and k_g from the budget deck, which
+weighs every listed device in both conditions. The model bench draws the
+group terms over 50 fixed seeds and prints the calibration-to-read term at
+code 0: in its run at tt (sa_core extracted) -2.39 to +3.11 mV, sigma
+1.30 mV over the draws, where the transistors' offset bench gives -2.13 to
++2.44 mV over 5 seeds at each of five corners (own row
+calibration_common_mode, +/-1 mV, open). The budget deck puts the term's
+sigma at 1.17 mV, of which the NMOS latch pair takes 1.13 mV (k = 0.83) and
+the input pair 0.27 mV (k = 0.95); the split is in doc/offset_budget.md. In the model bench's run at tt its access
 time is 106 ps (13.2%) short of the transistors' (0.699 against 0.805 ns).
 Its t(wl to se) is 206 ps, from the logic-cell deck, which loads se with one
 4 um gate where the drawn core hangs the 16 um tail, the x resets, the sa

@@ -81,29 +81,34 @@ last column takes the second arrangement's extracted core in the
 calibration condition (common mode at vdd, floating behind 1 Mohm) instead
 of the read condition.
 
-| group | devices | first, schematic | first, extracted | second, schematic | second, extracted | second, extracted, calibration |
-|---|---|---|---|---|---|---|
-| input pair | xin1, xin2 | 5.40 (weight 1.36) | 6.10 (weight 1.35; two 1 um fingers) | 4.61 | 5.05 (weight 1.35; two 1.3 um fingers) | 4.78 |
-| NMOS latch pair | xnl1, xnl2 | 6.60 (weight 0.86) | 6.82 (weight 0.88; two 2 um fingers) | 6.84 | 6.71 (weight 1.10; four 2 um fingers) | 5.59 |
-| PMOS latch pair | xpl1, xpl2 | 1.21 | 1.39 | 1.91 | 1.85 | 1.90 |
-| x/xb reset | xpx1, xpx2 | 0.40 | 0.07 | 0.03 | 0.21 | 0.18 |
-| sa/sab precharge | xpc1, xpc2 | 0.41 | 0.33 | 0.37 | 0.31 | 0.26 |
-| trim units | xc and steer switches, 32 a side | 0.92 | 0.93 | 0.79 | 0.74 | 0.68 |
-| trim feeds and cascodes | first: xfa, xfb, xea, xeb; second: xea, xeb, xca, xcb, xka, xkb | 4.60 (xea weight 0.30) | 5.03 (xea weight 0.33) | 1.64 | 1.50 | 1.42 |
-| output buffers | xbn1..4, xbp1..4 | 0.55 | 0.45 | 0.59 | 0.51 | 0.46 |
-| tail | xtl | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| RSS | | 9.84 | 10.59 | 8.69 | 8.79 | 7.78 |
-| nominal offset (mV) | | -0.01 | -0.87 | -0.01 | -0.20 | -0.10 |
-| offset bench, 30 seeds | | | 11.93 | | see the README's results | |
+| group | devices | first, schematic | first, extracted | second, schematic | second, extracted | second, extracted, calibration | second, extracted, common-mode term | common-mode weight |
+|---|---|---|---|---|---|---|---|---|
+| input pair | xin1, xin2 | 5.40 (weight 1.36) | 6.10 (weight 1.35; two 1 um fingers) | 4.61 | 5.05 (weight 1.35; two 1.3 um fingers) | 4.78 | 0.27 | 0.947 |
+| NMOS latch pair | xnl1, xnl2 | 6.60 (weight 0.86) | 6.82 (weight 0.88; two 2 um fingers) | 6.84 | 6.71 (weight 1.10; four 2 um fingers) | 5.59 | 1.13 | 0.832 |
+| PMOS latch pair | xpl1, xpl2 | 1.21 | 1.39 | 1.91 | 1.85 | 1.90 | 0.06 | 1.032 |
+| x/xb reset | xpx1, xpx2 | 0.40 | 0.07 | 0.03 | 0.21 | 0.18 | 0.03 | 0.870 |
+| sa/sab precharge | xpc1, xpc2 | 0.41 | 0.33 | 0.37 | 0.31 | 0.26 | 0.06 | 0.822 |
+| trim units | xc and steer switches, 32 a side | 0.92 | 0.93 | 0.79 | 0.74 | 0.68 | 0.07 | 0.912 |
+| trim feeds and cascodes | first: xfa, xfb, xea, xeb; second: xea, xeb, xca, xcb, xka, xkb | 4.60 (xea weight 0.30) | 5.03 (xea weight 0.33) | 1.64 | 1.50 | 1.42 | 0.10 | 0.947 |
+| output buffers | xbn1..4, xbp1..4 | 0.55 | 0.45 | 0.59 | 0.51 | 0.46 | 0.06 | 0.899 |
+| tail | xtl | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | (no term) |
+| RSS | | 9.84 | 10.59 | 8.69 | 8.79 | 7.78 | 1.17 | |
+| nominal offset (mV) | | -0.01 | -0.87 | -0.01 | -0.20 | -0.10 | 0.09 | |
+| offset bench, 30 seeds | | | 11.93 | | see the README's results | | | |
 
 Runs: budget bench at tt on the tree of the sign-off run of 2026-12-25
 with the device map added and the deck's list without the cascodes, once
 with `--schematic` (first, schematic) and once on its drawn core (first,
 extracted); budget bench at tt on the second arrangement, once with
-`--schematic` and once extracted; the last column from a working copy of
-the budget deck whose common mode is vdd behind 1 Mohm, extracted. Offset
-bench: the sign-off run of 2026-12-25 (first) and the sign-off run of the
-README (second).
+`--schematic` and once extracted. The last three columns come from the
+budget bench itself, which weighs every device in both conditions
+(`signoff sim signoff/column.toml budget --corner tt`, extracted, on the
+tree that adds the calibration condition to the deck; its read column is the
+same run's): the calibration sigma, the group's sigma of the
+calibration-to-read term (the RSS of (w_cal - w_read) x sigma(Vt)) and its
+common-mode weight, the slope of the group's calibration term on its read
+term, which the real-number model takes. Offset bench: the sign-off run of
+2026-12-25 (first) and the sign-off run of the README (second).
 
 In the extracted runs the map found every listed device: the input pair as
 two fingers, the NMOS latch as four, the tail as four 4 um fingers, the rest
