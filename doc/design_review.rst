@@ -152,11 +152,19 @@ a binding row or the main function.
      - medium
      - The dac bench prints V_os(code) in both conditions; the model searches
        on the calibration table and reads its residual on the read table.
-     - calibration_cycles_model row; the logic bench's residual cases.
-     - met: the model searches on the calibration table and reads its
-       residual on the read table, both from the dac bench at tt; 11 cycles
-       over eight offsets, residual 2.5 mV worst (model bench); the logic
-       bench's 311 offsets, 0 failed checks
+       Each matched group's mismatch term reaches calibration through its
+       common-mode weight, which the budget deck measures by weighing every
+       device in both conditions; the model bench draws the groups' terms
+       over 50 fixed seeds.
+     - calibration_cycles_model row; the logic bench's residual cases; the
+       model bench's cm_min_mv and cm_max_mv beside the own row
+       calibration_common_mode.
+     - met for the model: 11 cycles, the calibration-to-read term -2.39 to
+       +3.11 mV over the 50 draws (model bench at tt, sa_core extracted,
+       weights 0.83 for the NMOS latch and 0.95 for the input pair), where
+       the offset bench gives -2.13 to +2.44 mV; the logic bench's 311
+       offsets, 0 failed checks. The term itself stays open (own row
+       calibration_common_mode)
    * - DR15
      - CI runs out of time: the trim and column decks idled from the
        search's end (about cycle 11) to 440 ns.
