@@ -4,8 +4,9 @@ logic_cells: ctrl truth table, sae_chain and outlatch delays
 * ==============================================================================
 * Part A: ctrl alone (se from a source), all 32 input states, 2 ns each,
 *         sampled at 1.6 ns into each state and compared with its equations.
-* Part B: ctrl + sae_chain in their loop with estimated loads: a calibration
-*         decision, two reads and a write; delays of sae_in, se, wl_en, pre_b, eq_b.
+* Part B: ctrl + sae_chain in their loop, se loaded by sa_core, the other
+*         outputs by estimates: a calibration decision, two reads and a write;
+*         delays of sae_in, se, wl_en, pre_b, eq_b.
 * Part C: outlatch set and reset by SA-like edges, 5 fF load.
 * Prints ctrl_errors, chain_rise_ps, chain_fall_ps, chain_cal_ps, wle_se_ps, wle_wl_en_ps,
 * se_wl_off_ps, wle_pre_ps, wle_eq_ps, latch_set_ps, latch_reset_ps.
@@ -50,8 +51,18 @@ xble  vdd beq_b  vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=0 as=0 pd=0 ps=0
 xblw  vss bwl_en vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=0 as=0 pd=0 ps=0
 xblv  vdd bwl_en vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=0 as=0 pd=0 ps=0
 xblr  vss bwr_en vss vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=0 as=0 pd=0 ps=0
-* SA tail gate, nfet_01v8_lvt a few um wide
-xbls  vss bse    vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0 as=0 pd=0 ps=0
+* se's next stage: the amplifier itself (its tail, x resets, precharges and
+* tail precharge) with its trim bias, held as in a read: code 0, data lines at
+* vdd - 50 mV split 100 mV, outputs on their wire to the latch. The se wire
+* is in sae_chain.
+vbdl  bdl    0  {vdd}
+vbdlb bdlb   0  {vdd-0.1}
+vbcd  bcode  0  0
+xbsa  bdl bdlb bse bout boutb bcode bcode bcode bcode bcode bcode bcode bcode
++     bcode bcode bvbt vdd vss sa_core
+xbtb  bvbt vdd vss trim_bias
+cbo   bout  0  2f
+cbob  boutb 0  2f
 
 * ---- Part C: outlatch --------------------------------------------------------
 * SA outputs: 100 ps falls through 200 ohm; set at 5 ns, reset at 15 ns, set at 25 ns

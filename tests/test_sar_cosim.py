@@ -114,8 +114,9 @@ def test_missing_logic_fails(logic, tmp_path):
 # ---- ctrl, sae_chain, outlatch on transistors at tt --------------------------
 
 def cells(ctrl=None, chain=None, latch=None):
+    # the amplifier and its trim bias are se's load, as schematics here
     return [ctrl or IP / "ctrl.spice", chain or IP / "sae_chain.spice",
-            latch or IP / "outlatch.spice"]
+            latch or IP / "outlatch.spice", IP / "sa_core.spice", IP / "trim_bias.spice"]
 
 
 def faulty(tmp_path, name, old, new):
