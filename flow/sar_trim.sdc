@@ -20,11 +20,16 @@ set_load 0.010 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# dec: outlatch's dout settles about 1.5 ns after wle rises (access time
-# 1.38 ns at ss_cold, 125 C) and holds until the next decision; no read
-# settles it sooner than 0.5 ns.
+# dec: outlatch's dout, from wle's 50% at its source (before the read
+# bench's 500 ohm) to dout's 50% with 5 fF on it, the worst of the read
+# bench's four reads a corner (sign-off run of 2026-12-26, extracted core;
+# datasheet section 8). Latest 1.633 ns at ss_cold, 1.62 V, 125 C, plus 10%
+# (0.167 ns) for the wire to the logic and a load past 5 fF: 1.8 ns. Earliest
+# 0.724 ns at ff_hot, 1.98 V, -40 C: 0.5 ns keeps 0.22 ns below it. dout then
+# holds until the next decision. A calibration decision near the flip point
+# resolves later than a read; none was timed from wle.
 # rst_n: released from a register on the same clock.
-set_input_delay {*}$outside -max 1.5 [get_ports {dec rst_n}]
+set_input_delay {*}$outside -max 1.8 [get_ports {dec rst_n}]
 set_input_delay {*}$outside -min 0.5 [get_ports {dec rst_n}]
 
 # Levels that the column reads: valid 2 ns after the edge, the trim code

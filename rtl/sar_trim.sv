@@ -14,9 +14,9 @@
 //   code +c: tn = c, tp = 0;  code -c: tp = c, tn = 0
 //
 // Cycles from reset release to done: 1 settle + 5 x 2 decisions = 11.
-// dec comes from a static latch that settles about 1.5 ns after wle rises and
-// holds until the next decision, so it is sampled about 8 ns after it settles
-// and needs no synchroniser.
+// dec comes from a static latch that settles up to 1.63 ns after wle rises in
+// a read (ss_cold, 125 C) and holds until the next decision, so it is sampled
+// about 8 ns after it settles and needs no synchroniser.
 
 `timescale 1ns / 1ps
 
