@@ -9,7 +9,8 @@ was reviewed once more (DR17 to DR25), which led to the sense amplifier's
 second arrangement. Each line gives the failing case, its severity, the fix
 or the reason for none, and the test or run that guards it, with that
 guard's result. DR17 to DR25 give their result in the sign-off run of
-2026-12-26 on the second arrangement; DR1 to DR16 and R1 give theirs in the
+2026-12-26 on the second arrangement, DR26 and DR27 in the single-bench runs
+that they name; DR1 to DR16 and R1 give theirs in the
 sign-off run of 2026-12-25 on the first (``make test``'s two configurations;
 sa_core extracted in every row, the other blocks schematic), and the README
 and datasheet give the second arrangement's figures for the same rows.
@@ -268,7 +269,7 @@ a binding row or the main function.
        model bench runs once, unchanged.
      - [[fault]] sae_driver_minimum fails spec:sense_enable_delay; .ci/run
        prints its time.
-     - met: sense_enable_delay 436.8 ps, the fault caught at 585.4 ps (logic_cells bench, tt); the model bench ran once (331 s); .ci/run took 2828 s on a clean clone, so the 35-minute aim is still missed (column and trim benches)
+     - met: sense_enable_delay 436.8 ps, the fault caught at 585.4 ps (logic_cells bench, tt); the model bench ran once (331 s); .ci/run took 2828 s on a clean clone, so the 35-minute aim is still missed (column and trim benches). With sa_core on se (DR26): 482.7 ps, the fault caught at 1134.8 ps (logic_cells bench alone, tt, extracted)
    * - DR25
      - The dac, decide, offset and budget decks decide once from the
        operating point while reads and the search decide back to back, so
@@ -279,6 +280,29 @@ a binding row or the main function.
        read.
      - the trim_history row; trim_span and trim_step rows.
      - met: trim_history 0.41 mV worst; trim_span 39.9 mV and trim_step 3.31 mV worst
+   * - DR26
+     - The logic-cell deck loaded se with one 4 um gate where the drawn core
+       hangs its 16 um tail, the x resets and three precharges on se: the
+       model's t(wle to se) came 58 ps before the column's (436.8 against
+       494.7 ps, tt) and model_agreement stood at 13.2% of its 15%.
+     - medium
+     - The deck loads se with sa_core from the run's netlist (extracted in
+       sign-off) and its trim bias, code 0, data lines near vdd.
+     - sense_enable_delay and model_agreement rows; the column's wle to se
+       measured in a copy of the read deck.
+     - met: wle to se 482.7 ps against the column's 494.7 ps; model
+       agreement 7.52% (0.744 against 0.805 ns); logic_cells and model
+       benches alone at tt, sa_core extracted
+   * - DR27
+     - sar_trim's SDC took dec 1.5 ns after the clock while the column's
+       slowest read gives dout 1.633 ns after wle (ss_cold, 125 C).
+     - medium
+     - dec's max input delay 1.8 ns, that figure plus 10%; the 0.5 ns min
+       delay stays, below the fastest read (0.724 ns, ff_hot, -40 C).
+     - flow bench rows; OpenSTA's worst paths from dec.
+     - met: flow slacks unchanged (0.294 and 0.835 ns slow, 1.462 and
+       0.190 ns fast); from dec 5.455 ns setup (slow) and 0.808 ns hold
+       (fast); flow bench alone
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

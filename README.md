@@ -68,7 +68,7 @@ row with its margin, the timing diagram and the main curves.
 | supply_current | at most 80 uA | 77.55 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets | met |
-| model_agreement | at most 15 % | 13.20 % (model 0.699 ns, transistors 0.805 ns) | tt | met |
+| model_agreement | at most 15 % | 13.20 % (model 0.699 ns, transistors 0.805 ns); 7.52 % (0.744 against 0.805 ns) in the model bench run alone since the logic-cell deck loads se with sa_core | tt | met |
 | logic_bench | 0 checks | 0 | no corner | met |
 | logic_reset | 0 outputs | 0 | no corner | met |
 | flow_routing | 0 violations | 0 | sky130hd stock flow | met |
@@ -80,7 +80,9 @@ met in the same run but one: read margin 179.6 mV (at least 125, fs_hot at
 125 C), low bitline swing 1.50 V (at most 1.6 V, sf_hot at -40 C),
 pattern_hold 0 bits, decision memory 0.02 mV (at most 0.3), the trim's
 history 0.41 mV (trim_history, at most 1 mV, sf_hot at 125 C), the model's
-t(wle to se) 436.8 ps (sense_enable_delay, at most 500 ps, tt), and the bit
+t(wle to se) 436.8 ps (sense_enable_delay, at most 500 ps, tt; 482.7 ps in
+the logic_cells bench run alone at tt since the deck loads se with sa_core,
+extracted), and the bit
 cell's rows at both supply and temperature ends of every corner (write trip
 0.409 V at fs_hot, 1.62 V; read current 17.4 uA at fs_hot; read disturb
 354 mV at ff_hot, 1.98 V; precharge recovery 1.10 ns at ss_cold). The
@@ -90,6 +92,13 @@ calibration-to-read term at code 0 (calibration_common_mode, at most 1 mV,
 within -1.72 to +0.66 mV (trim bench), and the residual row is met. With the
 pending list, the verdict is SIGNOFF OPEN for column.toml and SIGNOFF PASS for
 sa_core.toml.
+
+sar_trim's SDC takes dec at most 1.8 ns after the clock, the slowest
+wle-to-dout read (1.633 ns at ss_cold, 125 C, this run, extracted) plus 10%,
+and at least 0.5 ns, below the fastest (0.724 ns at ff_hot, -40 C). The flow
+bench run alone with that budget gives the slacks above unchanged; the worst
+paths from dec keep 5.455 ns of setup slack (slow Liberty) and 0.808 ns of
+hold slack (fast Liberty).
 
 ### 2.1 Supply current by block
 
@@ -238,7 +247,7 @@ extracted in every bench.
 | cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 220 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_ff, csa_ff, cka_ff, cma_ff, cdn_ff, cdnb_ff and the differences of the mirrored pairs | 1 |
 | budget | outside CI: each device's weight at the input, by a 10 mV threshold shift, and its Pelgrom sigma; devices named as in the schematic and found in the run's netlist (the extracted core's renumbered fingers) by their nets and size (benches/budget_map.py) | sigma a matched group | - |
-| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop with estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 6 s |
+| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 27 s |
 | model | command bench benches/model.py: the dac, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, two at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight offsets | cal_cycles, residual_mv, access_ns (all three from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 331 s |
 | logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, seconds |
 | flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 81 s |
@@ -253,16 +262,19 @@ The real-number model (model/column_model.sv) reads like its equations:
 V_os(code) = V_sys + the dac bench's calibration or read table, dout =
 (v(dl) - v(dlb) > V_os) at each rise of wle, and access = t(wle to se) -
 t(wle to wl) + t_sa(dV at se) + t_latch, each term a parameter that a block
-deck prints at the same corner. In the model bench's run at tt its access
-time is 106 ps (13.2%) short of the transistors' (0.699 against 0.805 ns).
-Its t(wl to se) is 206 ps, from the logic-cell deck, which loads se with one
-4 um gate where the drawn core hangs the 16 um tail, the x resets, the sa
-precharges and the tail precharge on se; that load, larger than in the first
-arrangement (where the gap was 9.5%), is the likely cause, not separated by
-a run. Its dV at se, I_cell x t / C_bl, is 417 mV, where the read bench
-measures 271 to 280 mV at tt, -40 and 125 C (extracted): the model's access
-time holds, but it does not
-predict the read margin.
+deck prints at the same corner. The logic-cell deck, from which the model
+takes t(wle to se), loads se with the amplifier itself and its trim bias,
+held as in a read. In the model bench run alone at tt (`signoff sim ... model
+--corner tt`, sa_core extracted) the model's access time is 0.744 ns against
+the transistors' 0.805 ns, 61 ps (7.5%) short; its t(wle to se) is 482.7 ps
+and its t(wl to se) 252 ps. The column's own se, measured in a copy of the
+read deck at tt (sa_core extracted), rises 494.7 ps after wle and 245 ps
+after the wordline. With one 4 um gate as se's load, the deck's former
+estimate, the same bench gave 436.8 ps, 0.699 ns and 13.2% (run of section
+2): the light load was most of the gap. The model's dV at se, I_cell x t /
+C_bl, is 509 mV, where the read bench measures 271 to 280 mV at tt, -40 and
+125 C (extracted): the model's access time holds, but it does not predict
+the read margin.
 
 The search logic is co-simulated with Verilator rather than Icarus Verilog,
 because ngspice 45's Icarus shim deadlocks in about one run in three (see
@@ -285,7 +297,9 @@ extracted). The sense-enable driver at minimum width, which moves the
 model's t(wle to se) and with it the model's access time, was caught by the
 short row beside the model, sense_enable_delay on the logic-cell deck's
 t(wle to se): 585.4 ps with the fault against 436.8 ps without (limit
-500 ps, tt, schematic), so the 331 s model bench runs once. The search's
+500 ps, tt, schematic, se loaded by one 4 um gate); with sa_core on se,
+1134.8 ps against 482.7 ps (logic_cells bench run alone at tt, sa_core
+extracted). The 331 s model bench runs once. The search's
 kept bit cleared on the wrong decision polarity fails 622 of the logic
 bench's 32371 checks. The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,

@@ -66,6 +66,16 @@ The search logic sar_trim (rtl/sar_trim.sv) has the ports below.
 The amplifier's offset V_os is the v(dl) - v(dlb) at which its decision
 flips, and a positive code moves V_os up.
 
+sar_trim's constraints (flow/sar_trim.sdc) take dec at most 1.8 ns after the
+clock: the slowest wle-to-dout of section 8, 1.633 ns at ss_cold, 125 C
+(run S, extracted), plus 10%. They take it at least 0.5 ns after the clock,
+0.22 ns below the fastest, 0.724 ns at ff_hot, -40 C. The worst paths from
+dec keep 5.455 ns of setup and 1.742 ns of hold slack on the slow Liberty,
+7.322 and 0.808 ns on the fast one (run G; with the former 1.5 ns budget the
+setup slacks were 0.3 ns larger). The flow rows' worst slacks, on output
+paths, are the same in run G as in run F. A calibration decision near the
+flip point resolves later than a read; none was timed from wle.
+
 ## 4. Timing
 
 The inputs must follow the rules in the table below.
@@ -87,14 +97,15 @@ neighbouring cell. The column bench moves the inputs exactly at the setup and
 hold limits (pattern and pattern_hold rows, 0 errors at every corner).
 
 The diagram below shows one read cycle. The delays are typical values at tt,
-1.8 V, 27 C: wordline and se from the model's parameters (logic-cell deck,
-schematic), dout 0.80 ns after the wordline from the model bench's
-transistor read (sa_core extracted).
+1.8 V, 27 C: wordline and se from the model's parameters (logic-cell deck
+with sa_core extracted on se, the other cells schematics, run E), dout
+0.80 ns after the wordline from the model bench's transistor read (sa_core
+extracted).
 The time axis is not to scale, and X marks where a signal may change (dout
 keeps the previous read's bit until the new one arrives).
 
 ```
- time (ns)       0    0.23 0.44     1.04                5.0  5.2        10.0
+ time (ns)       0    0.23 0.48     1.04                5.0  5.2        10.0
                  :    :    :        :                   :    :          :
  rs/csel/we/din X=============================================X============
             -0.5 setup                                     5.5 hold
@@ -167,6 +178,8 @@ sa_core's extracted netlist with the other blocks as schematics.
 | M | the model bench of run S at tt: block decks at tt (sa_core extracted), the real-number model with sar_trim in Icarus, one transistor read | build/signoff/column/spec/model/tt |
 | L | the logic bench and reset test of run S: sar_trim around the real-number model, Icarus | build/signoff/column/spec/logic |
 | F | the flow bench of run S: sar_trim through the stock sky130hd OpenROAD flow, OpenSTA with a 5% derate; slow = ss_n40C_1v60, fast = ff_n40C_1v95 Liberty | build/signoff/column/spec/flow, build/flow |
+| E | the logic_cells and model benches run alone at tt (`signoff sim signoff/column.toml BENCH --corner tt`) once the logic-cell deck loads se with sa_core (extracted) and trim_bias held as in a read | build/runs/lc_final, build/runs/model_after |
+| G | the flow bench run alone (`signoff sim signoff/column.toml flow`) with dec's 1.8 ns input delay, and OpenSTA's worst paths from dec on its routed netlist | build/runs/flow_final, build/flow |
 
 The table below gives every row of the specification with the worst figure
 over its corners, temperatures and seeds. The margin is the distance to the
@@ -186,7 +199,7 @@ limit.
 | calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, S (column) |
 | calibration_cycles_model | at most 40 | 11 | 29 cycles | tt | model, M |
 | supply_current, 100 MHz reads | at most 80 uA | 77.55 uA | 2.45 uA | tt, codes +15 and -15 (77.48 uA at code 0) | extracted, S (power) |
-| model_agreement, access time | within 15% | 13.20% | 1.80 points | tt: model 0.6986 ns, transistors 0.8048 ns | model, M; the transistor figure extracted, M |
+| model_agreement, access time | within 15% | 7.52% | 7.48 points | tt: model 0.7443 ns, transistors 0.8048 ns (run M, with one 4 um gate as se's load: 13.20%, model 0.6986 ns) | model, E; the transistor figure extracted, E |
 | function_typical, wrong bits | 0 | 0 | | tt | extracted, S (column) |
 | logic_bench, failed checks | 0 | 0 | | 311 cases | model, L |
 | logic_reset, unknown outputs | 0 | 0 | | after reset | model, L |

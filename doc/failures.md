@@ -390,6 +390,15 @@ are used.
 **Measures anchored on an edge count caught the calibration edge.** `rise=1`
 counts every earlier edge; the logic deck's measures are anchored with `td`.
 
+**The model's access time ran 13.2% short of the transistors'** (limit 15,
+model bench at tt, sa_core extracted). The logic-cell deck, from which the
+model takes t(wle to se), loaded se with one 4 um gate, while the drawn core
+hangs its 16 um tail, the x resets, the sa precharges and the tail
+precharge on se: the deck's se rose at 436.8 ps, the column's at 494.7 ps
+(a copy of the read deck at tt). The deck now loads se with sa_core and its
+trim bias held as in a read: 482.7 ps, and the model's access time is
+0.744 ns against the transistors' 0.805 ns (7.5%).
+
 ## 6. Second arrangement of the sense amplifier
 
 The second arrangement holds the trim summing nodes ma/mb with an always-on
