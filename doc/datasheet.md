@@ -149,6 +149,21 @@ ss_cold), before the search's first magnitude trial at 70 ns in the column
 and trim benches, and within 0.3 mV at 100 ns (a power-up transient of
 trim_bias and sa_core, schematic).
 
+The search decides with the inputs equalized and floating at vdd, where a
+read decides about vdd - 50 mV, and each mismatch term of the amplifier is
+seen a little differently in the two conditions. At code 0 the offset in
+calibration less the offset in a read runs from -2.13 to +2.44 mV (offset
+bench, 5 seeds at every corner, extracted, S), against the 1 mV that the
+residual budget gives it: this own row, calibration_common_mode, is open.
+Its split by matched group (budget deck at tt, extracted) puts the term's
+sigma at 1.17 mV, of which the NMOS latch pair takes 1.13 mV (its
+calibration term is 0.83 of its read term) and the input pair 0.27 mV
+(0.95). The real-number model carries each group's term with that
+common-mode weight, and over 50 fixed-seed draws at tt it gives -2.39 to
++3.11 mV (model, M). At the code that the search picks, the trim's own
+shift cancels most of the term (-1.72 to +0.66 mV, trim bench, S), and the
+residual offset row is met.
+
 ### 5.2 Read
 
 With `we` low, wle releases precharge and equalize and enables the selected
