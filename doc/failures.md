@@ -503,3 +503,105 @@ built. A 12/0.2 um latch, which would shrink the latch's share by a fifth,
 cost 55 ps of decision time and was not tried for this row. At the code the
 search picks, the trim's own shift cancels most of the term (trim bench's
 cm_mv, -1.72 to +0.66 mV), and the residual row is met.
+
+**Third attempt on the calibration-to-read term: tail and latch sizes do not
+move it; a kick compensation does** (offset bench, code 0, 30 seeds at tt,
+and decide bench at 125 C; every figure here from the schematic without wire
+loads, `signoff sim signoff/column.toml BENCH --schematic`, set against the
+unchanged schematic's own figures from the same kind of run; run folders
+under build/cm/). Unchanged: cm_mv -1.63 to +3.00 mV, sigma 1.04 mV, 8 of 30
+outside 1 mV; offset sigma 8.12 mV; decision 412.1 ps at ss_cold and 377.7
+ps at fs_hot; 5 seeds at each other corner -1.06 to +2.63 mV (runs base_off,
+base_dss, base_dfs, base_off_corners).
+
+Cause. At se the tail falls from vdd and the pair's channels form; their
+gate charge comes from dl/dlb, which drop by 0.23 V within 40 ps in either
+condition (tt, nominal). In a read the 2 kohm bring them back up (1.52 to
+1.60 V by the time the latch conducts, 100 ps later); floating in
+calibration they keep falling with x through the pair's gate-drain
+capacitance (1.55 to 1.50 V). So the pair sees about 0.1 V less common mode
+in calibration, has less overdrive and more gain before the latch conducts,
+and every later term is seen smaller. A working copy of the budget deck that
+bisects nominal devices with 10 mV on xin1 or xnl1 in both conditions gives
+a latch weight of 1.121 in a read against 0.964 in calibration, and 1.371
+against 1.307 for the input pair; the budget bench and its calibration copy
+give an NMOS latch term of 6.84 against 5.88 mV and an input pair term of
+4.61 against 4.39 mV (runs base_bud, base_budcal). The weight change times
+each group's threshold sigma, 0.96 mV for the latch and 0.22 mV for the
+pair, matches the 1.04 mV of the seeds.
+
+(a) A tail that limits the current. Latch weight in a read against
+calibration, tail 16 um (as built), 4, 2 and 1 um at L 0.15: 1.121/0.964,
+1.072/0.914, 1.009/0.852, 0.916/0.760: the difference stays at 0.155 to
+0.158. With its gate at se, that is at vdd, the tail cannot saturate: at 1
+um it holds the tail node at 0.27 V in its linear region, and the pair's
+overdrive still follows the common mode. The latch's weight goes as that
+overdrive, so a smaller overdrive lowers the weight but not its change per
+volt of common mode. 2/0.15 um on 30 seeds: -1.69 to +2.94 mV, sigma 1.04
+mV; offset sigma 7.37 mV; decision 500.8 and 459.3 ps, 89 ps slower (t2_off,
+t2_dss, t2_dfs). A tail that does saturate needs a gate bias below vdd; the
+only one in the core is the trim's vbt, and a tail of about 300 uA at vbt's
+overdrive would put hundreds of um of gate on it, moved at every se.
+
+(b) A larger latch. Weights in a read against calibration: 8/0.2 um lvt (as
+built) 1.121/0.964, 12/0.2 um lvt 1.226/1.019, 8/0.2 um regular nfet
+1.259/1.062, 12/0.2 um regular 1.347/1.095. The weight grows with the
+latch's size and its change with it, so the latch's part of the term, weight
+change times its sigma, stays at 0.96, 1.03, 1.00 and 1.05 mV. 12/0.2 um lvt
+on 30 seeds: -1.69 to +3.25 mV, sigma 1.13 mV; offset sigma 7.77 mV;
+decision 468.7 and 429.6 ps, 57 ps slower (L2_off, L2_dss, L2_dfs). No size
+of the tail or the latch meets the row.
+
+(c) A kick compensation (ip/sa_core.spice, xkc1/xkc2): an nfet_01v8 a side,
+gate on dl or dlb, source and drain on se. Its channel is on while se is low
+and empties into se as se rises, returning charge to the line as the pair's
+channel draws it; being the pair's kind of device, both charges follow the
+same threshold over the corners. A whole compensation (1.7/1 um, two thirds
+of the pair's area) turned the weight change over (latch 1.255 in a read,
+1.434 in calibration): the inputs then stay near vdd in calibration and near
+vdd - 50 mV in a read, as in attempt 2. At 0.6, 0.75 and 0.9 um the latch's
+weight change is -0.036, -0.006 and +0.024 (tt); at 0.75 um it is +0.022
+(ss_cold), -0.037 (ff_hot), -0.054 (fs_hot) and -0.041 (sf_hot), against
+-0.157 (tt), -0.124 (ss_cold) and -0.226 (fs_hot) unchanged. 0.75/1 um as
+committed: cm_mv -0.31 to +0.31 mV over 30 seeds at tt, sigma 0.18 mV
+(K075c_off); over 5 seeds at ss_cold -0.31 to 0, ff_hot -0.75 to +0.63,
+fs_hot -0.38 to +0.81, sf_hot -0.56 to +0.69 mV (K075c_off_corners). Offset
+sigma 9.16 mV at tt. Added devices change every later device's draw for a
+seed: placed before the tail, the same pair gave 9.10 mV, and that netlist
+with the two gates tied to vss, which draws the same values, 8.84 mV
+(K075_off, K075ctl_off). The devices add their own term, 0.58 mV (weight
+0.073 each at a threshold sigma of 5.7 mV), and raise the latch's weight to
+1.18 (latch term 7.18 against 6.84 mV; budget bench K075_bud); its
+calibration copy gives 7.14 and 4.45 against 7.18 and 4.46 mV for the latch
+and the pair (K075_budcal). Decision 401.0 ps at ss_cold and 366.6 ps at
+fs_hot, 125 C, 11 ps faster, as the pair keeps more overdrive (K075_dss,
+K075_dfs). dac bench at tt: span +48.1/-48.1 mV, step 3.19 to 3.31 mV,
+cm_worst_mv -0.38 mV, against +48.9/-48.8 mV, 3.19 to 3.31 mV and 3.81 mV
+unchanged (K075_dac, base_dac). The trim bench at tt, whole column, 5 seeds:
+residual -0.97 to +2.00 mV and its cm_mv -0.41 to +0.21 mV, against -0.26 to
++2.22 and -0.43 to +0.31 mV unchanged (K075c_trim, base_trim): at the code
+the search picks the two are alike.
+
+Cost: the devices are inverted until se rises, about 7 fF a side on dl/dlb,
+which slows the lines' split behind the mux (57 against 77 mV 140 ps after
+the wordline, fs_hot, 125 C); and in the column se rises in about 100 ps
+rather than the offset bench's 40 ps, so they lift the lines before the pair
+draws them down. The read bench at fs_hot gives a margin of 147.2 mV against
+193.3 mV unchanged, least over -40 and 125 C (at least 125; 179.6 mV on the
+drawn core), and an access time of 0.86 against 0.95 ns (K075c_read_fs,
+base_read_fs). And the balance is set by the read's recovery through the
+bench's 2 kohm and 40 fF before the latch conducts: a data line that
+recovers faster or slower, or an se edge of another speed, moves it. The
+core is not redrawn; until it is, its layout lacks the two devices.
+
+What it means for the next arrangement: the term is set by the common mode
+at which the pair meets the latch, not by any one device's size. Either both
+conditions bring the pair to the same common mode (a compensation as above,
+or a calibration at the read's common mode), or the pair's current must not
+follow the common mode (a tail biased below vdd). Calibrating at the read's
+common mode: with the equalizer on during the search, one replica cell's
+read current, wordline timed as a read, discharges both bitlines together by
+I t / (2 C_bl), which is the common-mode fall of a read; with the kick then
+alike in both conditions only the mismatch of the replica's current is left.
+It costs a replica cell a column with its wordline from ctrl in calibration,
+and the offset bench's calibration condition redrawn to match.
