@@ -591,8 +591,15 @@ draws them down. The read bench at fs_hot gives a margin of 147.2 mV against
 drawn core), and an access time of 0.86 against 0.95 ns (K075c_read_fs,
 base_read_fs). And the balance is set by the read's recovery through the
 bench's 2 kohm and 40 fF before the latch conducts: a data line that
-recovers faster or slower, or an se edge of another speed, moves it. The
-core is not redrawn; until it is, its layout lacks the two devices.
+recovers faster or slower, or an se edge of another speed, moves it. Its
+channel charge is drawn from se at every decision: the power bench at tt
+gives 70.88 uA against 68.41 uA unchanged (schematic; sae_chain 14.65
+against 12.72 uA, sa_core 27.10 against 26.70 uA; runs pw/K075, pw/base),
+2.47 uA more, where the drawn core's column draws 77.55 uA against the
+80 uA of supply_current. Its 13 fF on se would also slow sense_enable_delay
+(482.7 ps of 500). So the compensation is not built: ip/sa_core.spice and
+the drawn core stay as they are, and calibration_common_mode stays open
+after three attempts, its best figure the built core's -2.13 to +2.44 mV.
 
 What it means for the next arrangement: the term is set by the common mode
 at which the pair meets the latch, not by any one device's size. Either both
