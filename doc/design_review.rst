@@ -6,7 +6,8 @@ The plan was reviewed before any circuit was drawn, a second reading of the
 interface added case R1, the first build was reviewed again by reading its
 circuits and the read bench's waveforms (DR11 to DR16), and the drawn core
 was reviewed once more (DR17 to DR25), which led to the sense amplifier's
-second arrangement. Each line gives the failing case, its severity, the fix
+second arrangement; DR26 to DR28 come from building the model and the
+third attempt on the calibration-to-read term. Each line gives the failing case, its severity, the fix
 or the reason for none, and the test or run that guards it, with that
 guard's result. DR17 to DR25 give their result in the sign-off run of
 2026-12-26 on the second arrangement, DR26 and DR27 in the single-bench runs
@@ -311,6 +312,32 @@ a binding row or the main function.
      - met: flow slacks unchanged (0.294 and 0.835 ns slow, 1.462 and
        0.190 ns fast); from dec 5.455 ns setup (slow) and 0.808 ns hold
        (fast); flow bench alone
+   * - DR28
+     - The search decides with the inputs equalized and floating, a read with
+       them driven through the bitline: at se the pair's channel charge
+       pulls the floating inputs about 0.1 V lower than a read's, the pair
+       has more gain there, and every mismatch term is seen smaller in
+       calibration (NMOS latch 0.83 of its read term, input pair 0.95). The
+       calibration-to-read term at code 0 spans -2.13 to +2.44 mV where the
+       residual budget gives it 1 mV.
+     - medium: residual_offset is met (-1.94 to +2.08 mV) because the trim's
+       own shift cancels most of the term at the chosen code
+     - None within this arrangement after three attempts: no tail or latch
+       size moves the weight change (0.155 to 0.158 for the latch); a kick
+       compensation on dl/dlb (a 0.75/1 um nfet a side, channel on se)
+       meets the row on the schematic but costs 2.47 uA of supply against
+       2.45 uA of margin and 46 mV of read margin at fs_hot. The next
+       arrangement brings the pair to the same common mode in both
+       conditions: calibrating at the read's common mode (equalizer on, one
+       replica cell's current discharging both bitlines by I t / (2 C_bl)),
+       or the compensation paid for by cutting sae_chain's short-circuit
+       current.
+     - own row calibration_common_mode with its out_of_reach records; the
+       budget deck's split by group in both conditions; the model bench's
+       cm_min_mv and cm_max_mv.
+     - open: -2.13 to +2.44 mV (offset bench, extracted); budget split
+       1.17 mV sigma, 1.13 mV of it the NMOS latch; the model's draws
+       -2.39 to +3.11 mV
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.
