@@ -45,9 +45,10 @@ does not take it.
 
 ## 2. Results
 
-The table below gives every binding row of `signoff run signoff/column.toml`
-as `make test` runs it, from the sign-off run of 2026-12-26 on this machine
-(8 cores). Every transistor row simulates sa_core's extracted netlist
+The table below gives every binding row of `signoff run signoff/column.toml`,
+from the release run of 2026-12-26 on this machine (8 cores; `signoff run
+--release`, the checks that `make test` runs with the release bars; section
+2.3). Every transistor row simulates sa_core's extracted netlist
 (section 6); the other blocks are schematics. The model, logic and flow rows
 come from their command benches in the same run. The worst value over the
 row's corners, temperatures and seeds is shown. doc/datasheet.md gives every
@@ -68,7 +69,7 @@ row with its margin, the timing diagram and the main curves.
 | supply_current | at most 80 uA | 77.55 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets | met |
-| model_agreement | at most 15 % | 13.20 % (model 0.699 ns, transistors 0.805 ns); 7.52 % (0.744 against 0.805 ns) in the model bench run alone since the logic-cell deck loads se with sa_core | tt | met |
+| model_agreement | at most 15 % | 7.52 % (model 0.744 ns, transistors 0.805 ns) | tt | met |
 | logic_bench | 0 checks | 0 | no corner | met |
 | logic_reset | 0 outputs | 0 | no corner | met |
 | flow_routing | 0 violations | 0 | sky130hd stock flow | met |
@@ -76,22 +77,21 @@ row with its margin, the timing diagram and the main curves.
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 1.462, 0.190 ns | ff, 1.95 V, -40 C Liberty, 5% derate | met |
 
 Every binding row is met. The project's own rows in signoff/column.toml are
-met in the same run but one: read margin 179.6 mV (at least 125, fs_hot at
-125 C), low bitline swing 1.50 V (at most 1.6 V, sf_hot at -40 C),
-pattern_hold 0 bits, decision memory 0.02 mV (at most 0.3), the trim's
-history 0.41 mV (trim_history, at most 1 mV, sf_hot at 125 C), the model's
-t(wle to se) 436.8 ps (sense_enable_delay, at most 500 ps, tt; 482.7 ps in
-the logic_cells bench run alone at tt since the deck loads se with sa_core,
-extracted), and the bit
+met in the same run but one: read margin 179.6 mV (at least 125, fs_hot at 125
+C), low bitline swing 1.50 V (at most 1.6 V, sf_hot at -40 C), pattern_hold 0
+bits, decision memory 0.02 mV (at most 0.3), the trim's history 0.41 mV
+(trim_history, at most 1 mV, sf_hot at 125 C), the model's t(wle to se) 482.7
+ps with sa_core on se (sense_enable_delay, at most 500 ps, tt), and the bit
 cell's rows at both supply and temperature ends of every corner (write trip
-0.409 V at fs_hot, 1.62 V; read current 17.4 uA at fs_hot; read disturb
-354 mV at ff_hot, 1.98 V; precharge recovery 1.10 ns at ss_cold). The
-calibration-to-read term at code 0 (calibration_common_mode, at most 1 mV,
-5 seeds at every corner) reads -2.13 to +2.44 mV and is open
-(signoff/pending); at the code that the search picks the same term stays
-within -1.72 to +0.66 mV (trim bench), and the residual row is met. With the
-pending list, the verdict is SIGNOFF OPEN for column.toml and SIGNOFF PASS for
-sa_core.toml.
+0.409 V at fs_hot, 1.62 V; read current 17.4 uA at fs_hot; read disturb 354 mV
+at ff_hot, 1.98 V; precharge recovery 1.10 ns at ss_cold). The
+calibration-to-read term at code 0 (calibration_common_mode, at most 1 mV, 5
+seeds at every corner) reads -2.13 to +2.44 mV and is open (signoff/pending):
+three recorded attempts (doc/attempts/, Design failures, section 6) show it
+out of reach in this arrangement, and the row names them as out_of_reach. At
+the code that the search picks the same term stays within -1.72 to +0.66 mV
+(trim bench), and the residual row is met. With the pending list, `make test`
+gives SIGNOFF OPEN for column.toml and SIGNOFF PASS for sa_core.toml.
 
 sar_trim's SDC takes dec at most 1.8 ns after the clock, the slowest
 wle-to-dout read (1.633 ns at ss_cold, 125 C, this run, extracted) plus 10%,

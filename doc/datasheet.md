@@ -98,7 +98,7 @@ hold limits (pattern and pattern_hold rows, 0 errors at every corner).
 
 The diagram below shows one read cycle. The delays are typical values at tt,
 1.8 V, 27 C: wordline and se from the model's parameters (logic-cell deck
-with sa_core extracted on se, the other cells schematics, run E), dout
+with sa_core extracted on se, the other cells schematics, run M), dout
 0.80 ns after the wordline from the model bench's transistor read (sa_core
 extracted).
 The time axis is not to scale, and X marks where a signal may change (dout
@@ -189,11 +189,10 @@ sa_core's extracted netlist with the other blocks as schematics.
 
 | run | what it is | folder of its figures |
 |---|---|---|
-| S | sign-off run of 2026-12-26, `signoff run` on signoff/column.toml and signoff/sa_core.toml, with the model, logic and flow command benches inside it | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
+| S | release run of 2026-12-26, `signoff run --release` on signoff/column.toml and signoff/sa_core.toml (the same checks as `make test` runs, with the release bars), with the model, logic and flow command benches inside it | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
 | M | the model bench of run S at tt: block decks at tt (sa_core extracted), the real-number model with sar_trim in Icarus, one transistor read | build/signoff/column/spec/model/tt |
 | L | the logic bench and reset test of run S: sar_trim around the real-number model, Icarus | build/signoff/column/spec/logic |
 | F | the flow bench of run S: sar_trim through the stock sky130hd OpenROAD flow, OpenSTA with a 5% derate; slow = ss_n40C_1v60, fast = ff_n40C_1v95 Liberty | build/signoff/column/spec/flow, build/flow |
-| E | the logic_cells and model benches run alone at tt (`signoff sim signoff/column.toml BENCH --corner tt`) once the logic-cell deck loads se with sa_core (extracted) and trim_bias held as in a read | build/runs/lc_final, build/runs/model_after |
 | G | the flow bench run alone (`signoff sim signoff/column.toml flow`) with dec's 1.8 ns input delay, and OpenSTA's worst paths from dec on its routed netlist | build/runs/flow_final, build/flow |
 
 The table below gives every row of the specification with the worst figure
@@ -214,7 +213,7 @@ limit.
 | calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, S (column) |
 | calibration_cycles_model | at most 40 | 11 | 29 cycles | tt | model, M |
 | supply_current, 100 MHz reads | at most 80 uA | 77.55 uA | 2.45 uA | tt, codes +15 and -15 (77.48 uA at code 0) | extracted, S (power) |
-| model_agreement, access time | within 15% | 7.52% | 7.48 points | tt: model 0.7443 ns, transistors 0.8048 ns (run M, with one 4 um gate as se's load: 13.20%, model 0.6986 ns) | model, E; the transistor figure extracted, E |
+| model_agreement, access time | within 15% | 7.52% | 7.48 points | tt: model 0.7443 ns, transistors 0.8048 ns (with one 4 um gate as se's load, an earlier run: 13.20%, model 0.6986 ns) | model, M; the transistor figure extracted, M |
 | function_typical, wrong bits | 0 | 0 | | tt | extracted, S (column) |
 | logic_bench, failed checks | 0 | 0 | | 311 cases | model, L |
 | logic_reset, unknown outputs | 0 | 0 | | after reset | model, L |
