@@ -4,20 +4,21 @@ sensetrim: design review table
 
 The plan was reviewed before any circuit was drawn, a second reading of the
 interface added case R1, the first build was reviewed again by reading its
-circuits and the read bench's waveforms (DR11 to DR16), and the drawn core
-was reviewed once more (DR17 to DR25), which led to the sense amplifier's
-second arrangement; DR26 to DR28 come from building the model and the
-third attempt on the calibration-to-read term. Each line gives the failing case, its severity, the fix
-or the reason for none, and the test or run that guards it, with that
-guard's result. DR17 to DR25 give their result in the sign-off run of
-2026-12-26 on the second arrangement, DR26 and DR27 in the single-bench runs
-that they name; DR1 to DR16 and R1 give theirs in the
+circuits and the read bench's waveforms (DR11 to DR16), and the drawn core was
+reviewed once more (DR17 to DR25), which led to the sense amplifier's second
+arrangement; DR26 to DR28 come from building the model and the third attempt
+on the calibration-to-read term. Each line gives the failing case, its
+severity, the fix or the reason for none, and the test or run that guards it,
+with that guard's result. DR17 to DR25 give their result in the sign-off run
+of 2026-12-26 on the second arrangement; DR26 to DR28 in the release run of
+the same day (the logic-cell, model and flow benches, the offset row) and in
+the working runs that they name; DR1 to DR16 and R1 give theirs in the
 sign-off run of 2026-12-25 on the first (``make test``'s two configurations;
 sa_core extracted in every row, the other blocks schematic), and the README
-and datasheet give the second arrangement's figures for the same rows.
-"Open" means the guard runs and still fails, and the row stands in
-signoff/pending with its best figure. Severity is high where the case breaks
-a binding row or the main function.
+and datasheet give the second arrangement's figures for the same rows. "Open"
+means the guard runs and still fails, and the row stands in signoff/pending
+with its best figure. Severity is high where the case breaks a binding row or
+the main function.
 
 .. list-table::
    :header-rows: 1

@@ -68,7 +68,7 @@ row with its margin, the timing diagram and the main curves.
 | calibration_cycles | at most 40 | 11 | every corner | met |
 | supply_current | at most 80 uA | 77.55 uA | tt, codes +/-15 | met |
 | function_typical | 0 bits | 0 | tt | met |
-| calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets | met |
+| calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets and 50 draws of the group terms | met |
 | model_agreement | at most 15 % | 7.52 % (model 0.744 ns, transistors 0.805 ns) | tt | met |
 | logic_bench | 0 checks | 0 | no corner | met |
 | logic_reset | 0 outputs | 0 | no corner | met |
@@ -157,11 +157,21 @@ about 13%.
 
 ### 2.3 Release
 
-`signoff run --release` was last run on 2026-12-25, on the first arrangement
-(both configurations SIGNOFF FAIL, decision_time, decision_time_drawn and
-offset_sigma then open). It was not run again on the second arrangement. Its
-binding rows are now met; the project's own calibration_common_mode row is
-open, and a release run would fail on it.
+`signoff run --release` was run once on each configuration, on 2026-12-26,
+on the tree of this README (8 cores, beside a clean-clone CI run):
+
+- signoff/sa_core.toml: SIGNOFF PASS. DRC, LVS, extraction, the decide bench
+  at every corner on the extracted core, systematic_offset_drawn and the
+  planted layout fault all pass.
+- signoff/column.toml: SIGNOFF OPEN, exit 0. Every binding row is met and
+  all three of its planted faults are caught. The one open item is the
+  project's own calibration_common_mode row (-2.13 to +2.44 mV against
+  +/-1 mV), which names its three attempts' records as out_of_reach
+  (doc/attempts/) and stands in signoff/pending with its best figure. The
+  release takes it as measured, unmet and pending; it is not signed off.
+
+Its spec check took 6061 s and its faults 1484 s, slowed by the CI run
+beside it.
 
 ## 3. Interface
 
@@ -299,24 +309,23 @@ of its nodes is lifted near its level as the supply ramps, and vbt is within
 transient of trim_bias and sa_core, schematic). It stays a schematic; its static current is 3.8 uA (power bench,
 tt, in the run of section 2).
 
-Four faults are planted as patches in tests/faults/, and the run of section
-2 caught all four. The trim bias's mirror input with one half missing
-doubled every step and was caught by trim_step at every corner (5.88 to
-6.69 mV, sa_core extracted). One internal-node wire of the drawn core 3 um
-longer on one side was caught by systematic_offset_drawn (+12.22 mV,
-extracted). The sense-enable driver at minimum width, which moves the
-model's t(wle to se) and with it the model's access time, was caught by the
-short row beside the model, sense_enable_delay on the logic-cell deck's
-t(wle to se): 585.4 ps with the fault against 436.8 ps without (limit
-500 ps, tt, schematic, se loaded by one 4 um gate); with sa_core on se,
-1134.8 ps against 482.7 ps (logic_cells bench run alone at tt, sa_core
-extracted). The 331 s model bench runs once. The search's
-kept bit cleared on the wrong decision polarity fails 622 of the logic
-bench's 32371 checks. The test of se's reset edge against its sense edge
+Four faults are planted as patches in tests/faults/, and the release run of
+section 2 caught all four. The trim bias's mirror input with one half missing
+doubled every step and was caught by trim_step at every corner (5.88 to 6.69
+mV, sa_core extracted). One internal-node wire of the drawn core 3 um longer
+on one side was caught by systematic_offset_drawn (+12.22 mV, extracted).
+The sense-enable driver at minimum width, which moves the model's t(wle to se)
+and with it the model's access time, was caught by the short row beside the
+model, sense_enable_delay on the logic-cell deck's t(wle to se): 1134.8 ps
+with the fault against 482.7 ps without (limit 500 ps, tt, se loaded by the
+extracted sa_core). The model bench itself runs once. The search's kept bit
+cleared on the wrong decision polarity fails 622 of the logic bench's 32371
+checks. The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
-which cut its short-circuit current, made the reset edge 401 ps against 379 ps
-(logic-cell deck at tt, schematic, as the test's assertion reported it when
-run without its expected-failure mark).
+which cut its short-circuit current, made the reset edge 594.8 ps against the
+sense edge's 400.8 ps (logic-cell deck at tt, schematic, se loaded by sa_core,
+as the test's assertion reported it when run with --runxfail; 401 against 379
+ps when the deck loaded se with one 4 um gate).
 
 The design review's findings and the tests that guard them are in
 doc/design_review.rst, the design failures met on the way in doc/failures.md,

@@ -233,8 +233,10 @@ The drawn core's own rows are given in the table below.
 | systematic_offset_drawn, nominal devices | within +/-1.5 mV | -0.22 mV | 1.28 mV | tt | extracted, S (offset) |
 | C(x) - C(xb), C(sa) - C(sab) | within +/-0.06 fF (stretch) | -0.0003, +0.0004 fF | | | extracted, S (caps) |
 
-Every row of the specification is met. The project's own
-calibration_common_mode row is open: the offset with the inputs floating at
+Every row of the specification is met (`signoff run --release`, run S:
+SIGNOFF OPEN for the column, SIGNOFF PASS for the drawn core). The project's
+own calibration_common_mode row is open, out of reach in this arrangement
+after three recorded attempts: the offset with the inputs floating at
 vdd less the offset at vdd - 50 mV at code 0 reads -2.13 to +2.44 mV
 against its 1 mV budget (offset bench, 5 seeds at every corner, extracted,
 S). At the code that the search picks, the same term stays within -1.72 to
