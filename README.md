@@ -224,13 +224,17 @@ The project needs `signoff`, the sign-off command of this workplace, to judge
 every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
-and calls `make test`, and prints its own time at the end. In the sign-off
-run of section 2 (8 cores, with `make crossings` running beside it),
-column.toml took 2027 s for its rows and 850 s for its three faults, of
-which the trim bias fault's five dac runs took most; sa_core.toml took 165 s
-and 9 s for its fault; the tests take about a minute and a half. On a clean
-clone with an empty HOME, `.ci/run` ran `make test` in 2828 s (47 minutes,
-8 cores) and gave the same results table. That misses the 35 minutes aimed
+and calls `make test`, and prints its own time at the end. On a clean clone
+of the tree of section 2 with an empty HOME, `.ci/run` exited 0 with the
+same results table (column.toml SIGNOFF OPEN on calibration_common_mode
+alone, sa_core.toml SIGNOFF PASS, all four faults caught, 232 tests passed
+and the listed miss). Its `make test` took 8047 s, because the release runs
+of section 2.3 ran beside it on the same 8 cores: column.toml took 6004 s
+for its rows and 1424 s for its three faults, and the tests 296 s. Run
+alone on the previous tree, `make test` took 2828 to 3138 s (47 to 52
+minutes, 8 cores); this tree adds the budget deck to the model bench (about
+10 minutes of one core) and sa_core to the logic-cell deck (20 s). A run
+alone on this tree was not made. Either way it misses the 30 minutes aimed
 at: the column bench's fifteen runs (5997 s) and the trim bench's fifty
 (3682 s) take most of it.
 
