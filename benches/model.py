@@ -7,7 +7,7 @@
 At the corner that sign-off gives, it runs the block decks that set the
 model's parameters and one transistor read of the whole column, each through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST in a folder of its own under
-$SIGNOFF_DIR, two at a time:
+$SIGNOFF_DIR, three at a time:
 
   dac    benches/dac.sp           V_os(code), read and calibration tables
   budget benches/budget.sp        each matched group's sigma in a read and
@@ -39,6 +39,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+import budget_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PROCESSES = 3                 # decks at a time
@@ -55,8 +56,8 @@ DECKS = {
     "logic": "benches/logic_cells.sp",
 }
 CELL_FIGURES = ("wl_rise_ps", "cbl_ff", "read_ua")
-GROUPS = ("input_pair", "nmos_latch", "pmos_latch", "x_reset", "precharge",
-          "trim_units", "trim_feeds_cascodes", "buffers", "tail")  # budget bench's order
+# the budget post script's groups in its order, the model's group index from 1
+GROUPS = tuple(budget_post.GROUPS[key] for key in sorted(budget_post.GROUPS))
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 DAC_ENTRY = re.compile(r"^dac (read|cal) entry (\S+) code (\S+) hp (\S+) hn (\S+) vos_mv (\S+)\s*$")

@@ -59,7 +59,7 @@ module model_top;
       $display("model_top: error: no done after %0d cycles, %s", MAX_CYCLES, what);
       $fatal(1);
     end
-    code = $signed({1'b0, tn}) - $signed({1'b0, tp});
+    code = u_col.code_of(tp, tn);
     residual = u_col.vos_read_at_mv(code);
     cm = u_col.vos_cal_at_mv(0) - u_col.vos_read_at_mv(0);
     $display("search %s offset_mv %0.3f cycles %0d code %0d residual_mv %0.3f cm_mv %0.3f",
