@@ -282,10 +282,12 @@ se) - t(wle to wl) + t_sa(dV at se) + t_latch. Each term is a parameter that a
 block deck prints at the same corner: V_sys and the tables from the dac deck,
 each group's sigma and k_g from the budget deck, which weighs every listed
 device in both conditions. The model bench draws the group terms over 50 fixed
-seeds and prints the calibration-to-read term at code 0: in its run at tt
-(sa_core extracted) -2.39 to +3.11 mV, sigma 1.30 mV over the draws, where the
-transistors' offset bench gives -2.13 to +2.44 mV over 5 seeds at each of five
-corners (own row calibration_common_mode, +/-1 mV, open). The budget deck puts
+seeds and prints the calibration-to-read term at code 0: in the release run of
+section 2 (model, parameters from tt with sa_core extracted) -2.39 to +3.11
+mV, sigma 1.30 mV over the draws, where the transistors' offset bench in the
+same run gives -2.13 to +2.44 mV over 5 seeds at each of five corners (own row
+calibration_common_mode, +/-1 mV, open). The budget bench run alone at tt
+(`signoff sim signoff/column.toml budget --corner tt`, sa_core extracted) puts
 the term's sigma at 1.17 mV, of which the NMOS latch pair takes 1.13 mV (k =
 0.83) and the input pair 0.27 mV (k = 0.95); the split is in
 doc/offset_budget.md. The logic-cell deck, from which the model takes t(wle to

@@ -155,7 +155,7 @@ seen a little differently in the two conditions. At code 0 the offset in
 calibration less the offset in a read runs from -2.13 to +2.44 mV (offset
 bench, 5 seeds at every corner, extracted, S), against the 1 mV that the
 residual budget gives it: this own row, calibration_common_mode, is open.
-Its split by matched group (budget deck at tt, extracted) puts the term's
+Its split by matched group (budget bench run alone at tt, extracted) puts the term's
 sigma at 1.17 mV, of which the NMOS latch pair takes 1.13 mV (its
 calibration term is 0.83 of its read term) and the input pair 0.27 mV
 (0.95). The real-number model carries each group's term with that
