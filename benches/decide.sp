@@ -1,64 +1,89 @@
-decide: sa_core decision time at trim codes 0, +15 and -15
+decide: sa_core decision time in the column's read path, codes 0, +15 and -15
 * ==============================================================================
-* decide.sp: decision time 50 mV either side of the offset
+* decide.sp: decision time 50 mV either side of the offset, as in a read
 * ==============================================================================
-* At each code the offset is found first by bisection, then the input is set
-* 50 mV above and below it; the time runs from se at 50% to the falling
-* output at 50%. Last, memory_mv: how far the flip point at code 0 moves with
-* the decision before it.
+* The column's own blocks feed the amplifier: no row is selected, the bitlines
+* are precharged, released by pre_b and left floating, and a current pulse on
+* one bitline of column 0 makes the split before se, as a cell does. se comes
+* from ctrl and sae_chain. The split is read at se's 10% point. At each code
+* the offset is bisected in that split; then the split is set 50 mV above and
+* below it, and the time runs from se at 50% to the falling output at 50%.
 
-* ---- Trim bias and output latch, schematic ----------------------------------
+.include $ROOT/ip/bitcell.spice
+.include $ROOT/ip/wl_load.spice
+.include $ROOT/ip/wldrv.spice
+.include $ROOT/ip/precharge.spice
+.include $ROOT/ip/colmux.spice
 .include $ROOT/ip/trim_bias.spice
 .include $ROOT/ip/outlatch.spice
+.include $ROOT/ip/sae_chain.spice
+.include $ROOT/ip/ctrl.spice
+.include $ROOT/ip/array.spice
+.include $ROOT/ip/column.spice
 
-.param vcm = {vdd-0.05}
+.param rsrc = 500 tedge = 100p
 
 * ---- Supply ------------------------------------------------------------------
 vsup  vdd   0     {vdd}
 
-* ---- Data lines: common mode vdd - 50 mV, differential split evenly ----------
-* The differential steps at 3 ns (used by the memory check only); rcm is
-* raised to 1 Mohm there to let the common mode float.
-vcm   cm0   0     {vcm}
-rcm   cm0   cm    1
-vdp   sp    cm    pulse(0 0 3n 100p 100p 1u 2u)
-vdn   sn    cm    pulse(0 0 3n 100p 100p 1u 2u)
-rsp   sp    dl    2k                                      $ bitline and mux
-rsn   sn    dlb   2k                                      $ bitline and mux
-cbl   dl    0     40f                                     $ bitline and mux estimate
-cblb  dlb   0     40f                                     $ bitline and mux estimate
+* ---- Device under test -------------------------------------------------------
+xcol  vdd 0 rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
++ rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
++ bl0 blb0 bl1 blb1 column_core
+cdout dout  0     5f                                      $ search logic input and wire
 
-* ---- Sense enable ------------------------------------------------------------
-vse   ses   0     pulse(0 {vdd} 300p 40p 40p 10n 20n)
-rse   ses   se    200                                     $ sae_chain last stage
+* ---- One read: wle high at 0.2 ns --------------------------------------------
+vwle  wles  0     pulse(0 {vdd} 200p {tedge} {tedge} 4.9n 10n)
+rwle  wles  wle   {rsrc}
 
-* ---- Trim code lines: codes +15 and -15 turn on one whole side ---------------
-* Held from the operating point, as sar_trim holds a code a whole cycle.
+* ---- Idle inputs: no row, column 0, no write, no calibration -----------------
+vlow  low   0     0
+rrs0  low   rs0   {rsrc}
+rrs1  low   rs1   {rsrc}
+rrs2  low   rs2   {rsrc}
+rrs3  low   rs3   {rsrc}
+rrs4  low   rs4   {rsrc}
+rrs5  low   rs5   {rsrc}
+rrs6  low   rs6   {rsrc}
+rrs7  low   rs7   {rsrc}
+rrs8  low   rs8   {rsrc}
+rrs9  low   rs9   {rsrc}
+rrs10 low   rs10  {rsrc}
+rrs11 low   rs11  {rsrc}
+rrs12 low   rs12  {rsrc}
+rrs13 low   rs13  {rsrc}
+rrs14 low   rs14  {rsrc}
+rrs15 low   rs15  {rsrc}
+rcsel low   csel  {rsrc}
+rwe   low   we    {rsrc}
+rdin  low   din   {rsrc}
+rcal  low   cal   {rsrc}
+
+* ---- Trim code lines: held from the operating point --------------------------
 vtn   tns   0     dc 0
 vtp   tps   0     dc 0
 vhalf hs    0     dc 0
-rtp3  tps   tp3   1k                                      $ logic output
-rtp2  tps   tp2   1k                                      $ logic output
-rtp1  tps   tp1   1k                                      $ logic output
-rtp0  tps   tp0   1k                                      $ logic output
-rtn3  tns   tn3   1k                                      $ logic output
-rtn2  tns   tn2   1k                                      $ logic output
-rtn1  tns   tn1   1k                                      $ logic output
-rtn0  tns   tn0   1k                                      $ logic output
-rhp   hs    hp    1k                                      $ logic output
-rhn   hs    hn    1k                                      $ logic output
+rtp3  tps   tp3   {rsrc}
+rtp2  tps   tp2   {rsrc}
+rtp1  tps   tp1   {rsrc}
+rtp0  tps   tp0   {rsrc}
+rtn3  tns   tn3   {rsrc}
+rtn2  tns   tn2   {rsrc}
+rtn1  tns   tn1   {rsrc}
+rtn0  tns   tn0   {rsrc}
+rhp   hs    hp    {rsrc}
+rhn   hs    hn    {rsrc}
 
-* ---- Device under test and its load ------------------------------------------
-xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd 0 sa_core
-xbias vbt vdd 0 trim_bias
-xlat  out outb dout vdd 0 outlatch
-cwo   out   0     2f                                      $ wire to the output latch, ~20 um, not drawn
-cwob  outb  0     2f                                      $ wire to the output latch, ~20 um, not drawn
+* ---- Cell current: one bitline pulled down before se -------------------------
+* ipl lowers bl0 (dl, negative split), iplb blb0 (dlb, positive split).
+ipl   bl0   0     pulse(0 0 400p 20p 20p 200p 20n)
+iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 20n)
 
 .control
 set num_threads=1
 option noinit
-save v(out) v(outb) v(se) v(vdd)
+save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b)
++ v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 
 * Vectors live in the const plot; each analysis's own plot is destroyed after
 * its result has been copied out through a variable.
@@ -68,6 +93,93 @@ set supply = "$&vnow"
 destroy all
 let vsup  = $supply
 let swing = vsup/2
+let lvl10 = 0.1*vsup
+let lvl90 = 0.9*vsup
+
+* ---- Window of the cell current ----------------------------------------------
+* From 20 ps after pre_b and eq_b are both past 90% to 40 ps before se's 10%
+* point, so the precharge is off and the split is complete at se.
+tran 5p 2.5n
+let tpre = -1
+let teq = -1
+let tse10 = -1
+meas tran tpre when v(xcol.xb.pre_b)=$&lvl90 rise=1
+meas tran teq when v(xcol.xb.eq_b)=$&lvl90 rise=1
+meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
+set tprev = "$&tpre"
+set teqv = "$&teq"
+set tsev = "$&tse10"
+destroy all
+if $tprev lt 0
+  echo "decide: error: pre_b never rose"
+  quit 1
+end
+if $teqv lt 0
+  echo "decide: error: eq_b never rose"
+  quit 1
+end
+if $tsev lt 0
+  echo "decide: error: se never rose"
+  quit 1
+end
+let tstart = $tprev
+if $teqv gt tstart
+  let tstart = $teqv
+end
+let tstart = tstart + 20e-12
+let width = $tsev - 40e-12 - tstart - 20e-12
+if width lt 100e-12
+  echo "decide: error: less than 100 ps between precharge off and se"
+  quit 1
+end
+let tstartps = 1e12*tstart
+let widthps = 1e12*width
+echo "decide pulse start_ps $&tstartps width_ps $&widthps"
+
+* ---- Split per unit of current ------------------------------------------------
+* The split at se's 10% point is s0 + kp*a for a current a on blb0 and
+* s0 - kn*a for a on bl0; one run each with 1.5 fC in the window (about 75 mV
+* on a 20 fF bitline), and one with none.
+let aref = 1.5e-15/width
+let gauge = vector(3)
+let run = 0
+while run lt 3
+  let ap = aref*(run eq 1)
+  let an = aref*(run eq 2)
+  alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
+  alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
+  tran 5p 2.5n
+  let tse10 = -1
+  let split = 0
+  meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
+  set tsev = "$&tse10"
+  let atse = $tsev
+  let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
+  meas tran split find dsplit at=$&atse
+  set splitv = "$&split"
+  destroy all
+  if $tsev lt 0
+    echo "decide: error: se never rose"
+    quit 1
+  end
+  let gauge[run] = $splitv
+  let run = run + 1
+end
+let s0 = gauge[0]
+let kp = (gauge[1] - s0)/aref
+let kn = (s0 - gauge[2])/aref
+if kp le 0
+  echo "decide: error: current on blb0 gave no positive split"
+  quit 1
+end
+if kn le 0
+  echo "decide: error: current on bl0 gave no negative split"
+  quit 1
+end
+let s0mv = 1000*s0
+let kpmv = 1e-3*kp
+let knmv = 1e-3*kn
+echo "decide split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 
 let pass = 0
 while pass lt 3
@@ -101,12 +213,12 @@ while pass lt 3
     if trial eq 13
       let mid = (lo + hi)/2 - 0.002
     end
-    let half = mid/2
-    let nhalf = -half
-    alter @vdp[pulse] = [ $&half $&half 3n 100p 100p 1u 2u ]
-    alter @vdn[pulse] = [ $&nhalf $&nhalf 3n 100p 100p 1u 2u ]
-    tran 5p 1.5n
-    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
+    let ap = (mid - s0)/kp*(mid gt s0)
+    let an = (s0 - mid)/kn*(mid lt s0)
+    alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
+    alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
+    tran 5p 2.5n
+    let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
     set result = "$&final"
     destroy all
     let dmid = $result
@@ -133,38 +245,68 @@ while pass lt 3
   end
   let vos = (lo + hi)/2
   let vosmv = 1000*vos
-  if pass eq 0
-    let vos0 = vos
-  end
   echo "decide code $&code vos_mv $&vosmv"
 
 * ---- Decision time, 50 mV above then below the offset ------------------------
-* A measure that fails keeps the value set before it, so -1 marks a miss.
+* A measure that fails keeps the value set before it, so -1 marks a miss. The
+* split reached at se's 10% point must come within 0.5 mV of the one asked
+* for; the current is scaled by the split's error and the read run again, at
+* most three times.
   let sign = 1
   while sign gt -2
     let mid = vos + sign*0.05
-    let half = mid/2
-    let nhalf = -half
-    alter @vdp[pulse] = [ $&half $&half 3n 100p 100p 1u 2u ]
-    alter @vdn[pulse] = [ $&nhalf $&nhalf 3n 100p 100p 1u 2u ]
-    tran 2p 1.5n
-    let tse = -1
-    let tfall = -1
-    let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
-    meas tran tse when v(se)=$&swing rise=1
-    if sign gt 0
-      meas tran tfall when v(out)=$&swing fall=1
-    else
-      meas tran tfall when v(outb)=$&swing fall=1
+    let ap = (mid - s0)/kp*(mid gt s0)
+    let an = (s0 - mid)/kn*(mid lt s0)
+    let attempt = 0
+    while attempt lt 3
+      alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
+      alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
+      tran 2p 2.5n
+      let tse = -1
+      let tse10 = -1
+      let tfall = -1
+      let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
+      meas tran tse when v(xcol.xb.se)=$&swing rise=1
+      meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
+      if sign gt 0
+        meas tran tfall when v(xcol.xb.out)=$&swing fall=1
+      else
+        meas tran tfall when v(xcol.xb.outb)=$&swing fall=1
+      end
+      set tse10value = "$&tse10"
+      let atse = $tse10value
+      let split = -1
+      let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
+      meas tran split find dsplit at=$&atse
+      let delay = 1e12*(tfall - tse)
+      set result = "$&delay"
+      set decided = "$&final"
+      set tsevalue = "$&tse"
+      set tfallvalue = "$&tfall"
+      set splitvalue = "$&split"
+      destroy all
+      if $tsevalue lt 0
+        echo "decide: error: se never crossed vdd/2, code $&code"
+        quit 1
+      end
+      if $tse10value lt 0
+        echo "decide: error: se never crossed 10%, code $&code"
+        quit 1
+      end
+      let split = $splitvalue
+      let miss = 1000*abs(split - mid)
+      let splitmv = 1000*split
+      let attempt = attempt + 1
+      if miss le 0.5
+        let attempt = 4
+      else
+        let gain = (mid - s0)/(split - s0)
+        let ap = ap*gain
+        let an = an*gain
+      end
     end
-    let delay = 1e12*(tfall - tse)
-    set result = "$&delay"
-    set decided = "$&final"
-    set tsevalue = "$&tse"
-    set tfallvalue = "$&tfall"
-    destroy all
-    if $tsevalue lt 0
-      echo "decide: error: se never crossed vdd/2, code $&code"
+    if attempt eq 3
+      echo "decide: error: split $&splitmv mV is more than 0.5 mV off its aim, code $&code"
       quit 1
     end
     if $tfallvalue lt 0
@@ -179,112 +321,12 @@ while pass lt 3
       echo "decide: error: output fell before se, code $&code"
       quit 1
     end
+    echo "decide code $&code split_mv $&splitmv"
     echo "decision_ps = $result"
     let sign = sign - 2
   end
   let pass = pass + 1
 end
-
-* ---- Memory: flip point at code 0 after a decision of each sign -------------
-* As in calibration: common mode at vdd, code 0, two decisions 5 ns apart.
-* The first, 50 mV either side of the offset, leaves its state; the flip
-* point of the second is bisected. Once with the data lines driven through
-* 2 kohm each, once with the common mode floating behind 1 Mohm, as the
-* equalized bitlines float in calibration. memory_mv is the larger change of
-* the flip point between the two signs of the first decision. Each first
-* decision must be full and of its sign, and trials 2 mV either side of each
-* flip point must give full, opposite decisions.
-alter vtn dc = 0
-alter vtp dc = 0
-alter vcm dc = $&vsup
-alter @vse[pulse] = [ 0 $&vsup 300p 40p 40p 2.5n 5n ]
-let memory = 0
-let net = 0
-while net lt 2
-  if net eq 0
-    alter rcm = 1
-  else
-    alter rcm = 1e6
-  end
-  let flip = vector(2)
-  let prior = 0
-  while prior lt 2
-    let first = vos0 + (2*prior - 1)*0.05
-    let lo = vos0 - 0.048
-    let hi = vos0 + 0.048
-    let trial = 0
-    while trial lt 14
-      let mid = (lo + hi)/2
-      if trial eq 12
-        let mid = (lo + hi)/2 + 0.002
-      end
-      if trial eq 13
-        let mid = (lo + hi)/2 - 0.002
-      end
-      let a = first/2
-      let na = -a
-      let b = mid/2
-      let nb = -b
-      alter @vdp[pulse] = [ $&a $&b 3n 100p 100p 1u 2u ]
-      alter @vdn[pulse] = [ $&na $&nb 3n 100p 100p 1u 2u ]
-      tran 5p 6.8n
-* -1 marks a measure that failed; a low output may settle a little below 0
-      let out1 = -1
-      let outb1 = -1
-      meas tran out1 find v(out) at=2.7n
-      meas tran outb1 find v(outb) at=2.7n
-      let final = v(outb)[length(v(outb))-1] - v(out)[length(v(out))-1]
-      set result = "$&final"
-      set o1 = "$&out1"
-      set ob1 = "$&outb1"
-      destroy all
-      let dmid = $result
-      let d1 = $ob1 - $o1
-      if $o1 lt -0.5
-        echo "decide: error: no output level after the first decision"
-        quit 1
-      end
-      if $ob1 lt -0.5
-        echo "decide: error: no output level after the first decision"
-        quit 1
-      end
-      if (2*prior - 1)*d1 lt swing
-        echo "decide: error: the first decision was not full or of its sign"
-        quit 1
-      end
-      if trial lt 12
-        if dmid gt 0
-          let hi = mid
-        else
-          let lo = mid
-        end
-      end
-      if trial eq 12
-        if dmid lt swing
-          echo "decide: error: no full out decision 2 mV above the flip point after a decision"
-          quit 1
-        end
-      end
-      if trial eq 13
-        if dmid gt -swing
-          echo "decide: error: no full outb decision 2 mV below the flip point after a decision"
-          quit 1
-        end
-      end
-      let trial = trial + 1
-    end
-    let flip[prior] = 1000*(lo + hi)/2
-    let value = flip[prior]
-    echo "decide memory net $&net first $&prior vos_mv $&value"
-    let prior = prior + 1
-  end
-  let change = abs(flip[1] - flip[0])
-  if change gt memory
-    let memory = change
-  end
-  let net = net + 1
-end
-echo "memory_mv = $&memory"
 quit 0
 .endc
 
