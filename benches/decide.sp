@@ -8,6 +8,9 @@ decide: sa_core decision time in the column's read path, codes 0, +15 and -15
 * from ctrl and sae_chain. The split is read at se's 10% point. At each code
 * the offset is bisected in that split; then the split is set 50 mV above and
 * below it, and the time runs from se at 50% to the falling output at 50%.
+* Every transient starts from a re-parsed circuit (reset, then the code and
+* the pulses set again): run after run in one session, the same read drifted
+* by about 0.06 mV of split a run, and by mV after a bisection.
 
 .include $ROOT/ip/bitcell.spice
 .include $ROOT/ip/wl_load.spice
@@ -31,6 +34,27 @@ xcol  vdd 0 rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14
 + rs15 wle csel we din cal tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn dout
 + bl0 blb0 bl1 blb1 column_core
 cdout dout  0     5f                                      $ search logic input and wire
+
+* ---- Stored data: checkerboard, eight 0s on each bitline ---------------------
+* Held through the operating point: left free, a cell may settle half-way and
+* pull its bitline, and the result then hangs on the solver's path.
+.ic v(xcol.xb.xarr.xc0_0.q)=0 v(xcol.xb.xarr.xc0_0.qb)={vdd} v(xcol.xb.xarr.xc0_1.q)={vdd} v(xcol.xb.xarr.xc0_1.qb)=0
+.ic v(xcol.xb.xarr.xc1_0.q)={vdd} v(xcol.xb.xarr.xc1_0.qb)=0 v(xcol.xb.xarr.xc1_1.q)=0 v(xcol.xb.xarr.xc1_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc2_0.q)=0 v(xcol.xb.xarr.xc2_0.qb)={vdd} v(xcol.xb.xarr.xc2_1.q)={vdd} v(xcol.xb.xarr.xc2_1.qb)=0
+.ic v(xcol.xb.xarr.xc3_0.q)={vdd} v(xcol.xb.xarr.xc3_0.qb)=0 v(xcol.xb.xarr.xc3_1.q)=0 v(xcol.xb.xarr.xc3_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc4_0.q)=0 v(xcol.xb.xarr.xc4_0.qb)={vdd} v(xcol.xb.xarr.xc4_1.q)={vdd} v(xcol.xb.xarr.xc4_1.qb)=0
+.ic v(xcol.xb.xarr.xc5_0.q)={vdd} v(xcol.xb.xarr.xc5_0.qb)=0 v(xcol.xb.xarr.xc5_1.q)=0 v(xcol.xb.xarr.xc5_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc6_0.q)=0 v(xcol.xb.xarr.xc6_0.qb)={vdd} v(xcol.xb.xarr.xc6_1.q)={vdd} v(xcol.xb.xarr.xc6_1.qb)=0
+.ic v(xcol.xb.xarr.xc7_0.q)={vdd} v(xcol.xb.xarr.xc7_0.qb)=0 v(xcol.xb.xarr.xc7_1.q)=0 v(xcol.xb.xarr.xc7_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc8_0.q)=0 v(xcol.xb.xarr.xc8_0.qb)={vdd} v(xcol.xb.xarr.xc8_1.q)={vdd} v(xcol.xb.xarr.xc8_1.qb)=0
+.ic v(xcol.xb.xarr.xc9_0.q)={vdd} v(xcol.xb.xarr.xc9_0.qb)=0 v(xcol.xb.xarr.xc9_1.q)=0 v(xcol.xb.xarr.xc9_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc10_0.q)=0 v(xcol.xb.xarr.xc10_0.qb)={vdd} v(xcol.xb.xarr.xc10_1.q)={vdd} v(xcol.xb.xarr.xc10_1.qb)=0
+.ic v(xcol.xb.xarr.xc11_0.q)={vdd} v(xcol.xb.xarr.xc11_0.qb)=0 v(xcol.xb.xarr.xc11_1.q)=0 v(xcol.xb.xarr.xc11_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc12_0.q)=0 v(xcol.xb.xarr.xc12_0.qb)={vdd} v(xcol.xb.xarr.xc12_1.q)={vdd} v(xcol.xb.xarr.xc12_1.qb)=0
+.ic v(xcol.xb.xarr.xc13_0.q)={vdd} v(xcol.xb.xarr.xc13_0.qb)=0 v(xcol.xb.xarr.xc13_1.q)=0 v(xcol.xb.xarr.xc13_1.qb)={vdd}
+.ic v(xcol.xb.xarr.xc14_0.q)=0 v(xcol.xb.xarr.xc14_0.qb)={vdd} v(xcol.xb.xarr.xc14_1.q)={vdd} v(xcol.xb.xarr.xc14_1.qb)=0
+.ic v(xcol.xb.xarr.xc15_0.q)={vdd} v(xcol.xb.xarr.xc15_0.qb)=0 v(xcol.xb.xarr.xc15_1.q)=0 v(xcol.xb.xarr.xc15_1.qb)={vdd}
+.ic v(xcol.xb.xlat.q)={vdd} v(xcol.xb.xlat.qb)=0
 
 * ---- One read: wle high at 0.2 ns --------------------------------------------
 vwle  wles  0     pulse(0 {vdd} 200p {tedge} {tedge} 4.9n 10n)
@@ -82,11 +106,10 @@ iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 20n)
 .control
 set num_threads=1
 option noinit
-save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b)
-+ v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 
 * Vectors live in the const plot; each analysis's own plot is destroyed after
 * its result has been copied out through a variable.
+save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 op
 let vnow = v(vdd)
 set supply = "$&vnow"
@@ -98,7 +121,10 @@ let lvl90 = 0.9*vsup
 
 * ---- Window of the cell current ----------------------------------------------
 * From 20 ps after pre_b and eq_b are both past 90% to 40 ps before se's 10%
-* point, so the precharge is off and the split is complete at se.
+* point, so the precharge is off and the split is complete at se. Later reads
+* stop 1.1 ns after se's 10% point, past the slowest decision.
+reset
+save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 tran 5p 2.5n
 let tpre = -1
 let teq = -1
@@ -132,6 +158,7 @@ if width lt 100e-12
   echo "decide: error: less than 100 ps between precharge off and se"
   quit 1
 end
+let tstop = $tsev + 1.1e-9
 let tstartps = 1e12*tstart
 let widthps = 1e12*width
 echo "decide pulse start_ps $&tstartps width_ps $&widthps"
@@ -146,9 +173,11 @@ let run = 0
 while run lt 3
   let ap = aref*(run eq 1)
   let an = aref*(run eq 2)
+  reset
+  save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
   alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
   alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-  tran 5p 2.5n
+  tran 5p $&tstop
   let tse10 = -1
   let split = 0
   meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
@@ -194,8 +223,6 @@ while pass lt 3
     let code = -15
     let lvlp = vsup
   end
-  alter vtn dc = $&lvln
-  alter vtp dc = $&lvlp
 
 * ---- Offset at this code -----------------------------------------------------
 * Each trial's sign is taken from the outputs at the end of the transient.
@@ -215,9 +242,13 @@ while pass lt 3
     end
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
+    reset
+    save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+    alter vtn dc = $&lvln
+    alter vtp dc = $&lvlp
     alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
     alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-    tran 5p 2.5n
+    tran 5p $&tstop
     let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
     set result = "$&final"
     destroy all
@@ -250,18 +281,22 @@ while pass lt 3
 * ---- Decision time, 50 mV above then below the offset ------------------------
 * A measure that fails keeps the value set before it, so -1 marks a miss. The
 * split reached at se's 10% point must come within 0.5 mV of the one asked
-* for; the current is scaled by the split's error and the read run again, at
-* most three times.
+* for; the current is corrected by the split's error over the gauge's slope
+* and the read run again, at most four reads in all.
   let sign = 1
   while sign gt -2
     let mid = vos + sign*0.05
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
     let attempt = 0
-    while attempt lt 3
+    while attempt lt 4
+      reset
+      save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+      alter vtn dc = $&lvln
+      alter vtp dc = $&lvlp
       alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
       alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-      tran 2p 2.5n
+      tran 2p $&tstop
       let tse = -1
       let tse10 = -1
       let tfall = -1
@@ -298,14 +333,13 @@ while pass lt 3
       let splitmv = 1000*split
       let attempt = attempt + 1
       if miss le 0.5
-        let attempt = 4
+        let attempt = 5
       else
-        let gain = (mid - s0)/(split - s0)
-        let ap = ap*gain
-        let an = an*gain
+        let ap = ap + (mid - split)/kp*(ap gt 0)
+        let an = an + (split - mid)/kn*(an gt 0)
       end
     end
-    if attempt eq 3
+    if attempt eq 4
       echo "decide: error: split $&splitmv mV is more than 0.5 mV off its aim, code $&code"
       quit 1
     end

@@ -44,8 +44,8 @@ xnl1  sa   sab  x    vss  sky130_fd_pr__nfet_01v8_lvt w=8.00 l=0.20 ad=2.320 as=
 xnl2  sab  sa   xb   vss  sky130_fd_pr__nfet_01v8_lvt w=8.00 l=0.20 ad=2.320 as=2.320 pd=16.6 ps=16.6  $ area at short length: sigma(Vt) 4.3 mV against 5.5 at 4/0.25, more current in regeneration
 
 * ---- Input pair and tail -----------------------------------------------------
-xin1  x    dl   tail vss  sky130_fd_pr__nfet_01v8     w=2.60 l=1.00 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ long: current spread as L^-3; W 2.6: at 3 the trim current it needs cost 1.8 uA more, for 26 ps
-xin2  xb   dlb  tail vss  sky130_fd_pr__nfet_01v8     w=2.60 l=1.00 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ long: current spread as L^-3; W 2.6: at 3 the trim current it needs cost 1.8 uA more, for 26 ps
+xin1  x    dl   tail vss  sky130_fd_pr__nfet_01v8     w=2.60 l=0.70 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ L 0.7: at 1.0 the channel charge it takes from the floating data lines at se cut a 50 mV split to 34 mV (ss, 125 C: 690 against 516 ps)
+xin2  xb   dlb  tail vss  sky130_fd_pr__nfet_01v8     w=2.60 l=0.70 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ L 0.7: at 1.0 the channel charge it takes from the floating data lines at se cut a 50 mV split to 34 mV (ss, 125 C: 690 against 516 ps)
 xpt   tail se   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ tail to vdd in precharge: floating, it rose to another level after 5 ns than after 1 us
 xtl   tail se   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.15 ad=4.640 as=4.640 pd=32.6 ps=32.6  $ common mode: speed only; 4 um was about 50 ps slower drawn at ss_cold, 125 C
 

@@ -53,7 +53,7 @@ SIZE = {
     'ka':  ('cascode ka/ma',            0.42,  0.15, 1),
     'pl':  ('latch pmos',               1.00,  0.15, 1),
     'nl':  ('latch nmos lvt, 8.0',      2.00,  0.20, 4),
-    'in':  ('input pair, 2.6 total',    1.30,  1.00, 2),
+    'in':  ('input pair, 2.6 total',    1.30,  0.70, 2),
     'tl':  ('tail lvt, 16.0 total',     4.00,  0.15, 4),
     'pt':  ('tail precharge',           0.42,  0.15, 1),
     'bn1': ('buffer 1 nmos lvt',        0.84,  0.15, 1),
