@@ -110,6 +110,10 @@ them: their pass devices load every wordline, but they have no bitlines,
 precharge or current. The pair's own unselected column is precharged and
 swings in every read.
 
+The figures count the column's blocks, with sar_trim's clock stopped after
+done. With its clock left running through reads, the supply-current row
+fails.
+
 | block | current (uA) |
 |---|---|
 | sa_core (amplifier, trim units static) | 33.06 |
@@ -142,6 +146,11 @@ runs from 2.38 to 3.31 mV over the corners and the span from 39.9 mV
 as sar_trim holds them). The half units shift the offset by 0.55 to 0.66 of
 the mean step at every corner (1.56 to 1.88 mV; hn at fs_hot is the 0.66,
 just above the 0.65 aimed at), so the search rounds rather than truncates.
+
+The residual offset holds at the supply and temperature at which the search
+ran. A later change of either moves the offset, and a die trimmed at 27 C can
+keep more than 5 mV at 125 C, so the search is run again (rst_n) after such a
+change.
 
 The trim has no history: the rate bench's flip point at codes +15 and -15
 after ten back-to-back decisions at the read's timing differs from the
@@ -195,7 +204,7 @@ The timing rules of the inputs are given in the following table.
 |---|---|
 | rs, csel, we, din stable before wle rises (setup) | 0.5 ns |
 | rs, csel, we, din stable after wle falls (hold) | 0.5 ns |
-| clock of sar_trim | 100 MHz, in phase with wle |
+| clock of sar_trim | 100 MHz, rising with wle, from reset release until done rises; held low once done is high |
 | wle during calibration | clocking, high for the first half of each cycle: the search decides on it |
 | reads allowed | after sar_trim's done rises |
 

@@ -55,7 +55,7 @@ The search logic sar_trim (rtl/sar_trim.sv) has the ports below.
 
 | pin | direction | function |
 |---|---|---|
-| clk | in | 100 MHz, in phase with wle |
+| clk | in | 100 MHz, rising with wle, from reset release until done rises; held low once done is high |
 | rst_n | in | asynchronous reset, active low |
 | dec | in | the amplifier's decision, from dout |
 | cal, tp[3:0], tn[3:0], hp, hn | out | to the column pins of the same names |
@@ -85,7 +85,7 @@ The inputs must follow the rules in the table below.
 | rs, csel, we, din stable before wle rises (setup) | 0.5 ns |
 | rs, csel, we, din stable after wle falls (hold) | 0.5 ns |
 | wle | high for the first 5 ns of each 10 ns cycle |
-| sar_trim clock | 100 MHz, rising with wle |
+| sar_trim clock | 100 MHz, rising with wle, from reset release until done rises; held low once done is high |
 | wle during calibration | clocking as in reads; the search decides on it |
 | first read | after done rises |
 
@@ -139,6 +139,11 @@ decision.
 | 2, 3 | sign: the decision at code 0 (dec = 1 means V_os < 0, so the code goes positive) |
 | 4 to 11 | magnitude bits 8, 4, 2 and 1 on that side, each kept if the decision has not flipped; the half unit on the side opposite to the sign (hp for a positive code, hn for a negative one) is on, so the search rounds to the nearest code instead of truncating |
 | end of 11 | done rises; cal, hp and hn fall; the code is held until the next reset |
+
+The residual offset holds at the supply and temperature at which the search
+ran. A later change of either moves the offset, and a die trimmed at 27 C can
+keep more than 5 mV at 125 C, so the search is run again (rst_n) after such a
+change.
 
 The whole search takes 11 cycles against the specification's 40 (column
 bench at every corner and the model). The half units move the offset by
@@ -271,6 +276,10 @@ The power bench meters each block through its own supply over 20
 back-to-back reads of alternating data at 100 MHz. The table below gives the
 shares simulated at tt, 1.8 V, code 0 (run S, extracted). The total is
 77.48 uA at code 0 and 77.55 uA at codes +15 and -15.
+
+The figures count the column's blocks, with sar_trim's clock stopped after
+done. With its clock left running through reads, the supply-current row
+fails.
 
 | block | current (uA) |
 |---|---|
