@@ -120,9 +120,10 @@ let lvl10 = 0.1*vsup
 let lvl90 = 0.9*vsup
 
 * ---- Window of the cell current ----------------------------------------------
-* From 20 ps after pre_b and eq_b are both past 90% to 40 ps before se's 10%
+* From 20 ps after pre_b and eq_b are both past 90% to 20 ps before se's 10%
 * point, so the precharge is off and the split is complete at se. Later reads
-* stop 1.1 ns after se's 10% point, past the slowest decision.
+* stop 1.6 ns after se's 10% point, where a decision 2 mV from the offset is
+* full at every corner.
 reset
 save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 tran 5p 2.5n
@@ -153,14 +154,14 @@ if $teqv gt tstart
   let tstart = $teqv
 end
 let tstart = tstart + 20e-12
-let width = $tsev - 40e-12 - tstart - 20e-12
-if width lt 100e-12
-  echo "decide: error: less than 100 ps between precharge off and se"
+let width = $tsev - 20e-12 - tstart - 20e-12
+let widthps = 1e12*width
+if width lt 40e-12
+  echo "decide: error: $&widthps ps between precharge off and se, less than 40"
   quit 1
 end
-let tstop = $tsev + 1.1e-9
+let tstop = $tsev + 1.6e-9
 let tstartps = 1e12*tstart
-let widthps = 1e12*width
 echo "decide pulse start_ps $&tstartps width_ps $&widthps"
 
 * ---- Split per unit of current ------------------------------------------------

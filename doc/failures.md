@@ -612,3 +612,32 @@ I t / (2 C_bl), which is the common-mode fall of a read; with the kick then
 alike in both conditions only the mismatch of the replica's current is left.
 It costs a replica cell a column with its wordline from ctrl in calibration,
 and the offset bench's calibration condition redrawn to match.
+
+## 7. Data lines floating as in a read
+
+**Decision time 694 ps at ss, 1.62 V, 125 C with the data lines floating**
+(limit 600). The decide bench drove dl and dlb through 2 kohm from an ideal
+vdd - 50 mV source onto 40 fF and gave 524 ps there. In a read the lines are
+precharged, released and left floating. When se rises and the tail falls,
+the 2.6/1 um input pair takes its channel charge from the lines: in the
+column (extracted core, code 0, a 50 mV split made by a current pulse before
+se) both lines fell from 1.63 to 1.17 V within 50 ps of se and the split to
+34 mV, and nothing brought either back. The latch discharges through the
+pair, whose conductance fell with the common mode, so the decision took
+690 ps. The driven deck's source had restored the split and most of the
+common mode within about 100 ps. Fix: the pair at 2.6/0.7 um, 30% less gate
+area and 43% more W/L. At the same corner the split 200 ps after se is
+40 mV at 1.22 V, and the decision 509 to 525 ps over codes 0 and +/-15. The
+pair at 0.8 um gave 570 ps, and at 0.6 um 462 ps for a larger offset
+spread. The decide deck now reads in the column, floating, and the dac
+deck's read table likewise.
+
+**Back-to-back transients in one ngspice run drifted in the column decks.**
+The same read, repeated, gave a split 0.06 mV smaller each time at 125 C.
+After the 14 trials of a bisection a 50 mV aim came out 1.8 mV short, and
+after two bisections an 88 mV aim could no longer be reached (86.4 mV at any
+current). ngspice scales the junction capacitance of the kit's BSIM3v3.2
+devices (the bit cells') by 1 + tcj (T - tnom) in place at every analysis,
+so the bitline capacitance compounded with each transient away from 27 C. The decks built on the column now reset the circuit
+before every transient and set their sources again. The decks of sa_core
+alone have no such device and give the same result run after run.
