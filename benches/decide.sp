@@ -121,21 +121,22 @@ let lvl90 = 0.9*vsup
 
 * ---- Window of the cell current ----------------------------------------------
 * From 20 ps after pre_b and eq_b are both past 90% to 20 ps before se's 10%
-* point, so the precharge is off and the split is complete at se. Later reads
-* stop 1.6 ns after se's 10% point, where a decision 2 mV from the offset is
-* full at every corner.
+* point, so the precharge is off and the split is complete at se.
 reset
 save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 tran 5p 2.5n
 let tpre = -1
 let teq = -1
 let tse10 = -1
+let tse50 = -1
 meas tran tpre when v(xcol.xb.pre_b)=$&lvl90 rise=1
 meas tran teq when v(xcol.xb.eq_b)=$&lvl90 rise=1
 meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
+meas tran tse50 when v(xcol.xb.se)=$&swing rise=1
 set tprev = "$&tpre"
 set teqv = "$&teq"
 set tsev = "$&tse10"
+set tsehalf = "$&tse50"
 destroy all
 if $tprev lt 0
   echo "decide: error: pre_b never rose"
@@ -149,6 +150,10 @@ if $tsev lt 0
   echo "decide: error: se never rose"
   quit 1
 end
+if $tsehalf lt 0
+  echo "decide: error: se never reached vdd/2"
+  quit 1
+end
 let tstart = $tprev
 if $teqv gt tstart
   let tstart = $teqv
@@ -160,7 +165,9 @@ if width lt 40e-12
   echo "decide: error: $&widthps ps between precharge off and se, less than 40"
   quit 1
 end
-let tstop = $tsev + 1.6e-9
+let tgauge = $tsehalf + 50e-12
+let tend = $tsehalf + 3e-9
+let lvl25 = 0.25*vsup
 let tstartps = 1e12*tstart
 echo "decide pulse start_ps $&tstartps width_ps $&widthps"
 
@@ -175,10 +182,10 @@ while run lt 3
   let ap = aref*(run eq 1)
   let an = aref*(run eq 2)
   reset
-  save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+  save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
   alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
   alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-  tran 5p $&tstop
+  tran 5p $&tgauge
   let tse10 = -1
   let split = 0
   meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
@@ -226,10 +233,12 @@ while pass lt 3
   end
 
 * ---- Offset at this code -----------------------------------------------------
-* Each trial's sign is taken from the outputs at the end of the transient.
-* After the search, trials 2 mV either side of the result must give full,
-* opposite decisions: else the SA never decided or the offset lies outside the
-* bracket.
+* A trial ends once either output is below a quarter of vdd, or 3 ns after
+* se's 50% point, and its sign is read there. Near the offset the outputs part
+* late and stand slightly apart the other way until the buffers switch, so an
+* end fixed in time can read the wrong sign. After the search, trials 2 mV
+* either side of the result must give full, opposite decisions: else the SA
+* never decided or the offset lies outside the bracket.
   let lo = -0.128
   let hi = 0.128
   let trial = 0
@@ -244,12 +253,15 @@ while pass lt 3
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
     reset
-    save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+    delete all
+    save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
+    stop when v(xcol.xb.out) < $&lvl25
+    stop when v(xcol.xb.outb) < $&lvl25
     alter vtn dc = $&lvln
     alter vtp dc = $&lvlp
     alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
     alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-    tran 5p $&tstop
+    tran 5p $&tend
     let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
     set result = "$&final"
     destroy all
@@ -292,12 +304,15 @@ while pass lt 3
     let attempt = 0
     while attempt lt 4
       reset
-      save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+      delete all
+      save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
+      stop when v(xcol.xb.out) < $&lvl25
+      stop when v(xcol.xb.outb) < $&lvl25
       alter vtn dc = $&lvln
       alter vtp dc = $&lvlp
       alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
       alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-      tran 2p $&tstop
+      tran 2p $&tend
       let tse = -1
       let tse10 = -1
       let tfall = -1
