@@ -82,9 +82,13 @@ iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 20n)
 .control
 set num_threads=1
 option noinit
-save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b)
-+ v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 
+* ngspice scales the junction capacitance of the kit's BSIM3v3.2 devices (the
+* bit cells') by 1 + tcj (T - tnom) in place at every analysis: at 125 C the
+* bitlines' cell junctions grow 7.5% a transient, and the split a current
+* makes drifts from one trial to the next. So every transient starts from a
+* reset, which rebuilds the circuit from this deck and drops what alter and
+* save set: each run sets its sources and saves again.
 * Vectors live in the const plot; each analysis's own plot is destroyed after
 * its result has been copied out through a variable.
 op
@@ -99,6 +103,8 @@ let lvl90 = 0.9*vsup
 * ---- Window of the cell current ----------------------------------------------
 * From 20 ps after pre_b and eq_b are both past 90% to 40 ps before se's 10%
 * point, so the precharge is off and the split is complete at se.
+reset
+save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
 tran 5p 2.5n
 let tpre = -1
 let teq = -1
@@ -146,6 +152,8 @@ let run = 0
 while run lt 3
   let ap = aref*(run eq 1)
   let an = aref*(run eq 2)
+  reset
+  save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
   alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
   alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
   tran 5p 2.5n
@@ -194,8 +202,6 @@ while pass lt 3
     let code = -15
     let lvlp = vsup
   end
-  alter vtn dc = $&lvln
-  alter vtp dc = $&lvlp
 
 * ---- Offset at this code -----------------------------------------------------
 * Each trial's sign is taken from the outputs at the end of the transient.
@@ -215,6 +221,10 @@ while pass lt 3
     end
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
+    reset
+    save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+    alter vtn dc = $&lvln
+    alter vtp dc = $&lvlp
     alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
     alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
     tran 5p 2.5n
@@ -259,6 +269,10 @@ while pass lt 3
     let an = (s0 - mid)/kn*(mid lt s0)
     let attempt = 0
     while attempt lt 3
+      reset
+      save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
+      alter vtn dc = $&lvln
+      alter vtp dc = $&lvlp
       alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
       alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
       tran 2p 2.5n
