@@ -83,7 +83,7 @@ crossings: setup rtl layout
 	  command="$(SIGNOFF) sim benches/crossings.toml cell dac decide read --corner $$corner"; \
 	  echo "---- $$corner: $$command" | tee -a $(BUILD)/crossings/record.txt; \
 	  $$command --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
-	  grep -v "^dac entry" $(BUILD)/crossings/$$corner.log | tee -a $(BUILD)/crossings/record.txt; \
+	  grep -v "^dac read entry" $(BUILD)/crossings/$$corner.log | tee -a $(BUILD)/crossings/record.txt; \
 	done; exit $$status
 
 clean:
