@@ -9,14 +9,15 @@ model's parameters and one transistor read of the whole column, each through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST in a folder of its own under
 $SIGNOFF_DIR, three at a time:
 
-  dac    benches/dac.sp           V_os(code), read and calibration tables
-  budget benches/budget.sp        each matched group's sigma in a read and
+  dac     benches/dac.sp          V_os(code) as a read feeds the amplifier
+  dac_cal benches/dac_cal.sp      V_os(code) with the inputs as in calibration
+  budget  benches/budget.sp       each matched group's sigma in a read and
                                   its common-mode weight (budget_post.py)
-  cell   benches/cell.sp          wl_en to wl, C_bl, I_cell
-  tsa    benches/model_tsa.sp     t_sa at 50, 100 and 200 mV beyond the offset,
+  cell    benches/cell.sp         wl_en to wl, C_bl, I_cell
+  tsa     benches/model_tsa.sp    t_sa at 50, 100 and 200 mV beyond the offset,
                                   on data lines of the cell bench's C_bl
-  read   benches/read.sp          the transistors' access time (read_post.py)
-  logic  benches/logic_cells.sp   t(wle to se), t(wle to wl_en), latch delay
+  read    benches/read.sp         the transistors' access time (read_post.py)
+  logic   benches/logic_cells.sp  t(wle to se), t(wle to wl_en), latch delay
 
 It writes model_params.txt, runs sar_trim with the model in Icarus
 (model/model_top.sv) over fixed untrimmed offsets and fixed-seed draws of
@@ -48,12 +49,13 @@ ENTRIES = 33                  # dac entries: codes -15..+15, hp alone, hn alone
 
 # ---- Decks -------------------------------------------------------------------
 DECKS = {
-    "dac":    "benches/dac.sp",
-    "budget": "benches/budget.sp",
-    "cell":  "benches/cell.sp",
-    "tsa":   "benches/model_tsa.sp",
-    "read":  "benches/read.sp",
-    "logic": "benches/logic_cells.sp",
+    "dac":     "benches/dac.sp",
+    "dac_cal": "benches/dac_cal.sp",
+    "budget":  "benches/budget.sp",
+    "cell":    "benches/cell.sp",
+    "tsa":     "benches/model_tsa.sp",
+    "read":    "benches/read.sp",
+    "logic":   "benches/logic_cells.sp",
 }
 CELL_FIGURES = ("wl_rise_ps", "cbl_ff", "read_ua")
 # the budget post script's groups in its order, the model's group index from 1
@@ -94,34 +96,42 @@ def figures(log, names, deck):
     return found
 
 
-def dac_tables(log):
-    """The dac bench's two tables: {"read": [33 mV], "cal": [33 mV]}, entry
-    k being code k - 15 for k <= 30, hp alone at 31 and hn alone at 32."""
-    tables = {"read": [None] * ENTRIES, "cal": [None] * ENTRIES}
+def dac_table(log, table, deck):
+    """One table of 33 mV values from a deck's log, entry k being code k - 15
+    for k <= 30, hp alone at 31 and hn alone at 32; a line of the other
+    table in the same log is an error (the wrong deck's log)."""
+    values = [None] * ENTRIES
     for line in log.splitlines():
         match = DAC_ENTRY.match(line)
         if not match:
             if line.startswith("dac read entry") or line.startswith("dac cal entry"):
-                raise BenchError(f"dac: garbled entry: {line.strip()}")
+                raise BenchError(f"{deck}: garbled entry: {line.strip()}")
             continue
-        table = match.group(1)
-        entry = int(number(match.group(2), "dac entry"))
-        code = int(number(match.group(3), "dac code"))
-        hp = int(number(match.group(4), "dac hp"))
-        hn = int(number(match.group(5), "dac hn"))
+        if match.group(1) != table:
+            raise BenchError(f"{deck}: a {match.group(1)} entry in the {table} table's log")
+        entry = int(number(match.group(2), f"{deck} entry"))
+        code = int(number(match.group(3), f"{deck} code"))
+        hp = int(number(match.group(4), f"{deck} hp"))
+        hn = int(number(match.group(5), f"{deck} hn"))
         if not 0 <= entry < ENTRIES:
-            raise BenchError(f"dac: entry {entry} out of range")
+            raise BenchError(f"{deck}: entry {entry} out of range")
         expected = (entry - 15, 0, 0) if entry <= 30 else (0, int(entry == 31), int(entry == 32))
         if (code, hp, hn) != expected:
-            raise BenchError(f"dac: entry {entry} is code {code} hp {hp} hn {hn}")
-        if tables[table][entry] is not None:
-            raise BenchError(f"dac: {table} entry {entry} printed twice")
-        tables[table][entry] = number(match.group(6), f"dac {table} entry {entry}")
-    for table, values in tables.items():
-        missing = [k for k, v in enumerate(values) if v is None]
-        if missing:
-            raise BenchError(f"dac: {table} table lacks entries {missing}")
-    return tables
+            raise BenchError(f"{deck}: entry {entry} is code {code} hp {hp} hn {hn}")
+        if values[entry] is not None:
+            raise BenchError(f"{deck}: {table} entry {entry} printed twice")
+        values[entry] = number(match.group(6), f"{deck} {table} entry {entry}")
+    missing = [k for k, v in enumerate(values) if v is None]
+    if missing:
+        raise BenchError(f"{deck}: {table} table lacks entries {missing}")
+    return values
+
+
+def dac_tables(read_log, cal_log):
+    """{"read": [33 mV], "cal": [33 mV]}: the read table from the dac deck's
+    log, the calibration table from the dac_cal deck's."""
+    return {"read": dac_table(read_log, "read", "dac"),
+            "cal": dac_table(cal_log, "cal", "dac_cal")}
 
 
 def read_access(post_output):
@@ -352,6 +362,7 @@ def main():
     # the dac deck, the longest, runs beside all the others
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         jobs = {"dac": pool.submit(decks.run, "dac"),
+                "dac_cal": pool.submit(decks.run, "dac_cal"),
                 "budget": pool.submit(decks.run, "budget"),
                 "cell_tsa": pool.submit(cell_then_tsa),
                 "read": pool.submit(decks.run, "read"),
@@ -369,7 +380,7 @@ def main():
                      [f"{group}{suffix}" for group in GROUPS for suffix in ("_mv", "_cm_weight")],
                      "budget")
 
-    tables = dac_tables(logs["dac"])
+    tables = dac_tables(logs["dac"], logs["dac_cal"])
     tsa = figures(logs["tsa"], ("tsa_50_ps", "tsa_100_ps", "tsa_200_ps"), "tsa")
     logic = figures(logs["logic"], ("wle_se_ps", "wle_wl_en_ps", "latch_set_ps",
                                     "latch_reset_ps"), "logic")

@@ -5,7 +5,7 @@
 """Usage: python3 doc/plots.py RUN [OUT]
 
 RUN is the column configuration's run folder (its spec/ holds the dac,
-offset, trim and read benches' runs). Writes vos_code.png, offset_trim.png
+dac_cal, offset, trim and read benches' runs). Writes vos_code.png, offset_trim.png
 and access.png into OUT (default doc/) and prints the figures it plotted.
 Exits non-zero with a message on a missing or garbled input."""
 
@@ -87,9 +87,11 @@ def bench_runs(run, bench, pattern="*"):
     return runs
 
 
-def dac_tables(path):
-    """{'read': {code: mV}, 'cal': {code: mV}} at hp = hn = 0."""
-    tables = {"read": {}, "cal": {}}
+def dac_table(path, table):
+    """{code: mV} at hp = hn = 0 of one table ('read' from the dac bench's
+    log, 'cal' from the dac_cal bench's); the other table's lines there are
+    the wrong deck's."""
+    entries = {}
     for line in log_text(path).splitlines():
         line = line.strip()
         if not line.startswith("dac ") or " entry " not in line:
@@ -97,17 +99,18 @@ def dac_tables(path):
         match = ENTRY.match(line)
         if not match:
             raise InputError(f"{path}: garbled line '{line}'")
-        table, code, hp, hn = match[1], int(match[3]), match[4], match[5]
+        if match[1] != table:
+            raise InputError(f"{path}: a {match[1]} entry in the {table} table's log")
+        code, hp, hn = int(match[3]), match[4], match[5]
         value = number(match[6], path)
         if hp == "0" and hn == "0":
-            if code in tables[table]:
+            if code in entries:
                 raise InputError(f"{path}: code {code} twice in the {table} table")
-            tables[table][code] = value
-    for table, entries in tables.items():
-        missing = [c for c in CODES if c not in entries]
-        if missing:
-            raise InputError(f"{path}: {table} table lacks codes {missing}")
-    return tables
+            entries[code] = value
+    missing = [c for c in CODES if c not in entries]
+    if missing:
+        raise InputError(f"{path}: {table} table lacks codes {missing}")
+    return entries
 
 
 def deck_condition(path):
@@ -159,7 +162,14 @@ def access_runs(run):
 # ==============================================================================
 
 def load_vos(run):
-    return [(folder.name, dac_tables(folder / "run.log")) for folder in bench_runs(run, "dac")]
+    """[(corner, {'read': {code: mV}, 'cal': {code: mV}})], the calibration
+    table from the dac_cal run of the same name."""
+    corners = []
+    for folder in bench_runs(run, "dac"):
+        cal = Path(run) / "spec" / "dac_cal" / folder.name / "run.log"
+        corners.append((folder.name, {"read": dac_table(folder / "run.log", "read"),
+                                      "cal": dac_table(cal, "cal")}))
+    return corners
 
 
 def plot_vos(corners, run, out):
@@ -173,7 +183,8 @@ def plot_vos(corners, run, out):
               f"{tables['read'][15]:.2f} mV, cal {tables['cal'][-15]:.2f} to {tables['cal'][15]:.2f} mV")
     ax.set_xlabel("trim code")
     ax.set_ylabel("V_os (mV)")
-    ax.set_title("V_os against code, dac bench (sa_core extracted), every corner", fontsize=10)
+    ax.set_title("V_os against code, dac and dac_cal benches (sa_core extracted), every corner",
+                 fontsize=10)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=6, ncol=2)
     save(fig, out / "vos_code.png", run)

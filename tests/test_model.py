@@ -32,8 +32,12 @@ def case(name):
 BUDGET = [f"{group}{suffix}" for group in model.GROUPS for suffix in ("_mv", "_cm_weight")]
 
 
+def standin_tables():
+    return model.dac_tables(case("dac_log"), case("dac_cal_log"))
+
+
 def standin_params():
-    return model.parameters(model.dac_tables(case("dac_log")),
+    return model.parameters(standin_tables(),
                             model.figures(case("budget_post"), BUDGET, "budget"),
                             model.figures(case("tsa_log"), TSA, "tsa"),
                             model.figures(case("logic_log"), LOGIC, "logic"),
@@ -84,7 +88,7 @@ def test_negative_sigma_fails():
     budget = model.figures(case("budget_post"), BUDGET, "budget")
     budget["nmos_latch_mv"] = -3.0
     with pytest.raises(model.BenchError):
-        model.parameters(model.dac_tables(case("dac_log")), budget,
+        model.parameters(standin_tables(), budget,
                          model.figures(case("tsa_log"), TSA, "tsa"),
                          model.figures(case("logic_log"), LOGIC, "logic"),
                          model.figures(case("cell_log"), model.CELL_FIGURES, "cell"))
@@ -97,22 +101,34 @@ def test_half_units_come_from_the_calibration_table():
     assert params["half_n_mv"] == pytest.approx(1.3)
 
 
-@pytest.mark.parametrize("edit", [
-    lambda t: t.replace("dac cal entry 7 code -8 hp 0 hn 0 vos_mv -18\n", ""),
-    lambda t: t.replace("dac read entry 32 code 0 hp 0 hn 1 vos_mv 2.6\n", ""),
-    lambda t: t.replace("vos_mv -18\n", "vos_mv -1.8.0\n"),
-    lambda t: t.replace("vos_mv -18\n", "vos_mv nan\n"),
-    lambda t: t.replace("entry 7 code -8", "entry 7 code 8"),
-    lambda t: t.replace("dac cal entry 7 code -8 hp 0 hn 0", "dac cal entry 7 code -8 hp 0"),
-    lambda t: t + "dac read entry 4 code -11 hp 0 hn 0 vos_mv -32\n",
-    lambda t: "\n".join(line for line in t.splitlines() if "dac cal" not in line),
+@pytest.mark.parametrize("name, edit", [
+    ("dac_cal_log", lambda t: t.replace("dac cal entry 7 code -8 hp 0 hn 0 vos_mv -18\n", "")),
+    ("dac_log", lambda t: t.replace("dac read entry 32 code 0 hp 0 hn 1 vos_mv 2.6\n", "")),
+    ("dac_cal_log", lambda t: t.replace("vos_mv -18\n", "vos_mv -1.8.0\n")),
+    ("dac_cal_log", lambda t: t.replace("vos_mv -18\n", "vos_mv nan\n")),
+    ("dac_cal_log", lambda t: t.replace("entry 7 code -8", "entry 7 code 8")),
+    ("dac_cal_log", lambda t: t.replace("dac cal entry 7 code -8 hp 0 hn 0", "dac cal entry 7 code -8 hp 0")),
+    ("dac_log", lambda t: t + "dac read entry 4 code -11 hp 0 hn 0 vos_mv -32\n"),
+    ("dac_cal_log", lambda t: "\n".join(line for line in t.splitlines() if "dac cal" not in line)),
+    ("dac_log", lambda t: "\n".join(line for line in t.splitlines() if "dac read" not in line)),
+    # each table from its own deck: a calibration entry in the read deck's
+    # log, or the read table handed in as the calibration log
+    ("dac_log", lambda t: t + "dac cal entry 4 code -11 hp 0 hn 0 vos_mv -25.5\n"),
+    ("dac_cal_log", lambda t: case("dac_log")),
 ])
-def test_garbled_or_missing_table_fails(edit):
-    text = case("dac_log")
-    garbled = edit(text)
-    assert garbled != text
+def test_garbled_or_missing_table_fails(name, edit):
+    logs = {"dac_log": case("dac_log"), "dac_cal_log": case("dac_cal_log")}
+    garbled = edit(logs[name])
+    assert garbled != logs[name]
+    logs[name] = garbled
     with pytest.raises(model.BenchError):
-        model.dac_tables(garbled)
+        model.dac_tables(logs["dac_log"], logs["dac_cal_log"])
+
+
+def test_tables_come_from_their_own_decks():
+    # handed in swapped, neither log holds the table asked of it
+    with pytest.raises(model.BenchError):
+        model.dac_tables(case("dac_cal_log"), case("dac_log"))
 
 
 # ---- block figures --------------------------------------------------------------
@@ -145,7 +161,7 @@ def test_garbled_or_missing_figure_fails(name, edit):
 
 
 def test_se_before_the_wordline_fails():
-    tables = model.dac_tables(case("dac_log"))
+    tables = standin_tables()
     logic = model.figures(case("logic_log"), LOGIC, "logic")
     logic["wle_se_ps"] = 200.0
     with pytest.raises(model.BenchError):

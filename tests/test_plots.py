@@ -51,9 +51,10 @@ def test_wle_to_dout_both_edges():
 
 
 def test_dac_tables_sign():
-    tables = plots.dac_tables(STANDIN / "spec" / "dac" / "tt" / "run.log")
-    assert tables["read"][15] == 60 and tables["read"][-15] == -60
-    assert tables["cal"][2] == 7
+    read = plots.dac_table(STANDIN / "spec" / "dac" / "tt" / "run.log", "read")
+    cal = plots.dac_table(STANDIN / "spec" / "dac_cal" / "tt" / "run.log", "cal")
+    assert read[15] == 60 and read[-15] == -60
+    assert cal[2] == 7
 
 
 # ---- missing or garbled input ------------------------------------------------
@@ -66,6 +67,20 @@ def test_garbled_dac_log_fails(copy, tmp_path):
     assert code == 1
     assert "garbled line" in err
     assert not list(out.iterdir())
+
+
+def test_missing_calibration_table_fails(copy, tmp_path):
+    shutil.rmtree(copy / "spec" / "dac_cal")
+    code, _, err = run(copy, tmp_path)
+    assert code == 1 and "dac_cal" in err
+
+
+def test_table_in_the_wrong_log_fails(copy, tmp_path):
+    # the read log holding a calibration line is the wrong deck's log
+    log = copy / "spec" / "dac" / "tt" / "run.log"
+    log.write_text(log.read_text() + "dac cal entry 3 code -12 hp 0 hn 0 vos_mv -42\n")
+    code, _, err = run(copy, tmp_path)
+    assert code == 1 and "cal entry in the read table" in err
 
 
 def test_missing_bench_fails(copy, tmp_path):

@@ -1,11 +1,14 @@
 # ==============================================================================
-# test_sa_benches.py: offset, dac and decide benches around sa_core stand-ins
+# test_sa_benches.py: offset, dac, decide and memory benches around stand-ins
 # ==============================================================================
 """Each bench runs around a behavioural sa_core with a known offset, code
-shift and output delay (and, for the decide bench's memory check, a known
-dependence on the decision before); a stand-in that never decides, or whose
+shift and output delay (and, for the memory deck, a known dependence on the
+decision before); the dac and decide decks take it inside a behavioural
+column (tests/cases/column_standin.spice) whose bitlines float after the
+precharge as a read leaves them. A stand-in that never decides, or whose
 outputs are swapped, must make the bench fail without printing its figures."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -17,27 +20,108 @@ ROOT = deckrun.ROOT
 CASES = ROOT / "tests" / "cases"
 LOAD = CASES / "sa_standin_outlatch.spice"
 BIAS = CASES / "sa_standin_bias.spice"
+COLUMN = CASES / "column_standin.spice"
 
 # Stand-in constants, as written in their files
 UNIT = 2.9
-# 1 kohm into 100 fF (out) or 150 fF (outb), plus the deck's 2 fF wire to the
-# output latch on each output; ps from se at 50% to the output at 50%
+# 1 kohm into 100 fF (out) or 150 fF (outb), plus the column's 2 fF wire to
+# the output latch on each output; ps from se at 50% to the output at 50%
 WIRE = 2e-15
 TAU_FAST = 1e3 * (100e-15 + WIRE) * 0.6931 * 1e12
 TAU_SLOW = 1e3 * (150e-15 + WIRE) * 0.6931 * 1e12
 
+# The decks include the schematics of the blocks around sa_core; the stand-ins
+# take their place here. decide and dac take the whole column.
+BLOCKS = ("ip/trim_bias.spice", "ip/outlatch.spice")
+COLUMN_FILES = ("ip/bitcell.spice", "ip/wl_load.spice", "ip/wldrv.spice",
+                "ip/precharge.spice", "ip/colmux.spice", "ip/trim_bias.spice",
+                "ip/outlatch.spice", "ip/sae_chain.spice", "ip/ctrl.spice",
+                "ip/array.spice", "ip/column.spice")
+INCLUDED = {"offset": BLOCKS, "memory": BLOCKS,
+            "decide": COLUMN_FILES, "dac": COLUMN_FILES}
 
-# The offset and decide decks include the bias and latch schematics for the
-# drawn core's configuration; the stand-ins take their place here.
-INCLUDED = {"offset": ("ip/trim_bias.spice", "ip/outlatch.spice"),
-            "decide": ("ip/trim_bias.spice", "ip/outlatch.spice")}
+
+def bench(name, standin, column=COLUMN):
+    """Runs benches/NAME.sp around sa_standin_STANDIN (a name, or a file)."""
+    core = standin if isinstance(standin, Path) else CASES / f"sa_standin_{standin}.spice"
+    cells = [core, LOAD, BIAS]
+    if INCLUDED.get(name) == COLUMN_FILES:
+        cells.append(column)
+    return deckrun.run(ROOT / "benches" / f"{name}.sp", cells=cells, models=False,
+                       timeout=300, includes={path: None for path in INCLUDED.get(name, ())})
 
 
-def bench(name, standin):
-    return deckrun.run(ROOT / "benches" / f"{name}.sp",
-                       cells=[CASES / f"sa_standin_{standin}.spice", LOAD, BIAS],
-                       models=False, timeout=300,
-                       includes={path: None for path in INCLUDED.get(name, ())})
+def complaints(log):
+    """ngspice's warning and error lines: sign-off fails a run that prints
+    one, whatever its figures."""
+    return [line for line in log.splitlines()
+            if re.match(r"\s*(warning|error)\b", line, re.IGNORECASE)]
+
+
+def edited(tmp_path, source, old, new):
+    """A copy of source with old replaced by new (which must be there)."""
+    text = source.read_text()
+    assert old in text, f"{source.name} has no '{old}'"
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ---- the stand-ins' offsets ------------------------------------------------------
+# Each stand-in's offset is its base (code and half units) plus k (cm - vdd +
+# 50 mV), cm the inputs' common mode. The dac_cal and offset decks hold cm at
+# vdd: base + 50 k. In the column the bitlines start at vdd and the current
+# pulls one of them down by the split, so cm is |vos|/2 below vdd and
+# vos = base + k (50 - |vos|/2), solved for the sign it takes.
+
+STANDINS = {
+    # v0, the tn3 (pos) or tp3 (neg) extra, half units hn and hp, k in mV/mV
+    "pos": {"v0": 7.3, "extra": 1.0, "hn": 0.5, "hp": 0.4, "k": 0.032},
+    "neg": {"v0": -4.1, "extra": -1.6, "hn": 0.4, "hp": 0.5, "k": -0.016},
+}
+
+
+def base(standin, code=0, hp=0, hn=0):
+    s = STANDINS[standin]
+    value = s["v0"] + UNIT * code
+    if (standin == "pos" and code >= 8) or (standin == "neg" and code <= -8):
+        value += s["extra"]
+    return value + UNIT * (s["hn"] * hn - s["hp"] * hp)
+
+
+def read_offset(standin, code=0, hp=0, hn=0):
+    k = STANDINS[standin]["k"]
+    b = base(standin, code, hp, hn) + 50 * k
+    above = b / (1 + k / 2)
+    return above if above >= 0 else b / (1 - k / 2)
+
+
+def cal_offset(standin, code=0, hp=0, hn=0):
+    return base(standin, code, hp, hn) + 50 * STANDINS[standin]["k"]
+
+
+def table(offset, standin):
+    """{code, 'hp', 'hn': mV} of a stand-in, from one of the offsets above."""
+    rows = {code: offset(standin, code) for code in range(-15, 16)}
+    rows["hp"] = offset(standin, hp=1)
+    rows["hn"] = offset(standin, hn=1)
+    return rows
+
+
+def figures_of(rows):
+    steps = [abs(rows[c] - rows[c - 1]) for c in range(-14, 16)]
+    return {"vos0_mv": rows[0], "span_pos_mv": rows[15] - rows[0],
+            "span_neg_mv": rows[-15] - rows[0], "step_max_mv": max(steps),
+            "step_min_mv": min(steps), "half_pos_mv": rows["hn"] - rows[0],
+            "half_neg_mv": rows["hp"] - rows[0]}
+
+
+def test_column_offsets_worked_example():
+    # pos at code 0: 7.3 + 0.032 (50 - vos/2) = vos gives 8.9 / 1.016
+    assert read_offset("pos") == pytest.approx(8.760, abs=1e-3)
+    # pos at -15: -36.2 + 0.032 (50 + vos/2) = vos gives -34.6 / 0.984
+    assert read_offset("pos", -15) == pytest.approx(-35.163, abs=1e-3)
+    assert cal_offset("neg") == pytest.approx(-4.9)
 
 
 # ---- offset -------------------------------------------------------------------
@@ -46,6 +130,7 @@ def bench(name, standin):
 def test_offset_finds_known_offset(standin, expected):
     code, figures, log = bench("offset", standin)
     assert code == 0, log[-2000:]
+    assert not complaints(log)
     assert figures["offset_mv"] == pytest.approx(expected, abs=0.1)
 
 
@@ -66,59 +151,96 @@ def test_offset_fails_without_decision(standin):
     assert not {"offset_mv", "cm_mv"} & set(figures)
 
 
-# ---- dac ----------------------------------------------------------------------
+# ---- dac: the read table, in the column ------------------------------------------
 
-def test_dac_positive_stand_in():
-    code, figures, log = bench("dac", "pos")
-    assert code == 0, log[-2000:]
-    assert figures["vos0_mv"] == pytest.approx(7.3, abs=0.1)
-    assert figures["span_pos_mv"] == pytest.approx(15 * UNIT + 1.0, abs=0.1)
-    assert figures["span_neg_mv"] == pytest.approx(-15 * UNIT, abs=0.1)
-    assert figures["step_max_mv"] == pytest.approx(UNIT + 1.0, abs=0.1)
-    assert figures["half_pos_mv"] == pytest.approx(0.5 * UNIT, abs=0.1)
-    assert figures["half_neg_mv"] == pytest.approx(-0.4 * UNIT, abs=0.1)
+DAC_FIGURES = ("vos0_mv", "span_pos_mv", "span_neg_mv", "step_max_mv",
+               "step_min_mv", "half_pos_mv", "half_neg_mv")
 
 
-def test_dac_negative_stand_in():
-    code, figures, log = bench("dac", "neg")
-    assert code == 0, log[-2000:]
-    assert figures["vos0_mv"] == pytest.approx(-4.1, abs=0.1)
-    assert figures["span_pos_mv"] == pytest.approx(15 * UNIT, abs=0.1)
-    assert figures["span_neg_mv"] == pytest.approx(-15 * UNIT - 1.6, abs=0.1)
-    assert figures["step_max_mv"] == pytest.approx(UNIT + 1.6, abs=0.1)
-    assert figures["half_pos_mv"] == pytest.approx(0.4 * UNIT, abs=0.1)
-    assert figures["half_neg_mv"] == pytest.approx(-0.5 * UNIT, abs=0.1)
-
-
-def dac_table(log, table):
-    """{code or 'hp'/'hn': vos_mv} of one of the dac bench's tables."""
+def dac_table(log, which):
+    """{code or 'hp'/'hn': vos_mv} of the lines "dac WHICH entry ..."."""
     rows = {}
     for line in log.splitlines():
         words = line.split()
-        if words[:2] == ["dac", table]:
+        if words[:3] == ["dac", which, "entry"]:
             key = "hp" if words[7] == "1" else "hn" if words[9] == "1" else int(words[5])
+            assert key not in rows, f"{key} printed twice"
             rows[key] = float(words[11])
     return rows
 
 
-@pytest.mark.parametrize("standin, vos0, cm", [("pos", 7.3, 1.6), ("neg", -4.1, -0.8)])
-def test_dac_both_tables(standin, vos0, cm):
-    code, figures, log = bench("dac", standin)
+@pytest.fixture(scope="module", params=["pos", "neg"])
+def dac_run(request):
+    return request.param, bench("dac", request.param)
+
+
+def test_dac_read_table_known(dac_run):
+    standin, (code, figures, log) = dac_run
     assert code == 0, log[-2000:]
-    read, cal = dac_table(log, "read"), dac_table(log, "cal")
-    assert len(read) == len(cal) == 33
-    assert read[5] - read[4] == pytest.approx(UNIT, abs=0.1)
-    assert read[0] == pytest.approx(vos0, abs=0.1)
-    for key in read:
-        assert cal[key] - read[key] == pytest.approx(cm, abs=0.1)
-    assert figures["cm_worst_mv"] == pytest.approx(cm, abs=0.1)
-    assert figures["step_min_mv"] == pytest.approx(UNIT, abs=0.1)
+    assert not complaints(log)
+    rows = dac_table(log, "read")
+    assert not dac_table(log, "cal")
+    assert rows == pytest.approx(table(read_offset, standin), abs=0.1)
 
 
-def test_dac_fails_without_decision():
-    code, figures, log = bench("dac", "dead")
+def test_dac_figures_known(dac_run):
+    standin, (code, figures, log) = dac_run
+    assert code == 0, log[-2000:]
+    expected = figures_of(table(read_offset, standin))
+    for name in DAC_FIGURES:
+        assert figures[name] == pytest.approx(expected[name], abs=0.1), name
+    assert "cm_worst_mv" not in figures
+
+
+def test_dac_largest_step_where_the_stand_in_puts_it(dac_run):
+    # 3.9 mV between +7 and +8 (pos), 4.5 mV between -8 and -7 (neg), each
+    # over 1 + k/2 or 1 - k/2
+    standin, (code, figures, log) = dac_run
+    rows = dac_table(log, "read")
+    steps = {c: rows[c] - rows[c - 1] for c in range(-14, 16)}
+    assert max(steps, key=steps.get) == (8 if standin == "pos" else -7)
+    assert min(steps.values()) > 0
+
+
+@pytest.mark.parametrize("standin", ["dead", "swapped"])
+def test_dac_fails_without_decision(standin):
+    code, figures, log = bench("dac", standin)
     assert code != 0
-    assert not {"span_pos_mv", "span_neg_mv", "step_max_mv", "cm_worst_mv"} & set(figures)
+    assert not set(DAC_FIGURES) & set(figures)
+    assert not dac_table(log, "read")
+
+
+def test_dac_fails_at_the_bracket_edge(tmp_path):
+    # a 14 mV step leaves code +1's bracket (4 mV below to 12 mV above code 0);
+    # the trials 2 mV either side still split, so only the edge guard stops it
+    standin = edited(tmp_path, CASES / "sa_standin_pos.spice", "7.3m + 2.9m*(", "7.3m + 14m*(")
+    code, figures, log = bench("dac", standin)
+    assert code != 0
+    assert "offset within 1 mV of its bracket's upper edge, entry 16" in log
+    assert set(dac_table(log, "read")) == {0}
+    assert not set(DAC_FIGURES) & set(figures)
+
+
+# ---- dac_cal: the calibration table, sa_core alone --------------------------------
+
+@pytest.mark.parametrize("standin", ["pos", "neg"])
+def test_dac_cal_table_known(standin):
+    code, figures, log = bench("dac_cal", standin)
+    assert code == 0, log[-2000:]
+    assert not complaints(log)
+    rows = dac_table(log, "cal")
+    assert not dac_table(log, "read")
+    expected = table(cal_offset, standin)
+    assert rows == pytest.approx(expected, abs=0.1)
+    for name, value in figures_of(expected).items():
+        assert figures[name] == pytest.approx(value, abs=0.1), name
+
+
+@pytest.mark.parametrize("standin", ["dead", "swapped"])
+def test_dac_cal_fails_without_decision(standin):
+    code, figures, log = bench("dac_cal", standin)
+    assert code != 0
+    assert not set(DAC_FIGURES) & set(figures)
 
 
 # ---- decide -------------------------------------------------------------------
@@ -135,6 +257,7 @@ def decision_times(log):
 def test_decide_times_in_order(standin, above, below):
     code, figures, log = bench("decide", standin)
     assert code == 0, log[-2000:]
+    assert not complaints(log)
     times = decision_times(log)
     assert times == pytest.approx([above, below] * 3, abs=1.0)
 
@@ -143,9 +266,18 @@ def test_decide_offsets_follow_code():
     code, figures, log = bench("decide", "pos")
     assert code == 0, log[-2000:]
     offsets = [float(line.split()[-1]) for line in log.splitlines()
-               if line.startswith("decide code")]
-    assert offsets == pytest.approx([7.3, 7.3 + 15 * UNIT + 1.0,
-                                     7.3 - 15 * UNIT], abs=0.1)
+               if line.startswith("decide code") and "vos_mv" in line]
+    assert offsets == pytest.approx([read_offset("pos"), read_offset("pos", 15),
+                                     read_offset("pos", -15)], abs=0.1)
+
+
+def test_decide_splits_fifty_mv_either_side():
+    code, figures, log = bench("decide", "neg")
+    assert code == 0, log[-2000:]
+    splits = [float(line.split()[-1]) for line in log.splitlines()
+              if line.startswith("decide code") and "split_mv" in line]
+    offsets = [read_offset("neg", c) for c in (0, 15, -15)]
+    assert splits == pytest.approx([v + s for v in offsets for s in (50, -50)], abs=0.6)
 
 
 @pytest.mark.parametrize("standin", ["dead", "swapped"])
@@ -153,18 +285,51 @@ def test_decide_fails_without_decision(standin):
     code, figures, log = bench("decide", standin)
     assert code != 0
     assert not decision_times(log)
-    assert "memory_mv" not in figures
 
 
-# ---- decide: memory of the decision before -----------------------------------
+# ---- decide and dac: the window and the gauge ------------------------------------
+
+@pytest.mark.parametrize("deck", ["decide", "dac"])
+def test_se_too_soon_after_precharge_fails(tmp_path, deck):
+    # se 150 ps after wle: its 10% point comes 50 ps after pre_b's 90% point
+    column = edited(tmp_path, COLUMN, "td=400p", "td=150p")
+    code, figures, log = bench(deck, "pos", column=column)
+    assert code != 0
+    assert "less than 100 ps between precharge off and se" in log
+    assert not decision_times(log) and not dac_table(log, "read")
+
+
+@pytest.mark.parametrize("deck", ["decide", "dac"])
+def test_crossed_data_lines_fail(tmp_path, deck):
+    # the mux crossed: current on blb0 lowers dl, and the split turns negative
+    column = edited(tmp_path, COLUMN, "rm0   bl0   dl    1\nrmb0  blb0  dlb   1",
+                    "rm0   bl0   dlb   1\nrmb0  blb0  dl    1")
+    code, figures, log = bench(deck, "pos", column=column)
+    assert code != 0
+    assert "current on blb0 gave no positive split" in log
+    assert not decision_times(log) and not dac_table(log, "read")
+
+
+def test_decide_fails_when_the_split_misses_its_aim(tmp_path):
+    # blb0 held within about 30 mV of vdd: the offset is in reach, 50 mV
+    # beyond it is not
+    column = edited(tmp_path, COLUMN, "cblb0 blb0  vss   20f",
+                    "cblb0 blb0  vss   20f\nbclamp vdd  blb0  i = 1*max(v(vdd) - 0.03 - v(blb0), 0)")
+    code, figures, log = bench("decide", "pos", column=column)
+    assert code != 0
+    assert "mV is more than 0.5 mV off its aim, code 0" in log
+    assert not decision_times(log)
+
+
+# ---- memory: the decision before ----------------------------------------------------
 
 def memory_flips(log):
     """{(net, first): flip point in mV} from the memory check's lines."""
     flips = {}
     for line in log.splitlines():
-        if line.startswith("decide memory"):
+        if line.startswith("memory net"):
             words = line.split()
-            flips[(int(words[3]), int(words[5]))] = float(words[7])
+            flips[(int(words[2]), int(words[4]))] = float(words[6])
     return flips
 
 
@@ -173,29 +338,51 @@ def memory_flips(log):
     ("memory_down", 2.6),
     ("pos", 0.0),
 ])
-def test_decide_memory_known(standin, expected):
-    code, figures, log = bench("decide", standin)
+def test_memory_known(standin, expected):
+    code, figures, log = bench("memory", standin)
     assert code == 0, log[-2000:]
+    assert not complaints(log)
     assert figures["memory_mv"] == pytest.approx(expected, abs=0.1)
 
 
 @pytest.mark.parametrize("standin, shift", [("memory_up", 0.8),
                                             ("memory_down", -1.3)])
-def test_decide_memory_follows_first_decision(standin, shift):
+def test_memory_follows_first_decision(standin, shift):
     # first 1: the first decision was for out; its flip point moves by shift
-    code, figures, log = bench("decide", standin)
+    code, figures, log = bench("memory", standin)
     assert code == 0, log[-2000:]
     flips = memory_flips(log)
+    assert len(flips) == 4
     for net in (0, 1):
         assert flips[(net, 1)] == pytest.approx(7.3 + shift, abs=0.1)
         assert flips[(net, 0)] == pytest.approx(7.3 - shift, abs=0.1)
 
 
-def test_decide_memory_fails_outside_bracket():
+def test_memory_fails_outside_bracket():
     # a flip point 60 mV from the offset leaves the bracket: no figure
-    code, figures, log = bench("decide", "memory_huge")
+    code, figures, log = bench("memory", "memory_huge")
     assert code != 0
     assert "memory_mv" not in figures
+
+
+@pytest.mark.parametrize("standin", ["dead", "swapped"])
+def test_memory_fails_without_decision(standin):
+    code, figures, log = bench("memory", standin)
+    assert code != 0
+    assert "memory_mv" not in figures
+
+
+def test_memory_takes_a_low_level_below_ground(tmp_path):
+    # a fully low output that settles at -0.2 uV is a level, not a failed measure
+    text = (CASES / "sa_standin_pos.spice").read_text()
+    for net in ("bout  outs ", "boutb outbs"):
+        line = next(l for l in text.splitlines() if l.startswith(net))
+        text = text.replace(line, line + " - 0.2u")
+    standin = tmp_path / "sa_standin_below.spice"
+    standin.write_text(text)
+    code, figures, log = bench("memory", standin)
+    assert code == 0, log[-2000:]
+    assert figures["memory_mv"] == pytest.approx(0.0, abs=0.1)
 
 
 # ---- budget: group sigmas from weights and sizes --------------------------------
@@ -312,18 +499,3 @@ def test_budget_missing_input_fails(tmp_path, log, fingers):
     code, figures = budget_post(tmp_path, log, fingers)
     assert code != 0
     assert not figures
-
-
-def test_decide_memory_takes_a_low_level_below_ground(tmp_path):
-    # a fully low output that settles at -0.2 uV is a level, not a failed measure
-    text = (CASES / "sa_standin_pos.spice").read_text()
-    for net in ("bout  outs ", "boutb outbs"):
-        line = next(l for l in text.splitlines() if l.startswith(net))
-        text = text.replace(line, line + " - 0.2u")
-    standin = tmp_path / "sa_standin_below.spice"
-    standin.write_text(text)
-    code, figures, log = deckrun.run(ROOT / "benches" / "decide.sp",
-                                     cells=[standin, LOAD, BIAS], models=False, timeout=300,
-                                     includes={path: None for path in INCLUDED["decide"]})
-    assert code == 0, log[-2000:]
-    assert figures["memory_mv"] == pytest.approx(0.0, abs=0.1)
