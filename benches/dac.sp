@@ -113,12 +113,10 @@ let lvl90 = 0.9*vsup
 
 * ---- Window of the cell current and split per unit of current ----------------
 * Run 0, without current, gives the window: from 20 ps after pre_b and eq_b
-* are both past 90% to 40 ps before se's 10% point, and the transient's end,
-* tlatch after se's 50% point: at ss, 125 C (drawn core) a 2 mV split takes
-* 0.89 ns from there to put the outputs vdd/2 apart. The split at se's 10%
+* are both past 90% to 40 ps before se's 10% point. The split at se's 10%
 * point is s0 + kp*a for a current a on blb0 and s0 - kn*a for a on bl0;
-* runs 1 and 2 put 1.5 fC in the window (about 75 mV on a 20 fF bitline).
-let tlatch = 1.1e-9
+* runs 1 and 2 put 1.5 fC in the window (about 75 mV on a 20 fF bitline) and
+* end just past se's 50% point.
 let tstop = 2.5e-9
 let tstart = 400e-12
 let width = 200e-12
@@ -127,6 +125,7 @@ let gauge = vector(3)
 let run = 0
 while run lt 3
   reset
+  delete all
   save v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
   let ap = aref*(run eq 1)
   let an = aref*(run eq 2)
@@ -179,11 +178,12 @@ while run lt 3
       quit 1
     end
     let aref = 1.5e-15/width
-    let tstop = $tse50v + tlatch
+    let tsehalf = $tse50v
+    let tstop = tsehalf + 50e-12
     let tstartps = 1e12*tstart
     let widthps = 1e12*width
-    let tstopps = 1e12*tstop
-    echo "dac pulse start_ps $&tstartps width_ps $&widthps stop_ps $&tstopps"
+    let tse50ps = 1e12*tsehalf
+    echo "dac pulse start_ps $&tstartps width_ps $&widthps se50_ps $&tse50ps"
   end
   let gauge[run] = $splitv
   let run = run + 1
@@ -205,6 +205,15 @@ let knmv = 1e-3*kn
 echo "dac split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 
 * ---- Bisection of every entry ------------------------------------------------
+* A trial ends once either output is below a quarter of vdd (a stop
+* condition), or tcap after se's 50% point. Near the offset the decision
+* takes long, and until the buffers switch the outputs stand slightly apart
+* the other way: at ss, -40 C (drawn core) the outputs part 1.2 ns after se's
+* 50% point at 2 mV from the offset and 1.4 ns at 0.5 mV, and an end fixed at
+* 1.1 ns read the wrong sign there.
+let tcap = 3e-9
+let tend = tsehalf + tcap
+let lvl25 = 0.25*vsup
 * Code 0 first, over +/-64 mV; then up to +15, each code from the one below
 * over 4 mV below to 12 mV above it (a step is 2 to 5 mV); then down to -15,
 * mirrored; then hp and hn alone, 8 mV either side of code 0. Each bracket
@@ -289,7 +298,10 @@ while step lt 33
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
     reset
+    delete all
     save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
+    stop when v(xcol.xb.out) < $&lvl25
+    stop when v(xcol.xb.outb) < $&lvl25
     alter vtp3 dc = $&ltp3
     alter vtp2 dc = $&ltp2
     alter vtp1 dc = $&ltp1
@@ -302,7 +314,7 @@ while step lt 33
     alter vhn dc = $&lhn
     alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
     alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-    tran 5p $&tstop
+    tran 5p $&tend
     let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
     let tse10 = -1
     let split = 0

@@ -202,6 +202,17 @@ def test_dac_largest_step_where_the_stand_in_puts_it(dac_run):
     assert min(steps.values()) > 0
 
 
+def test_dac_waits_for_a_slow_decision(tmp_path):
+    # outputs of 1 kohm into 2 pF: an output reaches a quarter of vdd 2.8 ns
+    # after se's 50% point, and is only 0.42 vdd apart from the other at 1.1 ns
+    standin = edited(tmp_path, CASES / "sa_standin_pos.spice",
+                     "co    out   vss   100f\ncob   outb  vss   150f",
+                     "co    out   vss   2p\ncob   outb  vss   2p")
+    code, figures, log = bench("dac", standin)
+    assert code == 0, log[-2000:]
+    assert dac_table(log, "read") == pytest.approx(table(read_offset, "pos"), abs=0.1)
+
+
 @pytest.mark.parametrize("standin", ["dead", "swapped"])
 def test_dac_fails_without_decision(standin):
     code, figures, log = bench("dac", standin)
