@@ -214,6 +214,7 @@ echo "dac split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 let tcap = 3e-9
 let tend = tsehalf + tcap
 let lvl25 = 0.25*vsup
+
 * Code 0 first, over +/-64 mV; then up to +15, each code from the one below
 * over 4 mV below to 12 mV above it (a step is 2 to 5 mV); then down to -15,
 * mirrored; then hp and hn alone, 8 mV either side of code 0. Each bracket
