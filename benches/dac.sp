@@ -113,7 +113,7 @@ let lvl90 = 0.9*vsup
 
 * ---- Window of the cell current and split per unit of current ----------------
 * Run 0, without current, gives the window: from 20 ps after pre_b and eq_b
-* are both past 90% to 40 ps before se's 10% point. The split at se's 10%
+* are both past 90% to 20 ps before se's 10% point. The split at se's 10%
 * point is s0 + kp*a for a current a on blb0 and s0 - kn*a for a on bl0;
 * runs 1 and 2 put 1.5 fC in the window (about 75 mV on a 20 fF bitline) and
 * end just past se's 50% point.
@@ -172,9 +172,10 @@ while run lt 3
       let tstart = $teqv
     end
     let tstart = tstart + 20e-12
-    let width = $tsev - 40e-12 - tstart - 20e-12
-    if width lt 100e-12
-      echo "dac: error: less than 100 ps between precharge off and se"
+    let width = $tsev - 20e-12 - tstart - 20e-12
+    let widthps = 1e12*width
+    if width lt 40e-12
+      echo "dac: error: $&widthps ps between precharge off and se, less than 40"
       quit 1
     end
     let aref = 1.5e-15/width

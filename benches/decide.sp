@@ -8,9 +8,6 @@ decide: sa_core decision time in the column's read path, codes 0, +15 and -15
 * from ctrl and sae_chain. The split is read at se's 10% point. At each code
 * the offset is bisected in that split; then the split is set 50 mV above and
 * below it, and the time runs from se at 50% to the falling output at 50%.
-* Every transient starts from a re-parsed circuit (reset, then the code and
-* the pulses set again): run after run in one session, the same read drifted
-* by about 0.06 mV of split a run, and by mV after a bisection.
 
 .include $ROOT/ip/bitcell.spice
 .include $ROOT/ip/wl_load.spice
@@ -107,6 +104,12 @@ iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 20n)
 set num_threads=1
 option noinit
 
+* ngspice scales the junction capacitance of the kit's BSIM3v3.2 devices (the
+* bit cells') by 1 + tcj (T - tnom) in place at every analysis: at 125 C the
+* bitlines' cell junctions grow 7.5% a transient, and the split a current
+* makes drifts from one trial to the next. So every transient starts from a
+* reset, which rebuilds the circuit from this deck and drops what alter,
+* save and stop set: each run sets its sources, saves and stops again.
 * Vectors live in the const plot; each analysis's own plot is destroyed after
 * its result has been copied out through a variable.
 save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)

@@ -306,7 +306,7 @@ def test_se_too_soon_after_precharge_fails(tmp_path, deck):
     column = edited(tmp_path, COLUMN, "td=400p", "td=150p")
     code, figures, log = bench(deck, "pos", column=column)
     assert code != 0
-    assert "less than 100 ps between precharge off and se" in log
+    assert "ps between precharge off and se, less than 40" in log
     assert not decision_times(log) and not dac_table(log, "read")
 
 

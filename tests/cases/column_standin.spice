@@ -48,6 +48,9 @@ xsa   dl dlb se out outb tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 hp hn vbt vdd vss
 xtb   vbt   vdd   vss   trim_bias
 xlat  out   outb  dout  vdd vss outlatch
 
+* ---- stored-data nodes that the decks hold through the operating point -------
+xarr  vss   standin_array
+
 * ---- wire loads, as in the column ----------------------------------------------
 cw_dl   dl   vss  2f
 cw_dlb  dlb  vss  2f
@@ -55,3 +58,43 @@ cw_out  out  vss  2f
 cw_outb outb vss  2f
 
 .ends column_blocks
+
+.subckt standin_array vss
+xc0_0 vss standin_bit
+xc0_1 vss standin_bit
+xc1_0 vss standin_bit
+xc1_1 vss standin_bit
+xc2_0 vss standin_bit
+xc2_1 vss standin_bit
+xc3_0 vss standin_bit
+xc3_1 vss standin_bit
+xc4_0 vss standin_bit
+xc4_1 vss standin_bit
+xc5_0 vss standin_bit
+xc5_1 vss standin_bit
+xc6_0 vss standin_bit
+xc6_1 vss standin_bit
+xc7_0 vss standin_bit
+xc7_1 vss standin_bit
+xc8_0 vss standin_bit
+xc8_1 vss standin_bit
+xc9_0 vss standin_bit
+xc9_1 vss standin_bit
+xc10_0 vss standin_bit
+xc10_1 vss standin_bit
+xc11_0 vss standin_bit
+xc11_1 vss standin_bit
+xc12_0 vss standin_bit
+xc12_1 vss standin_bit
+xc13_0 vss standin_bit
+xc13_1 vss standin_bit
+xc14_0 vss standin_bit
+xc14_1 vss standin_bit
+xc15_0 vss standin_bit
+xc15_1 vss standin_bit
+.ends standin_array
+
+.subckt standin_bit vss
+rq    q     vss   1g
+rqb   qb    vss   1g
+.ends standin_bit

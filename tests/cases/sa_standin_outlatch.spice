@@ -6,4 +6,6 @@
 rin   out   vss   1g
 rinb  outb  vss   1g
 rout  dout  vss   1g
+rq    q     vss   1g                                      $ latch nodes the decks hold
+rqb   qb    vss   1g
 .ends outlatch
