@@ -211,7 +211,9 @@ echo "dac split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 * takes long, and until the buffers switch the outputs stand slightly apart
 * the other way: at ss, -40 C (drawn core) the outputs part 1.2 ns after se's
 * 50% point at 2 mV from the offset and 1.4 ns at 0.5 mV, and an end fixed at
-* 1.1 ns read the wrong sign there.
+* 1.1 ns read the wrong sign there. The two trials 2 mV either side run to
+* the end: at sf_hot the losing output dips to half of vdd before it recovers,
+* so a full decision can only be judged once both have settled.
 let tcap = 3e-9
 let tend = tsehalf + tcap
 let lvl25 = 0.25*vsup
@@ -302,8 +304,10 @@ while step lt 33
     reset
     delete all
     save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-    stop when v(xcol.xb.out) < $&lvl25
-    stop when v(xcol.xb.outb) < $&lvl25
+    if trial lt nbis
+      stop when v(xcol.xb.out) < $&lvl25
+      stop when v(xcol.xb.outb) < $&lvl25
+    end
     alter vtp3 dc = $&ltp3
     alter vtp2 dc = $&ltp2
     alter vtp1 dc = $&ltp1

@@ -241,7 +241,9 @@ while pass lt 3
 * late and stand slightly apart the other way until the buffers switch, so an
 * end fixed in time can read the wrong sign. After the search, trials 2 mV
 * either side of the result must give full, opposite decisions: else the SA
-* never decided or the offset lies outside the bracket.
+* never decided or the offset lies outside the bracket. These two, and the
+* decisions at 50 mV, run to the end: the losing output can dip to half of
+* vdd before it recovers, so a full decision is judged once both settle.
   let lo = -0.128
   let hi = 0.128
   let trial = 0
@@ -258,8 +260,10 @@ while pass lt 3
     reset
     delete all
     save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-    stop when v(xcol.xb.out) < $&lvl25
-    stop when v(xcol.xb.outb) < $&lvl25
+    if trial lt 12
+      stop when v(xcol.xb.out) < $&lvl25
+      stop when v(xcol.xb.outb) < $&lvl25
+    end
     alter vtn dc = $&lvln
     alter vtp dc = $&lvlp
     alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
@@ -309,8 +313,6 @@ while pass lt 3
       reset
       delete all
       save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-      stop when v(xcol.xb.out) < $&lvl25
-      stop when v(xcol.xb.outb) < $&lvl25
       alter vtn dc = $&lvln
       alter vtp dc = $&lvlp
       alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]

@@ -7,7 +7,8 @@ interface added case R1, the first build was reviewed again by reading its
 circuits and the read bench's waveforms (DR11 to DR16), and the drawn core was
 reviewed once more (DR17 to DR25), which led to the sense amplifier's second
 arrangement; DR26 to DR28 come from building the model and the third attempt
-on the calibration-to-read term. Each line gives the failing case, its
+on the calibration-to-read term, and DR29 from deciding on floating data
+lines. Each line gives the failing case, its
 severity, the fix or the reason for none, and the test or run that guards it,
 with that guard's result. DR17 to DR25 give their result in the sign-off run
 of 2026-12-26 on the second arrangement; DR26 to DR28 in the release run of
@@ -153,7 +154,8 @@ the main function.
      - The model's search would run on the read common mode's offset table,
        so it could not show the calibration-to-read term.
      - medium
-     - The dac bench prints V_os(code) in both conditions; the model searches
+     - The dac and dac_cal benches print V_os(code) in the read and in the
+       calibration condition; the model searches
        on the calibration table and reads its residual on the read table.
        Each matched group's mismatch term reaches calibration through its
        common-mode weight, which the budget deck measures by weighing every
@@ -339,6 +341,13 @@ the main function.
      - open: -2.13 to +2.44 mV (offset bench, extracted); budget split
        1.17 mV sigma, 1.13 mV of it the NMOS latch; the model's draws
        -2.39 to +3.11 mV
+   * - DR29
+     - Driven data lines hid the split that the pair's channel charge takes
+       from floating ones: 694 ps at ss, 1.62 V, 125 C.
+     - high
+     - Input pair 2.6/0.7 um.
+     - decide and dac in the column, floating; decision_time_supply.
+     - met: 523.6 ps
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

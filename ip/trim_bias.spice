@@ -7,10 +7,11 @@
 * estimate). The unit current is a threshold over a poly resistor: a stack of
 * wide lvt diodes at low density near 2 Vt and a narrow long lvt follower at
 * high density leave less than one Vt across the resistor, and that falls with
-* heat faster than Vt alone. Mirrored 1:1.46 into six unit replicas, so that
-* vbt is within 4.2 mV of its level 60 ns after the supply starts to ramp
-* (ff_hot; 1.6 mV at tt), before the search's first magnitude trial at 70 ns,
-* and within 0.3 mV at 100 ns. No loop: nothing to start.
+* heat faster than Vt alone. Mirrored 1:1.68 into six unit replicas. With the
+* earlier 1:1.46, vbt was within 4.2 mV of its level 60 ns after the supply
+* starts to ramp (ff_hot; 1.6 mV at tt), before the search's first magnitude
+* trial at 70 ns, and within 0.3 mV at 100 ns; the larger mirror only adds
+* current. No loop: nothing to start.
 
 .subckt trim_bias vbt vdd vss
 
@@ -29,7 +30,7 @@ xrf3  rf2  vss  vss       sky130_fd_pr__res_high_po   w=0.35 l=84.0             
 * by its drain voltage (DIBL), by up to 1.6 times the input.
 xpa1  rm   rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=2.00 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ mirror input, half one
 xpa2  rm   rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=2.00 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ mirror input, half two
-xpb   vbt  rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.92 l=2.00 ad=0.847 as=0.847 pd=6.42 ps=6.42  $ mirror output, 1:1.46: sets the step
+xpb   vbt  rm   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.36 l=2.00 ad=0.974 as=0.974 pd=7.30 ps=7.30  $ mirror output, 1:1.68: sets the step; 1:1.46 left 35.2 mV of span at tt with the 0.7 um input pair
 
 * ---- Unit replicas ------------------------------------------------------------
 xrep1 vbt  vbt  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ unit replica: I/6 each

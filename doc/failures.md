@@ -632,12 +632,29 @@ pair at 0.8 um gave 570 ps, and at 0.6 um 462 ps for a larger offset
 spread. The decide deck now reads in the column, floating, and the dac
 deck's read table likewise.
 
+**Trim span 33.3 mV at fs_hot with the 0.7 um pair** (dac bench, read table
+on the column, extracted; limit 32 mV; 35.2 mV at tt). The step is the unit
+current over the pair's transconductance as the floating lines pass it on:
+the shorter pair has more transconductance and loses less of the split at
+se, so each unit moved the offset less. The trim bias's mirror went from
+1:1.46 to 1:1.68: spans 34.6 mV (ff_hot) to 42.9 mV (ss_cold), largest step
+3.06 mV (ss_cold), supply current 77.50 uA at tt (76.44 uA before).
+
 **Back-to-back transients in one ngspice run drifted in the column decks.**
 The same read, repeated, gave a split 0.06 mV smaller each time at 125 C.
 After the 14 trials of a bisection a 50 mV aim came out 1.8 mV short, and
 after two bisections an 88 mV aim could no longer be reached (86.4 mV at any
-current). ngspice scales the junction capacitance of the kit's BSIM3v3.2
-devices (the bit cells') by 1 + tcj (T - tnom) in place at every analysis,
-so the bitline capacitance compounded with each transient away from 27 C. The decks built on the column now reset the circuit
+current). ngspice 45's BSIM3v3.2 model, which the kit's bit-cell devices
+use, multiplies the junction capacitances by 1 + tcj (T - tnom) in place at
+every analysis (b3v32temp.c), so the bitline capacitance compounded with
+each transient away from the model's tnom (7.5% a transient at 125 C). The decks built on the column now reset the circuit
 before every transient and set their sources again. The decks of sa_core
 alone have no such device and give the same result run after run.
+
+**A trial's end fixed in time read the wrong sign near the offset** (dac
+bench on the column, ss_cold, -40 C, extracted). At 2 mV from the offset the
+outputs part 1.2 ns after se's 50% point, and 1.4 ns at 0.5 mV; until the
+buffers switch they stand slightly apart the other way, so an end fixed at
+1.1 ns sent the bisection the wrong way. Each trial of the dac and decide
+decks now ends when either output falls below a quarter of vdd, or 3 ns after
+se's 50% point.

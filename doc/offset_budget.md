@@ -164,9 +164,11 @@ cm_mv, that offset less the read one (own row calibration_common_mode,
 +/-1 mV, 5 seeds at every corner). At tt with the 30 seeds (as sized now) it
 runs from -1.9 to +3.2 mV and follows the untrimmed offset at about -0.1 of
 it: at vdd the pair's gain is higher and every mismatch term is seen about
-10% smaller. The dac bench prints V_os(code) in both conditions at every
-corner; cm_worst_mv is their largest difference over the codes of a nominal
-part.
+10% smaller. The dac bench (read, data lines floating in the column) and the
+dac_cal bench (calibration) print V_os(code) at every corner. In the runs
+below the dac bench still printed both tables, with driven data lines in the
+read one, and cm_worst_mv was their largest difference over the codes of a
+nominal part.
 
 dac bench, nominal, schematic, as sized now (build/a/dac6s, dac6_ff_hot,
 dac8_tt, dac8_fs_hot, dac8_sf_hot). Spans and steps from the read table;
