@@ -11,9 +11,10 @@ on the calibration-to-read term, and DR29 from deciding on floating data
 lines. Each line gives the failing case, its
 severity, the fix or the reason for none, and the test or run that guards it,
 with that guard's result. DR17 to DR25 give their result in the sign-off run
-of 2026-12-26 on the second arrangement; DR26 to DR28 in the release run of
-the same day (the logic-cell, model and flow benches, the offset row) and in
-the working runs that they name; DR1 to DR16 and R1 give theirs in the
+of 2026-12-26 on the second arrangement; DR26 and DR27 in the release run of
+the same day (the logic-cell, model and flow benches) and in the working
+runs that they name; DR28 and DR29 in the clean-clone CI run of the README,
+on the 2.6/0.7 um input pair; DR1 to DR16 and R1 give theirs in the
 sign-off run of 2026-12-25 on the first (``make test``'s two configurations;
 sa_core extracted in every row, the other blocks schematic), and the README
 and datasheet give the second arrangement's figures for the same rows. "Open"
@@ -338,16 +339,16 @@ the main function.
      - own row calibration_common_mode with its out_of_reach records; the
        budget deck's split by group in both conditions; the model bench's
        cm_min_mv and cm_max_mv.
-     - open: -2.13 to +2.44 mV (offset bench, extracted); budget split
-       1.17 mV sigma, 1.13 mV of it the NMOS latch; the model's draws
-       -2.39 to +3.11 mV
+     - open: -1.44 to +0.44 mV with the 2.6/0.7 um pair (offset bench,
+       extracted); budget split 0.75 mV sigma, 0.54 mV of it the NMOS latch;
+       the model's draws -1.71 to +0.79 mV
    * - DR29
      - Driven data lines hid the split that the pair's channel charge takes
        from floating ones: 694 ps at ss, 1.62 V, 125 C.
      - high
      - Input pair 2.6/0.7 um.
      - decide and dac in the column, floating; decision_time_supply.
-     - met: 523.6 ps
+     - met: 523.7 ps
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

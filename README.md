@@ -46,9 +46,8 @@ does not take it.
 ## 2. Results
 
 The table below gives every binding row of `signoff run signoff/column.toml`,
-from the release run of 2026-12-26 on this machine (8 cores; `signoff run
---release`, the checks that `make test` runs with the release bars; section
-2.3). Every transistor row simulates sa_core's extracted netlist
+from the clean-clone CI run of 2026-12-26 on this machine (`.ci/run`, which
+calls `make test`; 8 cores, section 4). Every transistor row simulates sa_core's extracted netlist
 (section 6); the other blocks are schematics. The model, logic and flow rows
 come from their command benches in the same run. The worst value over the
 row's corners, temperatures and seeds is shown. doc/datasheet.md gives every
@@ -56,20 +55,20 @@ row with its margin, the timing diagram and the main curves.
 
 | row | limit | worst, sa_core extracted | where | status |
 |---|---|---|---|---|
-| access_time | at most 3.0 ns | 1.281 ns | ss_cold, 125 C | met |
-| access_time_stretch | at most 2.2 ns | 1.281 ns | ss_cold, 125 C | met (stretch) |
-| decision_time | at most 600 ps | 525.5 ps | ss_cold, 125 C (fs_hot, 125 C 477.2 ps) | met |
-| offset_sigma | at most 10 mV | 8.22 mV | tt, 30 seeds | met |
-| residual_offset | +/-5 mV | +2.08 mV | sf_hot, seed 5 (all 50 inside, -1.94 to +2.08 mV) | met |
-| trim_span_positive | at least 32 mV | 39.94 mV | fs_hot | met |
-| trim_span_negative | at most -32 mV | -40.06 mV | fs_hot | met |
-| trim_step | at most 4.5 mV | 3.31 mV | sf_hot | met |
+| access_time | at most 3.0 ns | 1.093 ns | ss_cold, 125 C | met |
+| access_time_stretch | at most 2.2 ns | 1.093 ns | ss_cold, 125 C | met (stretch) |
+| decision_time | at most 600 ps | 523.7 ps | ss_cold, 125 C | met |
+| offset_sigma | at most 10 mV | 8.13 mV | tt, 30 seeds | met |
+| residual_offset | +/-5 mV | +2.55 mV | ss_cold, seed 2 (50 seeds, -2.20 to +2.55 mV) | met |
+| trim_span_positive | at least 32 mV | 34.58 mV | ff_hot | met |
+| trim_span_negative | at most -32 mV | -34.56 mV | ff_hot | met |
+| trim_step | at most 4.5 mV | 3.06 mV | ss_cold | met |
 | pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
 | calibration_cycles | at most 40 | 11 | every corner | met |
-| supply_current | at most 80 uA | 77.55 uA | tt, codes +/-15 | met |
+| supply_current | at most 80 uA | 77.50 uA | tt, code 0 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets and 50 draws of the group terms | met |
-| model_agreement | at most 15 % | 7.52 % (model 0.744 ns, transistors 0.805 ns) | tt | met |
+| model_agreement | at most 15 % | 4.12 % (model 0.658 ns, transistors 0.686 ns) | tt | met |
 | logic_bench | 0 checks | 0 | no corner | met |
 | logic_reset | 0 outputs | 0 | no corner | met |
 | flow_routing | 0 violations | 0 | sky130hd stock flow | met |
@@ -77,25 +76,26 @@ row with its margin, the timing diagram and the main curves.
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 1.462, 0.190 ns | ff, 1.95 V, -40 C Liberty, 5% derate | met |
 
 Every binding row is met. The project's own rows in signoff/column.toml are
-met in the same run but one: read margin 179.6 mV (at least 125, fs_hot at 125
-C), low bitline swing 1.50 V (at most 1.6 V, sf_hot at -40 C), pattern_hold 0
-bits, decision memory 0.02 mV (at most 0.3), the trim's history 0.41 mV
-(trim_history, at most 1 mV, sf_hot at 125 C), the model's t(wle to se) 482.7
-ps with sa_core on se (sense_enable_delay, at most 500 ps, tt), and the bit
-cell's rows at both supply and temperature ends of every corner (write trip
-0.409 V at fs_hot, 1.62 V; read current 17.4 uA at fs_hot; read disturb 354 mV
-at ff_hot, 1.98 V; precharge recovery 1.10 ns at ss_cold). The
-calibration-to-read term at code 0 (calibration_common_mode, at most 1 mV, 5
-seeds at every corner) reads -2.13 to +2.44 mV and is open (signoff/pending):
-three recorded attempts (doc/attempts/, Design failures, section 6) show it
-out of reach in this arrangement, and the row names them as out_of_reach. At
-the code that the search picks the same term stays within -1.72 to +0.66 mV
-(trim bench), and the residual row is met. With the pending list, `make test`
-gives SIGNOFF OPEN for column.toml and SIGNOFF PASS for sa_core.toml.
+met in the same run but one: the decision time at both supply ends as well as
+both temperature ends of every corner at most 523.7 ps, at ss_cold, 125 C, 1.62 V (decision_time_supply, at most
+600 ps), read margin 189.5 mV at fs_hot, -40 C (at least 125), low bitline swing 1.54 V at sf_hot, -40 C (at
+most 1.6 V), pattern_hold 0 bits, decision memory 0.02 mV at tt, 125 C (at most 0.3), the
+trim's history 0.29 mV at sf_hot, 125 C (trim_history, at most 1 mV), the model's t(wle to se)
+483.2 ps with sa_core on se (sense_enable_delay, at most 500 ps, tt), and the
+bit cell's rows at both supply and temperature ends of every corner (write
+trip 0.409 V at fs_hot, 125 C, 1.62 V; read current 17.4 uA at fs_hot, 125 C, 1.62 V; read disturb 354 mV at ff_hot, 125 C, 1.98 V; precharge recovery
+1.10 ns at ss_cold, -40 C, 1.62 V). The calibration-to-read term at code 0 (calibration_common_mode,
+at most 1 mV, 5 seeds at every corner) reads -1.44 to +0.44 mV (the low end at fs_hot, seed 4) and is open
+(signoff/pending): three recorded attempts (doc/attempts/, Design failures,
+section 6) show it out of reach in this arrangement, and the row names them
+as out_of_reach. At the code that the search picks the same term stays
+within -1.35 to +0.76 mV (trim bench), and the residual row is met. With the
+pending list, column.toml's rows are OPEN on that row alone; section 4 gives
+the run's verdicts.
 
-sar_trim's SDC takes dec at most 1.8 ns after the clock, the slowest
-wle-to-dout read (1.633 ns at ss_cold, 125 C, this run, extracted) plus 10%,
-and at least 0.5 ns, below the fastest (0.724 ns at ff_hot, -40 C). The flow
+sar_trim's SDC takes dec at most 1.8 ns after the clock and at least 0.5 ns.
+In this run the slowest wle-to-dout read is 1.446 ns at ss_cold, 125 C and the fastest
+0.648 ns at ff_hot, -40 C (extracted). The flow
 bench run alone with that budget gives the slacks above unchanged; the worst
 paths from dec keep 5.455 ns of setup slack (slow Liberty) and 0.808 ns of
 hold slack (fast Liberty).
@@ -104,7 +104,7 @@ hold slack (fast Liberty).
 
 The power bench meters each block through its own supply. The table below
 gives the shares at tt, code 0 (sa_core extracted, same run); the total is
-77.48 uA at code 0 and 77.55 uA at codes +15 and -15. The other fifteen
+77.50 uA at code 0 and 77.42 uA at codes +15 and -15. The other fifteen
 columns are present only as wordline load, as the specification defines
 them: their pass devices load every wordline, but they have no bitlines,
 precharge or current. The pair's own unselected column is precharged and
@@ -116,36 +116,35 @@ fails.
 
 | block | current (uA) |
 |---|---|
-| sa_core (amplifier, trim units static) | 33.06 |
+| sa_core (amplifier, trim units static) | 32.89 |
 | ctrl | 15.29 |
 | sae_chain | 15.32 |
-| wldrv x16 | 4.27 |
-| trim_bias (static) | 3.79 |
+| wldrv x16 | 4.26 |
+| trim_bias (static) | 3.96 |
 | precharge x2 | 3.51 |
 | outlatch | 2.26 |
 | array, colmux | below 0.001 |
-| total | 77.48 |
+| total | 77.50 |
 
-Of sa_core's share, about 8.5 uA is the trim units' static current (31.5
-units of 0.27 uA at tt, from an operating point of trim_bias and sa_core's
-schematic); the rest is the
-charge of x/xb, sa/sab and the tail, which is now precharged to vdd in every
-cycle. The 75 uA aimed at was not reached: a 3/1 um input pair needed
-1.8 uA more of trim current (79.3 uA in an earlier `make test` run of this
-arrangement, sa_core extracted).
+Of sa_core's share, the trim units' static current was about 8.5 uA with
+trim_bias's earlier 1:1.46 mirror (31.5 units of 0.27 uA at tt, from an
+operating point of trim_bias and sa_core's schematic); the 1:1.68 mirror
+raises it in proportion. The rest is the charge of x/xb, sa/sab and the
+tail, which is precharged to vdd in every cycle.
 
 ### 2.2 Residual offset
 
 The trim bench bisects the offset left at the chosen code twice: at vdd -
 50 mV, as in a read (residual_mv, the row's figure), and at vdd, where the
 search decided. Their difference, the calibration-to-read term at the chosen
-code (trim.cm_mv), stays within -1.72 to +0.66 mV at every corner over the 50
-seeds of the same run; the rest is rounding. The step between adjacent codes
-runs from 2.38 to 3.31 mV over the corners and the span from 39.9 mV
-(fs_hot) to 47.4 mV (sf_hot) (dac bench, codes held from the operating point
-as sar_trim holds them). The half units shift the offset by 0.55 to 0.66 of
-the mean step at every corner (1.56 to 1.88 mV; hn at fs_hot is the 0.66,
-just above the 0.65 aimed at), so the search rounds rather than truncates.
+code (trim.cm_mv), stays within -1.35 to +0.76 mV at every corner over the 50
+seeds of the same run; the rest is rounding. The dac bench's read table, on
+the column with the data lines floating as a read leaves them, gives the
+step between adjacent codes from 2.13 mV (ff_hot) to 3.06 mV (ss_cold) over the corners and
+the span from 34.6 mV (ff_hot) to 42.9 mV (ss_cold) (codes held from the operating point as
+sar_trim holds them). The half units shift the offset by 1.21 to
+1.73 mV at every corner, about half a step, so the search rounds rather
+than truncates.
 
 The residual offset holds at the supply and temperature at which the search
 ran. A later change of either moves the offset, and a die trimmed at 27 C can
@@ -154,33 +153,24 @@ change.
 
 The trim has no history: the rate bench's flip point at codes +15 and -15
 after ten back-to-back decisions at the read's timing differs from the
-first decision after 1 us with se low by at most 0.41 mV (sf_hot, 125 C)
-at every corner at -40 and 125 C. The dac, decide, offset and budget decks,
+first decision after 1 us with se low by at most 0.29 mV at sf_hot, 125 C at every corner
+at -40 and 125 C. The dac, decide, offset and budget decks,
 which decide once from the operating point, therefore stand for reads.
 
-The offset before trim has a sigma of 8.22 mV over the 30 seeds (offset
-bench, tt). The narrowest span, 39.9 mV, less the 5 mV that the residual
-row allows, covers 34.9 mV, that is 4.25 sigma: about 2 parts in 100,000
-would keep more than 5 mV after trim, at a sigma that 30 seeds know to
-about 13%.
+The offset before trim has a sigma of 8.13 mV over the 30 seeds (offset
+bench, tt). The narrowest span, 34.6 mV, less the 5 mV that the residual
+row allows, covers 29.6 mV, that is 3.64 sigma: about 28 parts in 100,000 would
+keep more than 5 mV after trim, at a sigma that 30 seeds know to about
+13%.
 
 ### 2.3 Release
 
-`signoff run --release` was run once on each configuration, on 2026-12-26,
-on the tree of this README (8 cores, beside a clean-clone CI run):
-
-- signoff/sa_core.toml: SIGNOFF PASS. DRC, LVS, extraction, the decide bench
-  at every corner on the extracted core, systematic_offset_drawn and the
-  planted layout fault all pass.
-- signoff/column.toml: SIGNOFF OPEN, exit 0. Every binding row is met and
-  all three of its planted faults are caught. The one open item is the
-  project's own calibration_common_mode row (-2.13 to +2.44 mV against
-  +/-1 mV), which names its three attempts' records as out_of_reach
-  (doc/attempts/) and stands in signoff/pending with its best figure. The
-  release takes it as measured, unmet and pending; it is not signed off.
-
-Its spec check took 6061 s and its faults 1484 s, slowed by the CI run
-beside it.
+`signoff run --release` was last run on 2026-12-26 on the tree before the
+2.6/0.7 um input pair: SIGNOFF PASS for signoff/sa_core.toml and SIGNOFF OPEN
+for signoff/column.toml on calibration_common_mode alone, which names its
+three attempts' records as out_of_reach. It has not been run on this tree;
+the figures of this README come from `make test`, whose checks are the same
+without the release bars.
 
 ## 3. Interface
 
@@ -226,7 +216,7 @@ OpenROAD flow scripts under $FLOW_HOME with yosys, openroad and sta, and
 | `make` | installs the Python test package, builds the search logic for co-simulation, draws build/layout/sa_core.gds, and runs the column bench at tt, printing its figures |
 | `make test` | the tests of the project's own measurement code, then `signoff run` on signoff/column.toml and signoff/sa_core.toml, then prints signoff/pending |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
-| `make plots` | redraws the datasheet's plots from build/signoff/column, the last sign-off run |
+| `make plots` | redraws the datasheet's plots from build/signoff/column, the last sign-off run; the calibration tables need spec/dac_cal in it, which `make test` does not make (no row runs dac_cal), so a `signoff sim signoff/column.toml dac_cal` run's spec/dac_cal is copied in first |
 | `make flow` | sar_trim through the kit's stock OpenROAD flow into build/flow, printing its figures (the flow bench of `make test` runs the same script) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge
@@ -234,18 +224,19 @@ every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
 and calls `make test`, and prints its own time at the end. On a clean clone
-of the tree of section 2 with an empty HOME, `.ci/run` exited 0 with the
-same results table (column.toml SIGNOFF OPEN on calibration_common_mode
-alone, sa_core.toml SIGNOFF PASS, all four faults caught, 232 tests passed
-and the listed miss). Its `make test` took 8047 s, because the release runs
-of section 2.3 ran beside it on the same 8 cores: column.toml took 6004 s
-for its rows and 1424 s for its three faults, and the tests 296 s. Run
-alone on the previous tree, `make test` took 2828 to 3138 s (47 to 52
-minutes, 8 cores); this tree adds the budget deck to the model bench (about
-10 minutes of one core) and sa_core to the logic-cell deck (20 s). A run
-alone on this tree was not made. Either way it misses the 30 minutes aimed
-at: the column bench's fifteen runs (5997 s) and the trim bench's fifty
-(3682 s) take most of it.
+of the tree of section 2 with an empty HOME, run alone on the 8 cores,
+`.ci/run` ran every row of section 2, 256 tests passed and the listed
+miss, and sa_core.toml gave SIGNOFF PASS. It exited 1: the planted fault
+trim_bias_half_mirror no longer applied, because its context still held the
+trim bias's former 1:1.46 mirror line (column.toml SIGNOFF FAIL on faults,
+its spec OPEN on calibration_common_mode alone). The patch was brought up to
+date; under `signoff run signoff/column.toml --only faults` on the fixed
+tree the patch applies and trim_step fails with it at ff_hot, tt and ss_cold
+(4.93 to 6.02 mV against 4.5), and the other two column faults were caught
+in the CI run. `.ci/run` was not run again on the fixed tree. The whole `.ci/run` took 4651 s (77.5 minutes, clone to last line; its own timer line did not print, because `make test` failed). It misses
+the 30 minutes aimed at: the column bench's fifteen runs (8279 s), the decide
+bench's thirty on the column (6989 s), the trim bench's fifty (5559 s) and
+the dac bench's five (4539 s) take most of it (section 5).
 
 ## 5. Verification
 
@@ -253,27 +244,29 @@ Every bench is a plain ngspice deck under benches/, run by `signoff` at the
 corners its rows name. Post scripts (`*_post.py`) measure from the waveforms
 that a deck writes; the measurement code and the decks' own bisections are
 tested in tests/ around stand-ins with known answers. The last column gives
-each bench's runs and its summed time in the sign-off run of section 2, read
+each bench's runs and its summed time in the run of section 2, read
 from the file times of the run folders that sign-off left; sa_core is
 extracted in every bench.
 
 | bench | what it simulates | figures | runs, time |
 |---|---|---|---|
-| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 5997 s |
-| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 381 s |
-| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 3682 s |
-| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 593 s |
-| dac | sa_core, V_os at all 31 codes and each half unit, in read and in calibration conditions | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, cm_worst_mv, half_pos_mv, half_neg_mv | 5, 2154 s |
-| decide | sa_core, V_os(code) +/- 50 mV at codes 0, +15 and -15; then the shift of the flip point at code 0 with the sign of the decision before | decision_ps, memory_mv | 10, 1384 s |
-| rate | sa_core, codes +15 and -15: flip point on the first decision after 1 us with se low (a transient a trial) and back to back, se every 10 ns for 4.5 ns, bisected one step a cycle after 10 settling decisions | idle_pos_mv, b2b_pos_mv, shift_pos_mv, the same at -15, shift_mv | 10, 408 s |
-| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 413 s |
-| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 220 s |
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 8279 s |
+| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 468 s |
+| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 5559 s |
+| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 842 s |
+| dac | whole column as in a read: no row selected, bitlines precharged, released and floating, the split made before se by a current pulse on one bitline and read at se's 10% point; V_os bisected in that split at all 31 codes and each half unit, each code's bracket from the code before, each trial reset and ended once an output falls | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, half_pos_mv, half_neg_mv | 5, 4539 s |
+| dac_cal | sa_core with trim_bias and outlatch, inputs at vdd floating behind 1 Mohm as in calibration: V_os at all 31 codes and each half unit | the calibration table (the model's search runs on it), span, step and half-unit figures | - (the model bench runs its deck at tt) |
+| decide | whole column as in a read, as the dac bench feeds it: V_os bisected at codes 0, +15 and -15, then the split set 50 mV above and below it; se 50% to the falling output 50% | decision_ps | 30, 6989 s |
+| memory | sa_core with trim_bias and outlatch, code 0: the shift of the flip point with the sign of the decision before, inputs driven and floating at vdd | memory_mv | 10, 1297 s |
+| rate | sa_core, codes +15 and -15: flip point on the first decision after 1 us with se low (a transient a trial) and back to back, se every 10 ns for 4.5 ns, bisected one step a cycle after 10 settling decisions | idle_pos_mv, b2b_pos_mv, shift_pos_mv, the same at -15, shift_mv | 10, 704 s |
+| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 1037 s |
+| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 437 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_ff, csa_ff, cka_ff, cma_ff, cdn_ff, cdnb_ff and the differences of the mirrored pairs | 1 |
 | budget | outside CI as a bench of its own (the model bench runs its deck at tt): each device's weight at the input in a read and in calibration, by a 10 mV threshold shift, and its Pelgrom sigma; devices named as in the schematic and found in the run's netlist (the extracted core's renumbered fingers) by their nets and size (benches/budget_map.py) | sigma a matched group in both conditions, its share of the calibration-to-read term and its common-mode weight | - |
-| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 27 s |
-| model | command bench benches/model.py: the dac, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 631 s (a working run at tt while other benches ran) |
-| logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, seconds |
-| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 81 s |
+| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 32 s |
+| model | command bench benches/model.py: the dac, dac_cal, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 1032 s |
+| logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, 1 s |
+| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 157 s |
 
 Each whole-column deck starts its work on the search's `done` rather than at
 its 40-cycle limit: the trim deck moves its injection source once done has
@@ -291,26 +284,20 @@ se) - t(wle to wl) + t_sa(dV at se) + t_latch. Each term is a parameter that a
 block deck prints at the same corner: V_sys and the tables from the dac deck,
 each group's sigma and k_g from the budget deck, which weighs every listed
 device in both conditions. The model bench draws the group terms over 50 fixed
-seeds and prints the calibration-to-read term at code 0: in the release run of
-section 2 (model, parameters from tt with sa_core extracted) -2.39 to +3.11
-mV, sigma 1.30 mV over the draws, where the transistors' offset bench in the
-same run gives -2.13 to +2.44 mV over 5 seeds at each of five corners (own row
-calibration_common_mode, +/-1 mV, open). The budget bench run alone at tt
-(`signoff sim signoff/column.toml budget --corner tt`, sa_core extracted) puts
-the term's sigma at 1.17 mV, of which the NMOS latch pair takes 1.13 mV (k =
-0.83) and the input pair 0.27 mV (k = 0.95); the split is in
-doc/offset_budget.md. The logic-cell deck, from which the model takes t(wle to
-se), loads se with the amplifier itself and its trim bias, held as in a read.
-In the model bench run alone at tt (`signoff sim ... model --corner tt`,
-sa_core extracted) the model's access time is 0.744 ns against the
-transistors' 0.805 ns, 61 ps (7.5%) short; its t(wle to se) is 482.7 ps and
-its t(wl to se) 252 ps. The column's own se, measured in a copy of the read
-deck at tt (sa_core extracted), rises 494.7 ps after wle and 245 ps after the
-wordline. With one 4 um gate as se's load, the deck's former estimate, the
-same bench gave 436.8 ps, 0.699 ns and 13.2% (run of section 2): the light
-load was most of the gap. The model's dV at se, I_cell x t / C_bl, is 509 mV,
-where the read bench measures 271 to 280 mV at tt, -40 and 125 C (extracted):
-the model's access time holds, but it does not predict the read margin.
+seeds and prints the calibration-to-read term at code 0: in the run of
+section 2 (model, parameters from tt with sa_core extracted) -1.71 to +0.79 mV over
+the draws, where the transistors' offset bench in the same run gives -1.44 to +0.44 mV (the low end at fs_hot, seed 4)
+over 5 seeds at each of five corners (own row calibration_common_mode,
++/-1 mV, open). The budget deck of the same model bench (tt, sa_core
+extracted) puts the term's sigma at 0.75 mV, of which the NMOS latch pair
+takes 0.54 mV (k = 0.92), the trim units 0.48 mV (k = 0.75) and the input
+pair 0.14 mV (k = 0.98). The logic-cell deck, from which the model takes
+t(wle to se), loads se with the amplifier itself and its trim bias, held as
+in a read. In the same model bench the model's access time is
+0.6579 ns against the transistors' 0.6862 ns (4.12 %); its
+t(wle to se) is 483.2 ps. The model's dV at se, I_cell x t / C_bl, does not
+predict the read bench's differential at se: the model's access time holds,
+but it does not predict the read margin.
 
 The search logic is co-simulated with Verilator rather than Icarus Verilog,
 because ngspice 45's Icarus shim deadlocks in about one run in three (see
@@ -321,20 +308,21 @@ threshold across a poly resistor (a stack of lvt diodes and an lvt follower)
 into one mirror, with no loop, so no stability or start-up row applies. Each
 of its nodes is lifted near its level as the supply ramps, and vbt is within
 0.3 mV of its level 100 ns after a 10 ns supply ramp starts (a power-up
-transient of trim_bias and sa_core, schematic). It stays a schematic; its static current is 3.8 uA (power bench,
-tt, in the run of section 2).
+transient of trim_bias and sa_core, schematic, with the earlier 1:1.46
+mirror). It stays a schematic; its static current is 3.96 uA (power
+bench, tt, in the run of section 2).
 
-Four faults are planted as patches in tests/faults/, and the release run of
-section 2 caught all four. The trim bias's mirror input with one half missing
-doubled every step and was caught by trim_step at every corner (5.88 to 6.69
-mV, sa_core extracted). One internal-node wire of the drawn core 3 um longer
-on one side was caught by systematic_offset_drawn (+12.22 mV, extracted).
+Four faults are planted as patches in tests/faults/. The run of section 2
+caught three; the fourth's patch no longer applied there (section 4). The trim bias's mirror input with one half missing
+doubled every step; on the fixed patch, trim_step fails with it at ff_hot,
+tt and ss_cold (4.93 to 6.02 mV, sa_core extracted, `--only faults`). One internal-node wire of the drawn core 3 um longer
+on one side was caught by systematic_offset_drawn (+11.91 mV, extracted).
 The sense-enable driver at minimum width, which moves the model's t(wle to se)
 and with it the model's access time, was caught by the short row beside the
-model, sense_enable_delay on the logic-cell deck's t(wle to se): 1134.8 ps
-with the fault against 482.7 ps without (limit 500 ps, tt, se loaded by the
+model, sense_enable_delay on the logic-cell deck's t(wle to se): 1134.9 ps
+with the fault against 483.2 ps without (limit 500 ps, tt, se loaded by the
 extracted sa_core). The model bench itself runs once. The search's kept bit
-cleared on the wrong decision polarity fails 622 of the logic bench's 32371
+cleared on the wrong decision polarity fails 622 of the logic bench's
 checks. The test of se's reset edge against its sense edge
 (tests/test_sar_cosim.py) is a listed miss: the chain's weak reset devices,
 which cut its short-circuit current, made the reset edge 594.8 ps against the
@@ -373,16 +361,15 @@ section 2, all from the extracted layout.
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 | met |
 | LVS | match | 148 devices and 18 ports match | met |
 | systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | -0.22 mV | met |
-| C(x), C(sa), C(ka), C(ma) in total | | 5.89, 5.06, 0.31, 8.80 fF | printed |
-| C(x) - C(xb), C(sa) - C(sab), C(ka) - C(kb), C(ma) - C(mb) | | -0.0003, +0.0004, 0.0000, -0.0050 fF | printed |
-| decision_time_drawn | at most 600 ps | 525.5 ps (ss_cold, 125 C); 477.2 ps at fs_hot, 125 C; 480 ps or less elsewhere | met |
+| C(x), C(sa), C(ka), C(ma) in total | | 5.81, 5.07, 0.31, 8.70 fF | printed |
+| C(x) - C(xb), C(sa) - C(sab), C(ka) - C(kb), C(ma) - C(mb) | | -0.0008, +0.0004, +0.0000, -0.0037 fF | printed |
+| decision_time_drawn | at most 600 ps | 523.7 ps (ss_cold, 125 C) | met |
 
-The second arrangement met the decision time at its first drawing: the
-cascode holds the trim summing node ma, so its 8.8 fF of wiring no longer
-follows x, and each latch device's fingers sit in their own half. The
-2.6/1 um input pair, which saves 1.8 uA of trim current, costs 26 ps at
-ss_cold, 125 C against a 3/1 um pair (499.2 ps, decide bench, extracted, in
-an earlier `make test` run).
+The cascode holds the trim summing node ma, so its 8.8 fF of wiring does
+not follow x, and each latch device's fingers sit in their own half. The
+input pair is 2.6/0.7 um: at 1 um its channel charge, drawn from the
+floating data lines when se rises, left 34 of a 50 mV split and took the
+decision to 690 ps at ss, 1.62 V, 125 C (Design failures, section 7).
 
 ## 7. Layout of the repository
 

@@ -67,9 +67,8 @@ The amplifier's offset V_os is the v(dl) - v(dlb) at which its decision
 flips, and a positive code moves V_os up.
 
 sar_trim's constraints (flow/sar_trim.sdc) take dec at most 1.8 ns after the
-clock: the slowest wle-to-dout of section 8, 1.633 ns at ss_cold, 125 C
-(run S, extracted), plus 10%. They take it at least 0.5 ns after the clock,
-0.22 ns below the fastest, 0.724 ns at ff_hot, -40 C. The worst paths from
+clock and at least 0.5 ns after it. The slowest wle-to-dout of section 8 is
+1.446 ns at ss_cold, 125 C and the fastest 0.648 ns at ff_hot, -40 C (run C, extracted). The worst paths from
 dec keep 5.455 ns of setup and 1.742 ns of hold slack on the slow Liberty,
 7.322 and 0.808 ns on the fast one (run G; with the former 1.5 ns budget the
 setup slacks were 0.3 ns larger). The flow rows' worst slacks, on output
@@ -99,13 +98,13 @@ hold limits (pattern and pattern_hold rows, 0 errors at every corner).
 The diagram below shows one read cycle. The delays are typical values at tt,
 1.8 V, 27 C: wordline and se from the model's parameters (logic-cell deck
 with sa_core extracted on se, the other cells schematics, run M), dout
-0.80 ns after the wordline from the model bench's transistor read (sa_core
+0.6862 ns after the wordline from the model bench's transistor read (sa_core
 extracted).
 The time axis is not to scale, and X marks where a signal may change (dout
 keeps the previous read's bit until the new one arrives).
 
 ```
- time (ns)       0    0.23 0.48     1.04                5.0  5.2        10.0
+ time (ns)       0    0.23 0.48     0.92                5.0  5.2        10.0
                  :    :    :        :                   :    :          :
  rs/csel/we/din X=============================================X============
             -0.5 setup                                     5.5 hold
@@ -147,7 +146,7 @@ change.
 
 The whole search takes 11 cycles against the specification's 40 (column
 bench at every corner and the model). The half units move the offset by
-0.55 to 0.66 of the mean step at every corner (dac bench), so the search
+0.53 to 0.65 of the mean step at every corner (dac bench), so the search
 rounds to the nearest code. After a supply ramp of 10 ns, the trim bias vbt
 is within 4.2 mV of its level at 60 ns (ff_hot; 1.6 mV at tt, 0.9 mV at
 ss_cold), before the search's first magnitude trial at 70 ns in the column
@@ -157,17 +156,17 @@ trim_bias and sa_core, schematic).
 The search decides with the inputs equalized and floating at vdd, where a
 read decides about vdd - 50 mV, and each mismatch term of the amplifier is
 seen a little differently in the two conditions. At code 0 the offset in
-calibration less the offset in a read runs from -2.13 to +2.44 mV (offset
-bench, 5 seeds at every corner, extracted, S), against the 1 mV that the
-residual budget gives it: this own row, calibration_common_mode, is open.
-Its split by matched group (budget bench run alone at tt, extracted) puts the term's
-sigma at 1.17 mV, of which the NMOS latch pair takes 1.13 mV (its
-calibration term is 0.83 of its read term) and the input pair 0.27 mV
-(0.95). The real-number model carries each group's term with that
-common-mode weight, and over 50 fixed-seed draws at tt it gives -2.39 to
-+3.11 mV (model, M). At the code that the search picks, the trim's own
-shift cancels most of the term (-1.72 to +0.66 mV, trim bench, S), and the
-residual offset row is met.
+calibration less the offset in a read runs from -1.44 to +0.44 mV (the low end at fs_hot, seed 4; offset bench, 5 seeds
+at every corner, extracted, C), against the 1 mV that the residual budget
+gives it: this own row, calibration_common_mode, is open. Its split by
+matched group (budget deck at tt, extracted, run M) puts the term's sigma at
+0.75 mV, of which the NMOS latch pair takes 0.54 mV (its calibration term is
+0.92 of its read term), the trim units 0.48 mV (0.75) and the input pair
+0.14 mV (0.98). The real-number model carries each group's term with that
+common-mode weight, and over 50 fixed-seed draws at tt it gives -1.71 to +0.79 mV
+(model, M). At the code that the search picks, the trim's own shift cancels
+part of the term (-1.35 to +0.76 mV, trim bench, C), and the residual offset row is
+met.
 
 ### 5.2 Read
 
@@ -194,11 +193,11 @@ sa_core's extracted netlist with the other blocks as schematics.
 
 | run | what it is | folder of its figures |
 |---|---|---|
-| S | release run of 2026-12-26, `signoff run --release` on signoff/column.toml and signoff/sa_core.toml (the same checks as `make test` runs, with the release bars), with the model, logic and flow command benches inside it | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
-| M | the model bench of run S at tt: block decks at tt (sa_core extracted), the real-number model with sar_trim in Icarus, one transistor read | build/signoff/column/spec/model/tt |
-| L | the logic bench and reset test of run S: sar_trim around the real-number model, Icarus | build/signoff/column/spec/logic |
-| F | the flow bench of run S: sar_trim through the stock sky130hd OpenROAD flow, OpenSTA with a 5% derate; slow = ss_n40C_1v60, fast = ff_n40C_1v95 Liberty | build/signoff/column/spec/flow, build/flow |
-| G | the flow bench run alone (`signoff sim signoff/column.toml flow`) with dec's 1.8 ns input delay, and OpenSTA's worst paths from dec on its routed netlist | build/runs/flow_final, build/flow |
+| C | clean-clone CI run of 2026-12-26: `.ci/run` on a fresh clone, which calls `make test` (`signoff run` on signoff/column.toml and signoff/sa_core.toml), with the model, logic and flow command benches inside it | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
+| M | the model bench of run C at tt: block decks at tt (sa_core extracted), the real-number model with sar_trim in Icarus, one transistor read | build/signoff/column/spec/model/tt |
+| L | the logic bench and reset test of run C: sar_trim around the real-number model, Icarus | build/signoff/column/spec/logic |
+| F | the flow bench of run C: sar_trim through the stock sky130hd OpenROAD flow, OpenSTA with a 5% derate; slow = ss_n40C_1v60, fast = ff_n40C_1v95 Liberty | build/signoff/column/spec/flow, build/flow |
+| G | the flow bench run alone (`signoff sim signoff/column.toml flow`) with dec's 1.8 ns input delay, and OpenSTA's worst paths from dec on its routed netlist; sar_trim and its constraints are the same in run C | build/runs/flow_final, build/flow |
 
 The table below gives every row of the specification with the worst figure
 over its corners, temperatures and seeds. The margin is the distance to the
@@ -206,20 +205,20 @@ limit.
 
 | row | limit | worst | margin | where | source, run |
 |---|---|---|---|---|---|
-| access_time, wordline 50% to dout 50% | at most 3.0 ns | 1.281 ns | 1.719 ns | ss_cold, 125 C | extracted, S (read) |
-| access_time_stretch | at most 2.2 ns | 1.281 ns | 0.919 ns | ss_cold, 125 C | extracted, S (read) |
-| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15 | at most 600 ps | 525.5 ps | 74.5 ps | ss_cold, 125 C (fs_hot, 125 C 477.2 ps) | extracted, S (decide) |
-| offset_sigma, code 0 | at most 10 mV | 8.22 mV | 1.78 mV | tt, 30 seeds | extracted, S (offset) |
-| residual_offset after the search | within +/-5 mV | +2.08 mV | 2.92 mV | sf_hot, seed 5 (50 seeds, -1.94 to +2.08 mV) | extracted, S (trim) |
-| trim_span_positive | at least 32 mV | 39.94 mV | 7.94 mV | fs_hot | extracted, S (dac) |
-| trim_span_negative | at most -32 mV | -40.06 mV | 8.06 mV | fs_hot | extracted, S (dac) |
-| trim_step, largest between adjacent codes | at most 4.5 mV | 3.31 mV | 1.19 mV | sf_hot | extracted, S (dac) |
-| pattern, wrong bits | 0 | 0 | | every corner, -40 and 125 C | extracted, S (column) |
-| calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, S (column) |
+| access_time, wordline 50% to dout 50% | at most 3.0 ns | 1.093 ns | 1.907 ns | ss_cold, 125 C | extracted, C (read) |
+| access_time_stretch | at most 2.2 ns | 1.093 ns | 1.107 ns | ss_cold, 125 C | extracted, C (read) |
+| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15, data lines floating as in a read | at most 600 ps | 523.7 ps | 76.3 ps | ss_cold, 125 C | extracted, C (decide) |
+| offset_sigma, code 0 | at most 10 mV | 8.13 mV | 1.87 mV | tt, 30 seeds | extracted, C (offset) |
+| residual_offset after the search | within +/-5 mV | +2.55 mV | 2.45 mV | ss_cold, seed 2 (50 seeds, -2.20 to +2.55 mV) | extracted, C (trim) |
+| trim_span_positive | at least 32 mV | 34.58 mV | 2.58 mV | ff_hot | extracted, C (dac) |
+| trim_span_negative | at most -32 mV | -34.56 mV | 2.56 mV | ff_hot | extracted, C (dac) |
+| trim_step, largest between adjacent codes | at most 4.5 mV | 3.06 mV | 1.44 mV | ss_cold | extracted, C (dac) |
+| pattern, wrong bits | 0 | 0 | | every corner, -40 and 125 C | extracted, C (column) |
+| calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, C (column) |
 | calibration_cycles_model | at most 40 | 11 | 29 cycles | tt | model, M |
-| supply_current, 100 MHz reads | at most 80 uA | 77.55 uA | 2.45 uA | tt, codes +15 and -15 (77.48 uA at code 0) | extracted, S (power) |
-| model_agreement, access time | within 15% | 7.52% | 7.48 points | tt: model 0.7443 ns, transistors 0.8048 ns (with one 4 um gate as se's load, an earlier run: 13.20%, model 0.6986 ns) | model, M; the transistor figure extracted, M |
-| function_typical, wrong bits | 0 | 0 | | tt | extracted, S (column) |
+| supply_current, 100 MHz reads | at most 80 uA | 77.50 uA | 2.50 uA | tt, code 0 | extracted, C (power) |
+| model_agreement, access time | within 15% | 4.12 % | 10.88 points | tt: model 0.6579 ns, transistors 0.6862 ns | model, M; the transistor figure extracted, M |
+| function_typical, wrong bits | 0 | 0 | | tt | extracted, C (column) |
 | logic_bench, failed checks | 0 | 0 | | 311 cases | model, L |
 | logic_reset, unknown outputs | 0 | 0 | | after reset | model, L |
 | flow_routing, violations | 0 | 0 | | | routed netlist, F |
@@ -232,41 +231,49 @@ The drawn core's own rows are given in the table below.
 
 | row | limit | worst | margin | where | source, run |
 |---|---|---|---|---|---|
-| DRC (KLayout deck and Magic) | 0 errors | 0 | | | layout, S |
-| LVS | match | 148 devices and 18 ports match | | | layout, S |
-| decision_time_drawn | at most 600 ps | 525.5 ps | 74.5 ps | ss_cold, 125 C | extracted, S (decide) |
-| systematic_offset_drawn, nominal devices | within +/-1.5 mV | -0.22 mV | 1.28 mV | tt | extracted, S (offset) |
-| C(x) - C(xb), C(sa) - C(sab) | within +/-0.06 fF (stretch) | -0.0003, +0.0004 fF | | | extracted, S (caps) |
+| DRC (KLayout deck and Magic) | 0 errors | 0 | | | layout, C |
+| LVS | match | 148 devices and 18 ports match | | | layout, C |
+| decision_time_drawn | at most 600 ps | 523.7 ps | 76.3 ps | ss_cold, 125 C | extracted, C (decide) |
+| systematic_offset_drawn, nominal devices | within +/-1.5 mV | -0.22 mV | 1.28 mV | tt | extracted, C (offset) |
+| C(x) - C(xb), C(sa) - C(sab) | within +/-0.06 fF (stretch) | -0.0008, +0.0004 fF | | | extracted, C (caps) |
 
-Every row of the specification is met (`signoff run --release`, run S:
-SIGNOFF OPEN for the column, SIGNOFF PASS for the drawn core). The project's
-own calibration_common_mode row is open, out of reach in this arrangement
-after three recorded attempts: the offset with the inputs floating at
-vdd less the offset at vdd - 50 mV at code 0 reads -2.13 to +2.44 mV
-against its 1 mV budget (offset bench, 5 seeds at every corner, extracted,
-S). At the code that the search picks, the same term stays within -1.72 to
-+0.66 mV (trim bench, S), and the residual offset row is met.
+Every row of the specification is met (`make test`, run C: the column's
+rows OPEN on calibration_common_mode alone, SIGNOFF PASS for the
+drawn core; run C's column verdict was FAIL only because the planted fault
+trim_bias_half_mirror no longer applied, see the README, section 4). The project's own
+decision_time_supply row holds the decision time at both supply ends as well
+as both temperature ends of every corner (at most 523.7 ps, at ss_cold, 125 C, 1.62 V). The project's own
+calibration_common_mode row is open, out of reach in this arrangement after
+three recorded attempts: the offset with the inputs floating at vdd less the
+offset at vdd - 50 mV at code 0 reads -1.44 to +0.44 mV (the low end at fs_hot, seed 4) against its 1 mV budget (offset
+bench, 5 seeds at every corner, extracted, C). At the code that the search
+picks, the same term stays within -1.35 to +0.76 mV (trim bench, C), and the residual
+offset row is met.
 
-The trim covers the untrimmed offset as follows. The narrowest span is
-39.9 mV (fs_hot); less the 5 mV that the residual may keep, it covers
-34.9 mV, which is 4.25 times the measured sigma of 8.22 mV. For a normal
-spread, about 2 parts in 100,000 would keep more than 5 mV after trim. A
+The dac bench measures the trim's table as a read leaves the amplifier's
+inputs: no row selected, the bitlines precharged, released and floating, the
+split made before se by a current pulse on one bitline, as a cell makes it,
+and read at se's 10% point. The trim covers the untrimmed offset as follows.
+The narrowest span is 34.6 mV (ff_hot); less the 5 mV that the residual may keep, it
+covers 29.6 mV, which is 3.64 times the measured sigma of 8.13 mV.
+For a normal spread, about 28 parts in 100,000 would keep more than 5 mV after trim. A
 sigma from 30 seeds is itself uncertain by about 13%; at a sigma 13% higher
-the coverage is 3.76 sigma, about 17 parts in 100,000.
+the coverage is 3.22 sigma, about 129 parts in 100,000.
 
-The plot below gives V_os against the trim code at every corner, from the dac
-bench's two tables in run S (extracted): solid lines as in a read (inputs
-driven about vdd - 50 mV), dashed lines as in calibration (inputs equalized
-and floating at vdd). In the read table the span from code 0 to code +15 is
-39.8 mV at fs_hot, 44.1 mV at ff_hot, 45.5 mV at tt, 45.9 mV at ss_cold and
-47.3 mV at sf_hot.
+The plot below gives V_os against the trim code at every corner (extracted):
+solid lines from the dac bench's read table in run C (data lines floating in
+the column as above), dashed lines from the dac_cal bench's calibration table
+(sa_core alone, inputs at vdd floating behind 1 Mohm, as the equalized
+bitlines float), run alone on the same tree (`signoff sim
+signoff/column.toml dac_cal`), because no row of `make test` runs it. In the read table the span from code 0 to
+code +15 is 34.6 mV at ff_hot, 36.8 mV at fs_hot, 37.1 mV at sf_hot, 39.2 mV at tt, 42.8 mV at ss_cold.
 
 ![V_os against code](vos_code.png)
 
 The plot below gives the offset before trim (offset bench, code 0, 30 seeds
 at tt) and the offset left after the search (trim bench, 10 seeds at each
-corner), both from run S, extracted. The residual runs from -1.94 to
-+2.08 mV over the 50 seeds.
+corner), both from run C, extracted. The residual runs from -2.20 to
++2.55 mV over the 50 seeds.
 
 ![Offset before and after trim](offset_trim.png)
 
@@ -274,8 +281,8 @@ corner), both from run S, extracted. The residual runs from -1.94 to
 
 The power bench meters each block through its own supply over 20
 back-to-back reads of alternating data at 100 MHz. The table below gives the
-shares simulated at tt, 1.8 V, code 0 (run S, extracted). The total is
-77.48 uA at code 0 and 77.55 uA at codes +15 and -15.
+shares simulated at tt, 1.8 V, code 0 (run C, extracted). The total is
+77.50 uA at code 0 and 77.42 uA at codes +15 and -15.
 
 The figures count the column's blocks, with sar_trim's clock stopped after
 done. With its clock left running through reads, the supply-current row
@@ -283,15 +290,15 @@ fails.
 
 | block | current (uA) |
 |---|---|
-| sa_core (amplifier, trim units static) | 33.06 |
+| sa_core (amplifier, trim units static) | 32.89 |
 | sae_chain | 15.32 |
 | ctrl | 15.29 |
-| wldrv x16 | 4.27 |
-| trim_bias (static) | 3.79 |
+| wldrv x16 | 4.26 |
+| trim_bias (static) | 3.96 |
 | precharge x2 | 3.51 |
 | outlatch | 2.26 |
 | array, colmux | below 0.001 |
-| total | 77.48 |
+| total | 77.50 |
 
 The fifteen other columns of the specification are wordline load only, so
 their share is already in the wldrv figure. A wider array adds real
@@ -320,7 +327,7 @@ only; no other corner or rate was simulated for them.
 The read bench, and the access_time row, measure from the selected
 wordline's 50% point at its driver to dout's 50% point, with a 5 fF load on
 dout. A user clocks the column by wle. doc/plots.py also reads the read
-bench's waveform files of run S and measures from the 50% point of wle's
+bench's waveform files of run C and measures from the 50% point of wle's
 source, before the bench's 500 ohm source resistance and with its 100 ps
 edge, to dout's 50% point. The table below gives the worst of the four
 measured reads of each run (each measured read follows a read of the
@@ -328,27 +335,27 @@ opposite bit, so dout moves).
 
 | corner | vdd (V) | temperature (C) | wordline to dout (ns) | wle to dout (ns) |
 |---|---|---|---|---|
-| ff_hot | 1.98 | -40 | 0.539 | 0.724 |
-| ff_hot | 1.98 | 125 | 0.707 | 0.911 |
-| sf_hot | 1.98 | -40 | 0.611 | 0.827 |
-| sf_hot | 1.98 | 125 | 0.789 | 1.015 |
-| tt | 1.80 | -40 | 0.725 | 0.976 |
-| tt | 1.80 | 125 | 0.915 | 1.174 |
-| fs_hot | 1.62 | -40 | 0.921 | 1.231 |
-| fs_hot | 1.62 | 125 | 1.107 | 1.419 |
-| ss_cold | 1.62 | -40 | 1.093 | 1.467 |
-| ss_cold | 1.62 | 125 | 1.281 | 1.633 |
+| ff_hot | 1.98 | -40 | 0.463 | 0.648 |
+| ff_hot | 1.98 | 125 | 0.587 | 0.790 |
+| sf_hot | 1.98 | -40 | 0.530 | 0.746 |
+| sf_hot | 1.98 | 125 | 0.662 | 0.888 |
+| tt | 1.80 | -40 | 0.623 | 0.873 |
+| tt | 1.80 | 125 | 0.772 | 1.031 |
+| fs_hot | 1.62 | -40 | 0.785 | 1.094 |
+| fs_hot | 1.62 | 125 | 0.939 | 1.250 |
+| ss_cold | 1.62 | -40 | 0.934 | 1.308 |
+| ss_cold | 1.62 | 125 | 1.093 | 1.446 |
 
 Simulated at tt, 1.8 V, 27 C in the model bench's own transistor read (run
-M, extracted), the wordline-to-dout figure is 0.805 ns. From wle, the worst
-access is 1.63 ns at ss_cold (1.62 V), 125 C, so data is valid well inside
+M, extracted), the wordline-to-dout figure is 0.6862 ns. From wle, the worst
+access is 1.446 ns at ss_cold, 125 C, so data is valid well inside
 the 5 ns high half of wle at every corner. The wle-to-dout figure includes
 the source resistance's delay at the wle pin. It is not a row of the
 specification, no bench measures it against a limit, and it was not
 measured for other dout loads.
 
 The plot below gives both figures against temperature for each corner, with
-its supply in the legend (run S, extracted).
+its supply in the legend (run C, extracted).
 
 ![Access time against supply and temperature](access.png)
 
@@ -362,4 +369,4 @@ core from layout/sa_core.py.
 
 The curves of sections 6 and 8 are drawn by `python3 doc/plots.py RUN`,
 where RUN is the column configuration's run folder (build/signoff/column
-after `make test`).
+after `make test`, with a dac_cal run's spec/dac_cal copied in).

@@ -198,9 +198,22 @@ codes 0 and +/-15) against 21.2 to 21.4 uA with the earlier sizes in the same
 column, and the column 64.1 to 64.2 uA against 61.0 to 61.2 uA (limit 80).
 The trim units and trim_bias are unchanged (bias 5.1 uA).
 
-In the second arrangement sa_core draws 33.06 uA at tt, code 0, of which
-about 8.5 uA is the trim units' static current, and the column 77.48 uA
-(power bench, sa_core extracted, the sign-off run of the README). Its
-calibration-to-read term at code 0 runs from -2.13 to +2.44 mV over 5 seeds
-at every corner; the split of that term by group is in the section on the
-second arrangement above.
+With the 2.6/1 um pair the second arrangement's sa_core drew 33.06 uA at
+tt, code 0, of which about 8.5 uA was the trim units' static current, and
+the column 77.48 uA (power bench, sa_core extracted, the release run of
+2026-12-26); its calibration-to-read term at code 0 ran from -2.13 to
++2.44 mV over 5 seeds at every corner.
+
+## The 2.6/0.7 um input pair
+
+Floating data lines, as a read leaves them, lose part of their split to the
+pair's channel charge when se rises, and the decision slowed to 690 ps at
+ss, 1.62 V, 125 C with the 2.6/1 um pair (Design failures, section 7). The
+pair is now 2.6/0.7 um, and trim_bias's mirror 1:1.68 so that the trim keeps
+its span. In the budget deck of the README's run (model bench, tt, sa_core
+extracted) the input pair's read term is 6.04 mV and the NMOS latch pair's
+6.73 mV, the RSS 9.36 mV against 8.13 mV from the offset bench's 30 seeds.
+The calibration-to-read term's sigma is 0.75 mV (NMOS latch 0.54 mV, k =
+0.92; trim units 0.48 mV, k = 0.75; input pair 0.14 mV, k = 0.98), and
+the offset bench gives -1.44 to +0.44 mV (fs_hot, seed 4 at -1.44 mV) over 5 seeds at every corner. sa_core draws
+32.89 uA at tt, code 0, and the column 77.50 uA (power bench).
