@@ -231,9 +231,9 @@ trim_bias_half_mirror no longer applied, because its context still held the
 trim bias's former 1:1.46 mirror line (column.toml SIGNOFF FAIL on faults,
 its spec OPEN on calibration_common_mode alone). The patch was brought up to
 date; under `signoff run signoff/column.toml --only faults` on the fixed
-tree the patch applies and trim_step fails with it at ff_hot, tt and ss_cold
-(4.93 to 6.02 mV against 4.5), and the other two column faults were caught
-in the CI run. `.ci/run` was not run again on the fixed tree. The whole `.ci/run` took 4651 s (77.5 minutes, clone to last line; its own timer line did not print, because `make test` failed). It misses
+tree the patch applies and trim_step fails with it at every corner (4.93 to
+6.02 mV against 4.5), and the other two column faults were caught in the CI
+run. `.ci/run` was not run again on the fixed tree. The whole `.ci/run` took 4651 s (77.5 minutes, clone to last line; its own timer line did not print, because `make test` failed). It misses
 the 30 minutes aimed at: the column bench's fifteen runs (8279 s), the decide
 bench's thirty on the column (6989 s), the trim bench's fifty (5559 s) and
 the dac bench's five (4539 s) take most of it (section 5).
@@ -314,8 +314,8 @@ bench, tt, in the run of section 2).
 
 Four faults are planted as patches in tests/faults/. The run of section 2
 caught three; the fourth's patch no longer applied there (section 4). The trim bias's mirror input with one half missing
-doubled every step; on the fixed patch, trim_step fails with it at ff_hot,
-tt and ss_cold (4.93 to 6.02 mV, sa_core extracted, `--only faults`). One internal-node wire of the drawn core 3 um longer
+doubled every step; on the fixed patch, trim_step fails with it at every
+corner (4.93 to 6.02 mV, sa_core extracted, `--only faults`). One internal-node wire of the drawn core 3 um longer
 on one side was caught by systematic_offset_drawn (+11.91 mV, extracted).
 The sense-enable driver at minimum width, which moves the model's t(wle to se)
 and with it the model's access time, was caught by the short row beside the
