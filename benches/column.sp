@@ -55,7 +55,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dout) v(rstn) v(done) v(clk)
-tran 50p $&tstop
+* The step is at most 200 ps; the solver's error control sets it on the
+* edges, and every source edge and every event of the search logic is a
+* breakpoint. At fs_hot, 125 C, steps of at most 50, 100 and 200 ps gave the
+* same errors, hold errors and search cycles, in 508, 440 and 335 s.
+tran 50p $&tstop 0 200p
 wrdata column.dat v(vdd) v(dout) v(rstn) v(done) v(clk)
 .endc
 .end

@@ -9,6 +9,8 @@ dac: sa_core offset against trim code in the column's read path
 * bisected in that split. Entries 0..30 are codes -15..+15, entry 31 is hp
 * alone and entry 32 hn alone. The calibration table (inputs at vdd, floating
 * behind the equalizer) is dac_cal.sp's: the column cannot hold it.
+* The trials are reads back to back at 100 MHz, one 10 ns cycle of wle each,
+* in one transient that stops inside every cycle to set the next one.
 
 .include $ROOT/ip/bitcell.spice
 .include $ROOT/ip/wl_load.spice
@@ -60,9 +62,11 @@ rwe   low   we    {rsrc}
 rdin  low   din   {rsrc}
 rcal  low   cal   {rsrc}
 
-* ---- Trim code lines: held from the operating point --------------------------
-* sar_trim gives each code a whole cycle to settle before the next fire; the
-* units' steering nodes take longer than 280 ps.
+* ---- Trim code lines ----------------------------------------------------------
+* A code is set 5 ns into the cycle before its first trial, after that read's
+* outputs are taken: about 6 ns before the next se. sar_trim gives a code a
+* whole cycle before it fires; the units' steering nodes take longer than
+* 280 ps.
 vtp3  tp3s  0     dc 0
 vtp2  tp2s  0     dc 0
 vtp1  tp1s  0     dc 0
@@ -85,108 +89,142 @@ rhp   hps   hp    {rsrc}
 rhn   hns   hn    {rsrc}
 
 * ---- Cell current: one bitline pulled down before se -------------------------
-* ipl lowers bl0 (dl, negative split), iplb blb0 (dlb, positive split).
-ipl   bl0   0     pulse(0 0 400p 20p 20p 200p 20n)
-iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 20n)
+* ipl lowers bl0 (dl, negative split), iplb blb0 (dlb, positive split); one
+* pulse a cycle, its window and height set while the transient is stopped.
+ipl   bl0   0     pulse(0 0 400p 20p 20p 200p 10n)
+iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 10n)
 
 .control
 set num_threads=1
 option noinit
 
-* ngspice scales the junction capacitance of the kit's BSIM3v3.2 devices (the
-* bit cells') by 1 + tcj (T - tnom) in place at every analysis: at 125 C the
-* bitlines' cell junctions grow 7.5% a transient, and the split a current
-* makes drifts from one trial to the next. So every transient starts from a
-* reset, which rebuilds the circuit from this deck and drops what alter and
-* save set: each run sets its sources and saves again.
-* Vectors live in the const plot; each analysis's own plot is destroyed after
-* its result has been copied out through a variable.
-op
-let vnow = v(vdd)
-set supply = "$&vnow"
-destroy all
-let vsup  = $supply
+* One transient holds the reads: it stops 5 ns into each 10 ns cycle, after
+* the read's outputs are taken and before wle falls, and resumes once the
+* next cycle's current and code are set. A new analysis for each read would
+* not do: ngspice scales the junction capacitance of the kit's BSIM3v3.2
+* devices (the bit cells') by 1 + tcj (T - tnom) in place at the start of
+* every analysis, so at 125 C the bitlines' cell junctions grew 7.5% a
+* transient and the split a current makes drifted from one trial to the
+* next. A resumed transient is the same analysis, and a reset rebuilds the
+* circuit from this deck (dropping what save and alter set). The reads'
+* step is at most 20 ps: the solver's error control weighs a node's error
+* against its level, not against the few mV between dl and dlb, and at 50 ps
+* the table at tt read 3% wider (code +10 at 29.27 mV against 28.40 mV).
+let tcyc = 10e-9
+let tlook = 5e-9
+let tcap = 3e-9
+
+* ---- Window of the cell current ------------------------------------------------
+* A first read, without current, gives the window: from 20 ps after pre_b and
+* eq_b are both past 90% to 20 ps before se's 10% point, edges included (a
+* pulse's width is its top, between its 20 ps edges). Every cycle repeats it.
+* Two traps of the solver's steps: a pulse still falling at se's 10% point
+* made the split read there hang on where the steps fell (by up to 0.6 mV at
+* 50 ps steps); and a source's edges are the solver's breakpoints only if its
+* timing is set when the analysis starts (altered during it, the edges were
+* stepped over and the split moved by tenths of a mV from read to read). So
+* the pulses take their timing before the reads' transient starts; their
+* height may change at any stop.
+save v(vdd) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b)
+tran 20p $&tlook 0 20p
+let vsup  = v(vdd)[0]
 let swing = vsup/2
 let lvl10 = 0.1*vsup
 let lvl50 = 0.5*vsup
 let lvl90 = 0.9*vsup
+let tpre = -1
+let teq = -1
+let tse10 = -1
+let tse50 = -1
+meas tran tpre when v(xcol.xb.pre_b)=$&lvl90 rise=1
+meas tran teq when v(xcol.xb.eq_b)=$&lvl90 rise=1
+meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
+meas tran tse50 when v(xcol.xb.se)=$&lvl50 rise=1
+set tprev = "$&tpre"
+set teqv = "$&teq"
+set tse10v = "$&tse10"
+set tse50v = "$&tse50"
+set vsupv = "$&vsup"
+destroy all
+let vsup = $vsupv
+let swing = vsup/2
+let lvl10 = 0.1*vsup
+let lvl50 = 0.5*vsup
+let lvl90 = 0.9*vsup
+if $tprev lt 0
+  echo "dac: error: pre_b never rose"
+  quit 1
+end
+if $teqv lt 0
+  echo "dac: error: eq_b never rose"
+  quit 1
+end
+if $tse10v lt 0
+  echo "dac: error: se never rose"
+  quit 1
+end
+if $tse50v lt 0
+  echo "dac: error: se never crossed vdd/2"
+  quit 1
+end
+let tstart = $tprev
+if $teqv gt tstart
+  let tstart = $teqv
+end
+let tstart = tstart + 20e-12
+let width = $tse10v - 20e-12 - tstart - 40e-12
+let widthps = 1e12*width
+if width lt 40e-12
+  echo "dac: error: $&widthps ps between precharge off and se, less than 40"
+  quit 1
+end
+let tstartps = 1e12*tstart
+let tse50ps = 1e12*$tse50v
+echo "dac pulse start_ps $&tstartps width_ps $&widthps se50_ps $&tse50ps"
 
-* ---- Window of the cell current and split per unit of current ----------------
-* Run 0, without current, gives the window: from 20 ps after pre_b and eq_b
-* are both past 90% to 20 ps before se's 10% point. The split at se's 10%
-* point is s0 + kp*a for a current a on blb0 and s0 - kn*a for a on bl0;
-* runs 1 and 2 put 1.5 fC in the window (about 75 mV on a 20 fF bitline) and
-* end just past se's 50% point.
-let tstop = 2.5e-9
-let tstart = 400e-12
-let width = 200e-12
-let aref = 0
+* ---- The reads' transient ----------------------------------------------------
+reset
+save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
+alter @ipl[pulse]  = [ 0 0 $&tstart 20p 20p $&width 10n ]
+alter @iplb[pulse] = [ 0 0 $&tstart 20p 20p $&width 10n ]
+let cyc = 0
+let t0 = 0
+let t1 = tlook
+stop when time > $&t1
+tran 20p 20u 0 20p
+
+* ---- Split per unit of current -----------------------------------------------
+* The split at se's 10% point is s0 + kp*a for a current a on blb0 and
+* s0 - kn*a for a on bl0: read 1 without current, reads 2 and 3 with 1.5 fC
+* in the window (about 75 mV on a 20 fF bitline).
+let aref = 1.5e-15/width
 let gauge = vector(3)
 let run = 0
 while run lt 3
-  reset
-  delete all
-  save v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
   let ap = aref*(run eq 1)
   let an = aref*(run eq 2)
-  alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
-  alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-  tran 5p $&tstop
-  let tpre = -1
-  let teq = -1
+  alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 10n ]
+  alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 10n ]
+  let cyc = cyc + 1
+  let t0 = cyc*tcyc
+  let t1 = t0 + tlook
+  delete all
+  stop when time > $&t1
+  resume
   let tse10 = -1
-  let tse50 = -1
-  let split = 0
-  meas tran tpre when v(xcol.xb.pre_b)=$&lvl90 rise=1
-  meas tran teq when v(xcol.xb.eq_b)=$&lvl90 rise=1
-  meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
-  meas tran tse50 when v(xcol.xb.se)=$&lvl50 rise=1
-  set tprev = "$&tpre"
-  set teqv = "$&teq"
-  set tsev = "$&tse10"
-  set tse50v = "$&tse50"
-  let atse = $tsev
+  meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1 from=$&t0 to=$&t1
+  if tse10 lt 0
+    echo "dac: error: se never rose, read $&cyc"
+    quit 1
+  end
   let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
-  meas tran split find dsplit at=$&atse
-  set splitv = "$&split"
-  destroy all
-  if $tprev lt 0
-    echo "dac: error: pre_b never rose"
+  let split = 1e3
+  meas tran split find dsplit at=$&tse10
+  if split gt 1
+    echo "dac: error: no split read at se, read $&cyc"
     quit 1
   end
-  if $teqv lt 0
-    echo "dac: error: eq_b never rose"
-    quit 1
-  end
-  if $tsev lt 0
-    echo "dac: error: se never rose"
-    quit 1
-  end
-  if $tse50v lt 0
-    echo "dac: error: se never crossed vdd/2"
-    quit 1
-  end
-  if run eq 0
-    let tstart = $tprev
-    if $teqv gt tstart
-      let tstart = $teqv
-    end
-    let tstart = tstart + 20e-12
-    let width = $tsev - 20e-12 - tstart - 20e-12
-    let widthps = 1e12*width
-    if width lt 40e-12
-      echo "dac: error: $&widthps ps between precharge off and se, less than 40"
-      quit 1
-    end
-    let aref = 1.5e-15/width
-    let tsehalf = $tse50v
-    let tstop = tsehalf + 50e-12
-    let tstartps = 1e12*tstart
-    let widthps = 1e12*width
-    let tse50ps = 1e12*tsehalf
-    echo "dac pulse start_ps $&tstartps width_ps $&widthps se50_ps $&tse50ps"
-  end
-  let gauge[run] = $splitv
+  let gauge[run] = split
   let run = run + 1
 end
 let s0 = gauge[0]
@@ -206,58 +244,76 @@ let knmv = 1e-3*kn
 echo "dac split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 
 * ---- Bisection of every entry ------------------------------------------------
-* A trial ends once either output is below a quarter of vdd (a stop
-* condition), or tcap after se's 50% point. Near the offset the decision
-* takes long, and until the buffers switch the outputs stand slightly apart
-* the other way: at ss, -40 C (drawn core) the outputs part 1.2 ns after se's
-* 50% point at 2 mV from the offset and 1.4 ns at 0.5 mV, and an end fixed at
-* 1.1 ns read the wrong sign there. The two trials 2 mV either side run to
-* the end: at sf_hot the losing output dips to half of vdd before it recovers,
-* so a full decision can only be judged once both have settled.
-let tcap = 3e-9
-let tend = tsehalf + tcap
-let lvl25 = 0.25*vsup
-
-* Code 0 first, over +/-64 mV; then up to +15, each code from the one below
-* over 4 mV below to 12 mV above it (a step is 2 to 5 mV); then down to -15,
-* mirrored; then hp and hn alone, 8 mV either side of code 0. Each bracket
-* halves to 0.0625 mV. The current for a split comes from the gauge, and the
-* offset is the mean of the splits read at se's 10% point in the last trials
-* either side of it.
+* Code 0 first, over +/-16 mV; then up to +15, then down to -15; then hp and
+* hn alone, 8 mV either side of code 0. Codes +1 and -1 are sought from 4 mV
+* on code 0's side to 12 mV beyond it (a step is 2 to 5 mV); every further
+* code within 2 mV of its neighbour plus the neighbour's own step, and again
+* over the wide bracket if it lands within 0.25 mV of that narrow one's edge.
+* Each bracket halves to 0.125 mV. The current for a split comes from the
+* gauge, and the offset is the mean of the splits read at se's 10% point in
+* the last trials either side of it. Reads back to back remember the decision
+* before by up to the decision_memory row's 0.3 mV, so near the offset a
+* larger split can lose where a smaller one won: the last splits either side
+* may stand that far in the wrong order, and no further.
+* A trial's sign is read 3 ns after se's 50% point: near the offset the
+* outputs part late and, until the buffers switch, stand slightly apart the
+* other way (at ss, -40 C the drawn core parted 1.2 ns after se at 2 mV from
+* the offset), and at sf_hot the losing output dips to half of vdd before it
+* recovers. Among an entry's trials each side needs one full decision (the
+* outputs vdd/2 apart); a side without one gets a trial 2 mV beyond the
+* offset, and that must decide fully, else the SA never decided.
 let vos = vector(33)*0
 let step = 0
+let wide = 0
 while step lt 33
   let entry = 15
   let base = 0
-  let below = 0.064
-  let above = 0.064
-  let nbis = 11
+  let below = 0.016
+  let above = 0.016
+  let nbis = 8
+  let narrow = 0
   if step ge 1
-    let entry = 15 + step
-    let below = 0.004
-    let above = 0.012
-    let nbis = 8
+    if step le 15
+      let entry = 15 + step
+      let base = vos[entry - 1]
+      let below = 0.004
+      let above = 0.012
+      let nbis = 7
+      if step ge 2
+        if wide eq 0
+          let base = 2*vos[entry - 1] - vos[entry - 2]
+          let below = 0.002
+          let above = 0.002
+          let nbis = 5
+          let narrow = 1
+        end
+      end
+    end
   end
   if step ge 16
-    let entry = 30 - step
-    let below = 0.012
-    let above = 0.004
+    if step le 30
+      let entry = 30 - step
+      let base = vos[entry + 1]
+      let below = 0.012
+      let above = 0.004
+      let nbis = 7
+      if step ge 17
+        if wide eq 0
+          let base = 2*vos[entry + 1] - vos[entry + 2]
+          let below = 0.002
+          let above = 0.002
+          let nbis = 5
+          let narrow = 1
+        end
+      end
+    end
   end
   if step ge 31
     let entry = step
+    let base = vos[15]
     let below = 0.008
     let above = 0.008
-  end
-  if entry gt 15
-    if entry le 30
-      let base = vos[entry - 1]
-    end
-  end
-  if entry lt 15
-    let base = vos[entry + 1]
-  end
-  if entry gt 30
-    let base = vos[15]
+    let nbis = 7
   end
   let code = entry - 15
   let hpon = 0
@@ -269,115 +325,157 @@ while step lt 33
   end
   let pos  = code*(code gt 0)
   let neg  = -code*(code lt 0)
-  let ltp3 = vsup*(floor(neg/8) - 2*floor(neg/16))
-  let ltp2 = vsup*(floor(neg/4) - 2*floor(neg/8))
-  let ltp1 = vsup*(floor(neg/2) - 2*floor(neg/4))
-  let ltp0 = vsup*(neg - 2*floor(neg/2))
-  let ltn3 = vsup*(floor(pos/8) - 2*floor(pos/16))
-  let ltn2 = vsup*(floor(pos/4) - 2*floor(pos/8))
-  let ltn1 = vsup*(floor(pos/2) - 2*floor(pos/4))
-  let ltn0 = vsup*(pos - 2*floor(pos/2))
-  let lhp  = vsup*hpon
-  let lhn  = vsup*hnon
+  let lvl = vsup*(floor(neg/8) - 2*floor(neg/16))
+  alter vtp3 dc = $&lvl
+  let lvl = vsup*(floor(neg/4) - 2*floor(neg/8))
+  alter vtp2 dc = $&lvl
+  let lvl = vsup*(floor(neg/2) - 2*floor(neg/4))
+  alter vtp1 dc = $&lvl
+  let lvl = vsup*(neg - 2*floor(neg/2))
+  alter vtp0 dc = $&lvl
+  let lvl = vsup*(floor(pos/8) - 2*floor(pos/16))
+  alter vtn3 dc = $&lvl
+  let lvl = vsup*(floor(pos/4) - 2*floor(pos/8))
+  alter vtn2 dc = $&lvl
+  let lvl = vsup*(floor(pos/2) - 2*floor(pos/4))
+  alter vtn1 dc = $&lvl
+  let lvl = vsup*(pos - 2*floor(pos/2))
+  alter vtn0 dc = $&lvl
+  let lvl = vsup*hpon
+  alter vhp dc = $&lvl
+  let lvl = vsup*hnon
+  alter vhn dc = $&lvl
 
-* Each trial's sign is taken from the outputs at the end of the transient.
-* After the search, trials 2 mV either side of the result must give full,
-* opposite decisions: else the SA never decided or the offset lies outside the
-* bracket; and a result within 1 mV of the bracket's edge may be the edge.
   let edgelo = base - below
   let edgehi = base + above
   let lo = edgelo
   let hi = edgehi
   let slo = 0
   let shi = 0
+  let fullhi = 0
+  let fulllo = 0
   let trial = 0
-  while trial lt (nbis + 2)
+  let ntrial = nbis
+  while trial lt ntrial
     let mid = (lo + hi)/2
-    if trial eq nbis
-      let mid = (lo + hi)/2 + 0.002
-    end
-    if trial eq (nbis + 1)
-      let mid = (lo + hi)/2 - 0.002
+    if trial ge nbis
+      let mid = (lo + hi)/2 + 0.002*(fullhi eq 0) - 0.002*(fullhi ne 0)
     end
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
-    reset
+    alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 10n ]
+    alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 10n ]
+    let cyc = cyc + 1
+    let t0 = cyc*tcyc
+    let t1 = t0 + tlook
     delete all
-    save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-    if trial lt nbis
-      stop when v(xcol.xb.out) < $&lvl25
-      stop when v(xcol.xb.outb) < $&lvl25
-    end
-    alter vtp3 dc = $&ltp3
-    alter vtp2 dc = $&ltp2
-    alter vtp1 dc = $&ltp1
-    alter vtp0 dc = $&ltp0
-    alter vtn3 dc = $&ltn3
-    alter vtn2 dc = $&ltn2
-    alter vtn1 dc = $&ltn1
-    alter vtn0 dc = $&ltn0
-    alter vhp dc = $&lhp
-    alter vhn dc = $&lhn
-    alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
-    alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-    tran 5p $&tend
-    let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
+    stop when time > $&t1
+    resume
     let tse10 = -1
-    let split = 0
-    meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
-    set tsev = "$&tse10"
-    let atse = $tsev
-    let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
-    meas tran split find dsplit at=$&atse
-    set result = "$&final"
-    set splitv = "$&split"
-    destroy all
-    if $tsev lt 0
+    let tse50 = -1
+    meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1 from=$&t0 to=$&t1
+    meas tran tse50 when v(xcol.xb.se)=$&lvl50 rise=1 from=$&t0 to=$&t1
+    if tse10 lt 0
       echo "dac: error: se never rose, entry $&entry"
       quit 1
     end
-    let dmid = $result
+    if tse50 lt 0
+      echo "dac: error: se never crossed vdd/2, entry $&entry"
+      quit 1
+    end
+    let tread = tse50 + tcap
+    if tread gt t1
+      echo "dac: error: se's 50% point leaves less than 3 ns before the read stops, entry $&entry"
+      quit 1
+    end
+    let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
+    let split = 1e3
+    let vo = 1e3
+    let vob = 1e3
+    let vse = 1e3
+    meas tran split find dsplit at=$&tse10
+    meas tran vo find v(xcol.xb.out) at=$&tread
+    meas tran vob find v(xcol.xb.outb) at=$&tread
+    meas tran vse find v(xcol.xb.se) at=$&tread
+    if split gt 1
+      echo "dac: error: no split read at se, entry $&entry"
+      quit 1
+    end
+    if vo gt 100
+      echo "dac: error: outputs not read, entry $&entry"
+      quit 1
+    end
+    if vob gt 100
+      echo "dac: error: outputs not read, entry $&entry"
+      quit 1
+    end
+    if vse lt lvl90
+      echo "dac: error: se fell before the outputs were read, entry $&entry"
+      quit 1
+    end
+    let dmid = vob - vo
     if trial lt nbis
       if dmid gt 0
         let hi = mid
-        let shi = $splitv
+        let shi = split
       else
         let lo = mid
-        let slo = $splitv
+        let slo = split
       end
     end
-    if trial eq nbis
-      if dmid lt swing
-        echo "dac: error: no full out decision 2 mV above the offset, entry $&entry"
-        quit 1
-      end
+    if dmid ge swing
+      let fullhi = 1
     end
-    if trial eq (nbis + 1)
-      if dmid gt -swing
-        echo "dac: error: no full outb decision 2 mV below the offset, entry $&entry"
-        quit 1
-      end
+    if dmid le -swing
+      let fulllo = 1
     end
     let trial = trial + 1
+    if trial eq ntrial
+      if fullhi*fulllo eq 0
+        let ntrial = ntrial + 1
+        if ntrial gt nbis + 2
+          echo "dac: error: no full decision 2 mV from the offset, entry $&entry"
+          quit 1
+        end
+      end
+    end
   end
   let found = (lo + hi)/2
-  if found - edgelo lt 0.001
-    echo "dac: error: offset within 1 mV of its bracket's lower edge, entry $&entry"
-    quit 1
+  let retry = 0
+  if narrow
+    if found - edgelo lt 0.00025
+      let retry = 1
+    end
+    if edgehi - found lt 0.00025
+      let retry = 1
+    end
   end
-  if edgehi - found lt 0.001
-    echo "dac: error: offset within 1 mV of its bracket's upper edge, entry $&entry"
-    quit 1
+  if retry
+    echo "dac: entry $&entry outside its narrow bracket, sought again over the wide one"
+    let wide = 1
+  else
+    if narrow eq 0
+      if found - edgelo lt 0.001
+        echo "dac: error: offset within 1 mV of its bracket's lower edge, entry $&entry"
+        quit 1
+      end
+      if edgehi - found lt 0.001
+        echo "dac: error: offset within 1 mV of its bracket's upper edge, entry $&entry"
+        quit 1
+      end
+    end
+    if shi lt slo - 0.0003
+      echo "dac: error: split read at se does not rise with the current, entry $&entry"
+      quit 1
+    end
+    let vos[entry] = (slo + shi)/2
+    let value = 1000*vos[entry]
+    echo "dac read entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
+    let wide = 0
+    let step = step + 1
   end
-  if shi le slo
-    echo "dac: error: split read at se does not rise with the current, entry $&entry"
-    quit 1
-  end
-  let vos[entry] = (slo + shi)/2
-  let value = 1000*vos[entry]
-  echo "dac read entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
-  let step = step + 1
 end
+echo "dac reads $&cyc"
 
 * ---- Figures -------------------------------------------------------------------
 * step_min_mv with step_max_mv gives the step's spread over corners.

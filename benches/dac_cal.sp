@@ -76,9 +76,65 @@ let vsup  = $supply
 let swing = vsup/2
 
 * ---- Bisection of every entry -----------------------------------------------
+* Code 0 first, over +/-32 mV; then up to +15, then down to -15; then hp and
+* hn alone, 8 mV either side of code 0. Codes +1 and -1 are sought from 4 mV
+* on code 0's side to 12 mV beyond it (a step is 2 to 5 mV); every further
+* code within 2 mV of its neighbour plus the neighbour's own step, and again
+* over the wide bracket if it lands within 0.25 mV of that narrow one's edge.
+* Each bracket halves to 0.0625 mV.
 let vos = vector(33)*0
-let entry = 0
-while entry lt 33
+let step = 0
+let wide = 0
+while step lt 33
+  let entry = 15
+  let base = 0
+  let below = 0.032
+  let above = 0.032
+  let nbis = 10
+  let narrow = 0
+  if step ge 1
+    if step le 15
+      let entry = 15 + step
+      let base = vos[entry - 1]
+      let below = 0.004
+      let above = 0.012
+      let nbis = 8
+      if step ge 2
+        if wide eq 0
+          let base = 2*vos[entry - 1] - vos[entry - 2]
+          let below = 0.002
+          let above = 0.002
+          let nbis = 6
+          let narrow = 1
+        end
+      end
+    end
+  end
+  if step ge 16
+    if step le 30
+      let entry = 30 - step
+      let base = vos[entry + 1]
+      let below = 0.012
+      let above = 0.004
+      let nbis = 8
+      if step ge 17
+        if wide eq 0
+          let base = 2*vos[entry + 1] - vos[entry + 2]
+          let below = 0.002
+          let above = 0.002
+          let nbis = 6
+          let narrow = 1
+        end
+      end
+    end
+  end
+  if step ge 31
+    let entry = step
+    let base = vos[15]
+    let below = 0.008
+    let above = 0.008
+    let nbis = 8
+  end
   let code = entry - 15
   let hpon = 0
   let hnon = 0
@@ -113,17 +169,19 @@ while entry lt 33
 * Each trial's sign is taken from the outputs at the end of the transient,
 * even if not yet fully apart. After the search, trials 2 mV either side of
 * the result must give full, opposite decisions: else the SA never decided or
-* the offset lies outside the bracket; and a result within 1 mV of the
+* the offset lies outside the bracket; and a result within 1 mV of a wide
 * bracket's edge may be the edge.
-  let lo = -0.128
-  let hi = 0.128
+  let edgelo = base - below
+  let edgehi = base + above
+  let lo = edgelo
+  let hi = edgehi
   let trial = 0
-  while trial lt 14
+  while trial lt (nbis + 2)
     let mid = (lo + hi)/2
-    if trial eq 12
+    if trial eq nbis
       let mid = (lo + hi)/2 + 0.002
     end
-    if trial eq 13
+    if trial eq (nbis + 1)
       let mid = (lo + hi)/2 - 0.002
     end
     let half = mid/2
@@ -135,20 +193,20 @@ while entry lt 33
     set result = "$&final"
     destroy all
     let dmid = $result
-    if trial lt 12
+    if trial lt nbis
       if dmid gt 0
         let hi = mid
       else
         let lo = mid
       end
     end
-    if trial eq 12
+    if trial eq nbis
       if dmid lt swing
         echo "dac_cal: error: no full out decision 2 mV above the offset, entry $&entry"
         quit 1
       end
     end
-    if trial eq 13
+    if trial eq (nbis + 1)
       if dmid gt -swing
         echo "dac_cal: error: no full outb decision 2 mV below the offset, entry $&entry"
         quit 1
@@ -157,15 +215,37 @@ while entry lt 33
     let trial = trial + 1
   end
   let found = (lo + hi)/2
-  if abs(found) gt 0.127
-    echo "dac_cal: error: offset within 1 mV of the bracket's edge, entry $&entry"
-    quit 1
+  let retry = 0
+  if narrow
+    if found - edgelo lt 0.00025
+      let retry = 1
+    end
+    if edgehi - found lt 0.00025
+      let retry = 1
+    end
   end
-  let vos[entry] = 1000*found
-  let value = vos[entry]
-  echo "dac cal entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
-  let entry = entry + 1
+  if retry
+    echo "dac_cal: entry $&entry outside its narrow bracket, sought again over the wide one"
+    let wide = 1
+  else
+    if narrow eq 0
+      if found - edgelo lt 0.001
+        echo "dac_cal: error: offset within 1 mV of its bracket's lower edge, entry $&entry"
+        quit 1
+      end
+      if edgehi - found lt 0.001
+        echo "dac_cal: error: offset within 1 mV of its bracket's upper edge, entry $&entry"
+        quit 1
+      end
+    end
+    let vos[entry] = found
+    let value = 1000*found
+    echo "dac cal entry $&entry code $&code hp $&hpon hn $&hnon vos_mv $&value"
+    let wide = 0
+    let step = step + 1
+  end
 end
+let vos = 1000*vos
 
 * ---- Figures -------------------------------------------------------------------
 let stepmax = 0

@@ -8,6 +8,8 @@ decide: sa_core decision time in the column's read path, codes 0, +15 and -15
 * from ctrl and sae_chain. The split is read at se's 10% point. At each code
 * the offset is bisected in that split; then the split is set 50 mV above and
 * below it, and the time runs from se at 50% to the falling output at 50%.
+* The trials are reads back to back at 100 MHz, one 10 ns cycle of wle each,
+* in one transient that stops inside every cycle to set the next one.
 
 .include $ROOT/ip/bitcell.spice
 .include $ROOT/ip/wl_load.spice
@@ -80,7 +82,9 @@ rwe   low   we    {rsrc}
 rdin  low   din   {rsrc}
 rcal  low   cal   {rsrc}
 
-* ---- Trim code lines: held from the operating point --------------------------
+* ---- Trim code lines ----------------------------------------------------------
+* A code is set 5 ns into the cycle before its first trial, after that read's
+* outputs are taken: about 6 ns before the next se.
 vtn   tns   0     dc 0
 vtp   tps   0     dc 0
 vhalf hs    0     dc 0
@@ -96,38 +100,50 @@ rhp   hs    hp    {rsrc}
 rhn   hs    hn    {rsrc}
 
 * ---- Cell current: one bitline pulled down before se -------------------------
-* ipl lowers bl0 (dl, negative split), iplb blb0 (dlb, positive split).
-ipl   bl0   0     pulse(0 0 400p 20p 20p 200p 20n)
-iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 20n)
+* ipl lowers bl0 (dl, negative split), iplb blb0 (dlb, positive split); one
+* pulse a cycle, its window set before the reads start, its height at each
+* stop.
+ipl   bl0   0     pulse(0 0 400p 20p 20p 200p 10n)
+iplb  blb0  0     pulse(0 0 400p 20p 20p 200p 10n)
 
 .control
 set num_threads=1
 option noinit
 
-* ngspice scales the junction capacitance of the kit's BSIM3v3.2 devices (the
-* bit cells') by 1 + tcj (T - tnom) in place at every analysis: at 125 C the
-* bitlines' cell junctions grow 7.5% a transient, and the split a current
-* makes drifts from one trial to the next. So every transient starts from a
-* reset, which rebuilds the circuit from this deck and drops what alter,
-* save and stop set: each run sets its sources, saves and stops again.
-* Vectors live in the const plot; each analysis's own plot is destroyed after
-* its result has been copied out through a variable.
-save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
-op
-let vnow = v(vdd)
-set supply = "$&vnow"
-destroy all
-let vsup  = $supply
+* One transient holds the reads: it stops 5 ns into each 10 ns cycle, after
+* the read's outputs are taken and before wle falls, and resumes once the
+* next cycle's current and code are set. A new analysis for each read would
+* not do: ngspice scales the junction capacitance of the kit's BSIM3v3.2
+* devices (the bit cells') by 1 + tcj (T - tnom) in place at the start of
+* every analysis, so at 125 C the bitlines' cell junctions grew 7.5% a
+* transient and the split a current makes drifted from one trial to the
+* next. A resumed transient is the same analysis, and a reset rebuilds the
+* circuit from this deck (dropping what save and alter set). The reads'
+* step is at most 20 ps. At ss_cold, 125 C the six decision times with
+* steps of at most 10, 20 and 50 ps: 517.9 to 525.6, within 0.3 ps of that
+* at 20 ps but one (2.6 ps), and 3 to 9 ps shorter at 50 ps.
+let tcyc = 10e-9
+let tlook = 5e-9
+let tcap = 3e-9
+
+* ---- Window of the cell current ------------------------------------------------
+* A first read, without current, gives the window: from 20 ps after pre_b and
+* eq_b are both past 90% to 20 ps before se's 10% point, edges included (a
+* pulse's width is its top, between its 20 ps edges). Every cycle repeats it.
+* Two traps of the solver's steps: a pulse still falling at se's 10% point
+* made the split read there hang on where the steps fell (by up to 0.6 mV at
+* 50 ps steps); and a source's edges are the solver's breakpoints only if its
+* timing is set when the analysis starts (altered during it, the edges were
+* stepped over and the split moved by tenths of a mV from read to read). So
+* the pulses take their timing before the reads' transient starts; their
+* height may change at any stop.
+save v(vdd) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b)
+tran 20p $&tlook 0 20p
+let vsup  = v(vdd)[0]
 let swing = vsup/2
 let lvl10 = 0.1*vsup
+let lvl50 = 0.5*vsup
 let lvl90 = 0.9*vsup
-
-* ---- Window of the cell current ----------------------------------------------
-* From 20 ps after pre_b and eq_b are both past 90% to 20 ps before se's 10%
-* point, so the precharge is off and the split is complete at se.
-reset
-save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.pre_b) v(xcol.xb.eq_b) v(xcol.xb.dl) v(xcol.xb.dlb)
-tran 5p 2.5n
 let tpre = -1
 let teq = -1
 let tse10 = -1
@@ -135,12 +151,18 @@ let tse50 = -1
 meas tran tpre when v(xcol.xb.pre_b)=$&lvl90 rise=1
 meas tran teq when v(xcol.xb.eq_b)=$&lvl90 rise=1
 meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
-meas tran tse50 when v(xcol.xb.se)=$&swing rise=1
+meas tran tse50 when v(xcol.xb.se)=$&lvl50 rise=1
 set tprev = "$&tpre"
 set teqv = "$&teq"
-set tsev = "$&tse10"
-set tsehalf = "$&tse50"
+set tse10v = "$&tse10"
+set tse50v = "$&tse50"
+set vsupv = "$&vsup"
 destroy all
+let vsup = $vsupv
+let swing = vsup/2
+let lvl10 = 0.1*vsup
+let lvl50 = 0.5*vsup
+let lvl90 = 0.9*vsup
 if $tprev lt 0
   echo "decide: error: pre_b never rose"
   quit 1
@@ -149,12 +171,12 @@ if $teqv lt 0
   echo "decide: error: eq_b never rose"
   quit 1
 end
-if $tsev lt 0
+if $tse10v lt 0
   echo "decide: error: se never rose"
   quit 1
 end
-if $tsehalf lt 0
-  echo "decide: error: se never reached vdd/2"
+if $tse50v lt 0
+  echo "decide: error: se never crossed vdd/2"
   quit 1
 end
 let tstart = $tprev
@@ -162,47 +184,59 @@ if $teqv gt tstart
   let tstart = $teqv
 end
 let tstart = tstart + 20e-12
-let width = $tsev - 20e-12 - tstart - 20e-12
+let width = $tse10v - 20e-12 - tstart - 40e-12
 let widthps = 1e12*width
 if width lt 40e-12
   echo "decide: error: $&widthps ps between precharge off and se, less than 40"
   quit 1
 end
-let tgauge = $tsehalf + 50e-12
-let tend = $tsehalf + 3e-9
-let lvl25 = 0.25*vsup
 let tstartps = 1e12*tstart
-echo "decide pulse start_ps $&tstartps width_ps $&widthps"
+let tse50ps = 1e12*$tse50v
+echo "decide pulse start_ps $&tstartps width_ps $&widthps se50_ps $&tse50ps"
 
-* ---- Split per unit of current ------------------------------------------------
+* ---- The reads' transient ----------------------------------------------------
+reset
+save v(vdd) v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
+alter @ipl[pulse]  = [ 0 0 $&tstart 20p 20p $&width 10n ]
+alter @iplb[pulse] = [ 0 0 $&tstart 20p 20p $&width 10n ]
+let cyc = 0
+let t0 = 0
+let t1 = tlook
+stop when time > $&t1
+tran 20p 20u 0 20p
+
+* ---- Split per unit of current -----------------------------------------------
 * The split at se's 10% point is s0 + kp*a for a current a on blb0 and
-* s0 - kn*a for a on bl0; one run each with 1.5 fC in the window (about 75 mV
-* on a 20 fF bitline), and one with none.
+* s0 - kn*a for a on bl0: read 1 without current, reads 2 and 3 with 1.5 fC
+* in the window (about 75 mV on a 20 fF bitline).
 let aref = 1.5e-15/width
 let gauge = vector(3)
 let run = 0
 while run lt 3
   let ap = aref*(run eq 1)
   let an = aref*(run eq 2)
-  reset
-  save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-  alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
-  alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-  tran 5p $&tgauge
+  alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 10n ]
+  alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 10n ]
+  let cyc = cyc + 1
+  let t0 = cyc*tcyc
+  let t1 = t0 + tlook
+  delete all
+  stop when time > $&t1
+  resume
   let tse10 = -1
-  let split = 0
-  meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
-  set tsev = "$&tse10"
-  let atse = $tsev
-  let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
-  meas tran split find dsplit at=$&atse
-  set splitv = "$&split"
-  destroy all
-  if $tsev lt 0
-    echo "decide: error: se never rose"
+  meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1 from=$&t0 to=$&t1
+  if tse10 lt 0
+    echo "decide: error: se never rose, read $&cyc"
     quit 1
   end
-  let gauge[run] = $splitv
+  let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
+  let split = 1e3
+  meas tran split find dsplit at=$&tse10
+  if split gt 1
+    echo "decide: error: no split read at se, read $&cyc"
+    quit 1
+  end
+  let gauge[run] = split
   let run = run + 1
 end
 let s0 = gauge[0]
@@ -221,167 +255,219 @@ let kpmv = 1e-3*kp
 let knmv = 1e-3*kn
 echo "decide split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 
+* ---- Each code: its offset, then a decision 50 mV either side ---------------
+* Code 0's offset is sought over +/-16 mV, +15's from 20 to 60 mV above it and
+* -15's as far below (the span is 32 to 48 mV), each bracket halved six
+* times, to 0.625 mV or less: an overdrive 0.3 mV off its 50 mV moves the
+* decision by about 0.3 ps. An offset within 1 mV of its bracket's edge may
+* be the edge. The offset is the mean of the splits read at se's 10% point in
+* the last trials either side of it. Reads back to back remember the decision
+* before by up to the decision_memory row's 0.3 mV, so those two splits may
+* stand that far in the wrong order, and no further. A trial's sign is read
+* 3 ns after se's 50% point: near the offset the outputs part late and, until
+* the buffers switch, stand slightly apart the other way, and at sf_hot the
+* losing output dips to half of vdd before it recovers.
+let vos = vector(3)*0
+let nbis = 6
 let pass = 0
 while pass lt 3
   let code = 0
   let lvlp = 0
   let lvln = 0
+  let edgelo = -0.016
+  let edgehi = 0.016
   if pass eq 1
     let code = 15
     let lvln = vsup
+    let edgelo = vos[0] + 0.020
+    let edgehi = vos[0] + 0.060
   end
   if pass eq 2
     let code = -15
     let lvlp = vsup
+    let edgelo = vos[0] - 0.060
+    let edgehi = vos[0] - 0.020
   end
-
-* ---- Offset at this code -----------------------------------------------------
-* A trial ends once either output is below a quarter of vdd, or 3 ns after
-* se's 50% point, and its sign is read there. Near the offset the outputs part
-* late and stand slightly apart the other way until the buffers switch, so an
-* end fixed in time can read the wrong sign. After the search, trials 2 mV
-* either side of the result must give full, opposite decisions: else the SA
-* never decided or the offset lies outside the bracket. These two, and the
-* decisions at 50 mV, run to the end: the losing output can dip to half of
-* vdd before it recovers, so a full decision is judged once both settle.
-  let lo = -0.128
-  let hi = 0.128
+  alter vtn dc = $&lvln
+  alter vtp dc = $&lvlp
+  let lo = edgelo
+  let hi = edgehi
+  let slo = 0
+  let shi = 0
   let trial = 0
-  while trial lt 14
+  let ntrial = nbis
+  let sign = 0
+  let attempt = 0
+  let aim = 0
+  let split = 0
+  let prior = 0
+  let cond = 0
+  let tap = 0
+  let tan = 0
+  while trial lt ntrial
     let mid = (lo + hi)/2
-    if trial eq 12
-      let mid = (lo + hi)/2 + 0.002
-    end
-    if trial eq 13
-      let mid = (lo + hi)/2 - 0.002
+    let cond = 0
+    if trial ge nbis
+      let mid = aim
+      let cond = prior ne -sign
+      if cond
+        let mid = vos[pass] - sign*0.05
+      end
     end
     let ap = (mid - s0)/kp*(mid gt s0)
     let an = (s0 - mid)/kn*(mid lt s0)
-    reset
-    delete all
-    save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-    if trial lt 12
-      stop when v(xcol.xb.out) < $&lvl25
-      stop when v(xcol.xb.outb) < $&lvl25
+    if trial ge nbis
+      if cond eq 0
+        if attempt gt 0
+          let ap = tap
+          let an = tan
+        end
+      end
     end
-    alter vtn dc = $&lvln
-    alter vtp dc = $&lvlp
-    alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
-    alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-    tran 5p $&tend
-    let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
-    set result = "$&final"
-    destroy all
-    let dmid = $result
-    if trial lt 12
+    alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 10n ]
+    alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 10n ]
+    let cyc = cyc + 1
+    let t0 = cyc*tcyc
+    let t1 = t0 + tlook
+    delete all
+    stop when time > $&t1
+    resume
+    let tse10 = -1
+    let tse50 = -1
+    meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1 from=$&t0 to=$&t1
+    meas tran tse50 when v(xcol.xb.se)=$&lvl50 rise=1 from=$&t0 to=$&t1
+    if tse10 lt 0
+      echo "decide: error: se never rose, code $&code"
+      quit 1
+    end
+    if tse50 lt 0
+      echo "decide: error: se never crossed vdd/2, code $&code"
+      quit 1
+    end
+    let tread = tse50 + tcap
+    if tread gt t1
+      echo "decide: error: se's 50% point leaves less than 3 ns before the read stops, code $&code"
+      quit 1
+    end
+    let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
+    let split = 1e3
+    let vo = 1e3
+    let vob = 1e3
+    let vse = 1e3
+    meas tran split find dsplit at=$&tse10
+    meas tran vo find v(xcol.xb.out) at=$&tread
+    meas tran vob find v(xcol.xb.outb) at=$&tread
+    meas tran vse find v(xcol.xb.se) at=$&tread
+    if split gt 1
+      echo "decide: error: no split read at se, code $&code"
+      quit 1
+    end
+    if vo gt 100
+      echo "decide: error: outputs not read, code $&code"
+      quit 1
+    end
+    if vob gt 100
+      echo "decide: error: outputs not read, code $&code"
+      quit 1
+    end
+    if vse lt lvl90
+      echo "decide: error: se fell before the outputs were read, code $&code"
+      quit 1
+    end
+    let dmid = vob - vo
+    if trial lt nbis
       if dmid gt 0
         let hi = mid
+        let shi = split
       else
         let lo = mid
+        let slo = split
       end
     end
-    if trial eq 12
-      if dmid lt swing
-        echo "decide: error: no full out decision 2 mV above the offset, code $&code"
-        quit 1
-      end
-    end
-    if trial eq 13
-      if dmid gt -swing
-        echo "decide: error: no full outb decision 2 mV below the offset, code $&code"
-        quit 1
-      end
-    end
-    let trial = trial + 1
-  end
-  let vos = (lo + hi)/2
-  let vosmv = 1000*vos
-  echo "decide code $&code vos_mv $&vosmv"
 
-* ---- Decision time, 50 mV above then below the offset ------------------------
-* A measure that fails keeps the value set before it, so -1 marks a miss. The
-* split reached at se's 10% point must come within 0.5 mV of the one asked
+* After the last halving: the offset, then the decisions. Each timed read
+* follows a full decision the other way, as a read after a read of the
+* opposite bit; where the read before was not one, a read 50 mV the other
+* way comes first. A measure that fails keeps the value set before it, so -1
+* marks a miss. The split reached must come within 0.5 mV of the one asked
 * for; the current is corrected by the split's error over the gauge's slope
-* and the read run again, at most four reads in all.
-  let sign = 1
-  while sign gt -2
-    let mid = vos + sign*0.05
-    let ap = (mid - s0)/kp*(mid gt s0)
-    let an = (s0 - mid)/kn*(mid lt s0)
-    let attempt = 0
-    while attempt lt 4
-      reset
-      delete all
-      save v(xcol.xb.out) v(xcol.xb.outb) v(xcol.xb.se) v(xcol.xb.dl) v(xcol.xb.dlb)
-      alter vtn dc = $&lvln
-      alter vtp dc = $&lvlp
-      alter @ipl[pulse]  = [ 0 $&an $&tstart 20p 20p $&width 20n ]
-      alter @iplb[pulse] = [ 0 $&ap $&tstart 20p 20p $&width 20n ]
-      tran 2p $&tend
-      let tse = -1
-      let tse10 = -1
-      let tfall = -1
-      let final = v(xcol.xb.outb)[length(v(xcol.xb.outb))-1] - v(xcol.xb.out)[length(v(xcol.xb.out))-1]
-      meas tran tse when v(xcol.xb.se)=$&swing rise=1
-      meas tran tse10 when v(xcol.xb.se)=$&lvl10 rise=1
-      if sign gt 0
-        meas tran tfall when v(xcol.xb.out)=$&swing fall=1
-      else
-        meas tran tfall when v(xcol.xb.outb)=$&swing fall=1
-      end
-      set tse10value = "$&tse10"
-      let atse = $tse10value
-      let split = -1
-      let dsplit = v(xcol.xb.dl) - v(xcol.xb.dlb)
-      meas tran split find dsplit at=$&atse
-      let delay = 1e12*(tfall - tse)
-      set result = "$&delay"
-      set decided = "$&final"
-      set tsevalue = "$&tse"
-      set tfallvalue = "$&tfall"
-      set splitvalue = "$&split"
-      destroy all
-      if $tsevalue lt 0
-        echo "decide: error: se never crossed vdd/2, code $&code"
+* and the read run again, at most four timed reads for each sign.
+    if cond
+      if sign*dmid gt -swing
+        echo "decide: error: no full decision 50 mV the other way, code $&code"
         quit 1
       end
-      if $tse10value lt 0
-        echo "decide: error: se never crossed 10%, code $&code"
+    end
+    if trial ge nbis
+      if cond eq 0
+        let tfall = -1
+        if sign gt 0
+          meas tran tfall when v(xcol.xb.out)=$&swing fall=1 from=$&t0 to=$&t1
+        else
+          meas tran tfall when v(xcol.xb.outb)=$&swing fall=1 from=$&t0 to=$&t1
+        end
+        let miss = 1000*abs(split - aim)
+        let splitmv = 1000*split
+        let attempt = attempt + 1
+        if miss gt 0.5
+          if attempt ge 4
+            echo "decide: error: split $&splitmv mV is more than 0.5 mV off its aim, code $&code"
+            quit 1
+          end
+          let tap = ap + (aim - split)/kp*(ap gt 0)
+          let tan = an + (split - aim)/kn*(an gt 0)
+        else
+          if tfall lt 0
+            echo "decide: error: the output never fell, code $&code"
+            quit 1
+          end
+          if sign*dmid lt swing
+            echo "decide: error: wrong or partial decision, code $&code"
+            quit 1
+          end
+          let delay = 1e12*(tfall - tse50)
+          if delay le 0
+            echo "decide: error: output fell before se, code $&code"
+            quit 1
+          end
+          echo "decide code $&code split_mv $&splitmv"
+          echo "decision_ps = $&delay"
+          let attempt = 0
+          let sign = sign - 2
+        end
+      end
+    end
+    let prior = (dmid ge swing) - (dmid le -swing)
+    let trial = trial + 1
+    if trial eq nbis
+      let found = (lo + hi)/2
+      if found - edgelo lt 0.001
+        echo "decide: error: offset within 1 mV of its bracket's lower edge, code $&code"
         quit 1
       end
-      let split = $splitvalue
-      let miss = 1000*abs(split - mid)
-      let splitmv = 1000*split
-      let attempt = attempt + 1
-      if miss le 0.5
-        let attempt = 5
-      else
-        let ap = ap + (mid - split)/kp*(ap gt 0)
-        let an = an + (split - mid)/kn*(an gt 0)
+      if edgehi - found lt 0.001
+        echo "decide: error: offset within 1 mV of its bracket's upper edge, code $&code"
+        quit 1
+      end
+      if shi lt slo - 0.0003
+        echo "decide: error: split read at se does not rise with the current, code $&code"
+        quit 1
+      end
+      let vos[pass] = (slo + shi)/2
+      let vosmv = 1000*vos[pass]
+      echo "decide code $&code vos_mv $&vosmv"
+      let sign = 1
+    end
+    if trial ge nbis
+      if sign gt -2
+        let aim = vos[pass] + sign*0.05
+        let ntrial = trial + 1
       end
     end
-    if attempt eq 4
-      echo "decide: error: split $&splitmv mV is more than 0.5 mV off its aim, code $&code"
-      quit 1
-    end
-    if $tfallvalue lt 0
-      echo "decide: error: the output never fell, code $&code"
-      quit 1
-    end
-    if sign*$decided lt swing
-      echo "decide: error: wrong or partial decision, code $&code"
-      quit 1
-    end
-    if $result le 0
-      echo "decide: error: output fell before se, code $&code"
-      quit 1
-    end
-    echo "decide code $&code split_mv $&splitmv"
-    echo "decision_ps = $result"
-    let sign = sign - 2
   end
   let pass = pass + 1
 end
+echo "decide reads $&cyc"
 quit 0
 .endc
 

@@ -7,6 +7,7 @@ The tests of the benches' own measurement code (bisections, crossings, error
 counts) replace a block by a stand-in with a known answer, so the deck's
 measurement is checked without the block's own spread."""
 
+import math
 import os
 import re
 import subprocess
@@ -84,3 +85,20 @@ def run(deck, cells=(), vdd=1.8, temp=27, models=True, timeout=600, includes=Non
         if match:
             figures[match.group(1)] = float(match.group(2))
     return proc.returncode, figures, log
+
+
+def ramp_rc_delay(tau, ramp):
+    """Time from the 50% point of a source's linear fall from vdd to 0 over
+    ramp to the 50% point of its output through a time constant tau (both
+    in the same unit): the sa_core stand-ins' output after se's rise."""
+    def level(x):
+        if x <= ramp:
+            return 1 - (x - tau * (1 - math.exp(-x / tau))) / ramp
+        return level(ramp) * math.exp(-(x - ramp) / tau)
+    if level(ramp) > 0.5:
+        return ramp + tau * math.log(2 * level(ramp)) - ramp / 2
+    lo, hi = 0.0, ramp
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if level(mid) > 0.5 else (lo, mid)
+    return (lo + hi) / 2 - ramp / 2

@@ -304,8 +304,9 @@ def test_compose_drops_listed_cells_and_sets_params(tmp_path):
 # ---- the t_sa deck around a stand-in ---------------------------------------------
 
 # sa_standin_pos.spice: offset 7.3 mV; the losing output falls through 1 kohm
-# into 150 fF plus the deck's 2 fF wire, 105.4 ps from se at 50% to 50%
-TAU_SLOW = 1e3 * 152e-15 * 0.6931 * 1e12
+# into 150 fF plus the deck's 2 fF wire after se's 40 ps ramp, 105.8 ps from
+# se at 50% to 50%
+TAU_SLOW = deckrun.ramp_rc_delay(152, 40)
 
 
 def tsa_deck(standin):

@@ -25,10 +25,13 @@ COLUMN = CASES / "column_standin.spice"
 # Stand-in constants, as written in their files
 UNIT = 2.9
 # 1 kohm into 100 fF (out) or 150 fF (outb), plus the column's 2 fF wire to
-# the output latch on each output; ps from se at 50% to the output at 50%
+# the output latch on each output, after se's 100 ps ramp (the decks' wle
+# edge through the column stand-in's line); ps from se at 50% to the output
+# at 50%
 WIRE = 2e-15
-TAU_FAST = 1e3 * (100e-15 + WIRE) * 0.6931 * 1e12
-TAU_SLOW = 1e3 * (150e-15 + WIRE) * 0.6931 * 1e12
+SE_RAMP = 100
+TAU_FAST = deckrun.ramp_rc_delay(1e3 * (100e-15 + WIRE) * 1e12, SE_RAMP)
+TAU_SLOW = deckrun.ramp_rc_delay(1e3 * (150e-15 + WIRE) * 1e12, SE_RAMP)
 
 # The decks include the schematics of the blocks around sa_core; the stand-ins
 # take their place here. decide and dac take the whole column.
@@ -186,9 +189,12 @@ def test_dac_read_table_known(dac_run):
 def test_dac_figures_known(dac_run):
     standin, (code, figures, log) = dac_run
     assert code == 0, log[-2000:]
+    # each offset lies within half of its final 0.125 mV bracket, so a
+    # difference of two within 0.125 mV
     expected = figures_of(table(read_offset, standin))
     for name in DAC_FIGURES:
-        assert figures[name] == pytest.approx(expected[name], abs=0.1), name
+        tolerance = 0.07 if name == "vos0_mv" else 0.13
+        assert figures[name] == pytest.approx(expected[name], abs=tolerance), name
     assert "cm_worst_mv" not in figures
 
 
@@ -269,8 +275,12 @@ def test_decide_times_in_order(standin, above, below):
     code, figures, log = bench("decide", standin)
     assert code == 0, log[-2000:]
     assert not complaints(log)
+    # the deck's step is at most 20 ps, and a crossing is interpolated
+    # between the solver's points: on the stand-in's exponential tails (100
+    # and 150 ps) it comes about 1 ps late
     times = decision_times(log)
-    assert times == pytest.approx([above, below] * 3, abs=1.0)
+    assert times == pytest.approx([above, below] * 3, abs=2.0)
+    assert all(b - a > 25 for a, b in zip(times[::2], times[1::2])) == (standin == "pos")
 
 
 def test_decide_offsets_follow_code():
@@ -278,8 +288,9 @@ def test_decide_offsets_follow_code():
     assert code == 0, log[-2000:]
     offsets = [float(line.split()[-1]) for line in log.splitlines()
                if line.startswith("decide code") and "vos_mv" in line]
+    # six halvings leave a bracket of 0.625 mV or less
     assert offsets == pytest.approx([read_offset("pos"), read_offset("pos", 15),
-                                     read_offset("pos", -15)], abs=0.1)
+                                     read_offset("pos", -15)], abs=0.32)
 
 
 def test_decide_splits_fifty_mv_either_side():

@@ -647,14 +647,60 @@ after two bisections an 88 mV aim could no longer be reached (86.4 mV at any
 current). ngspice 45's BSIM3v3.2 model, which the kit's bit-cell devices
 use, multiplies the junction capacitances by 1 + tcj (T - tnom) in place at
 every analysis (b3v32temp.c), so the bitline capacitance compounded with
-each transient away from the model's tnom (7.5% a transient at 125 C). The decks built on the column now reset the circuit
-before every transient and set their sources again. The decks of sa_core
-alone have no such device and give the same result run after run.
+each transient away from the model's tnom (7.5% a transient at 125 C). The
+decks built on the column then reset the circuit before every transient;
+they now hold all their reads in one transient (section 8). The decks of
+sa_core alone have no such device and give the same result run after run.
 
 **A trial's end fixed in time read the wrong sign near the offset** (dac
 bench on the column, ss_cold, -40 C, extracted). At 2 mV from the offset the
 outputs part 1.2 ns after se's 50% point, and 1.4 ns at 0.5 mV; until the
 buffers switch they stand slightly apart the other way, so an end fixed at
-1.1 ns sent the bisection the wrong way. Each trial of the dac and decide
-decks now ends when either output falls below a quarter of vdd, or 3 ns after
-se's 50% point.
+1.1 ns sent the bisection the wrong way. The dac and decide decks now read
+each trial's sign 3 ns after se's 50% point.
+
+## 8. Sign-off time
+
+**`.ci/run` did not finish within its 120 minutes** (clean clone, 8 cores).
+Once the planted fault trim_bias_half_mirror applied again, its run of the
+dac bench at the five corners, on the two cores that each of the three
+faults gets, took 2628 s after the column configuration's 3947 s of rows,
+and the sa_core configuration never finished. Cause: the dac and decide
+decks on the column ran every trial as a transient of its own from a
+`reset`, which rebuilds the circuit from the deck and reads the kit's model
+files again: 2.8 s a trial before any simulation, 336 trials in a dac run
+and 53 in a decide run, at a step of at most 5 ps (2 ps for the timed
+decisions). Fix: both decks hold their reads in one transient, back to back
+at 100 MHz as reads come, stopped 5 ns into each cycle to set the next
+read's current and code and resumed; the step is at most 50 ps, as in the
+column's other benches. A dac run at tt went from 908 s to «dac_tt» s, a
+decide run at ss_cold, 125 C from 233 s to «dec_ss» s. The column bench's
+step went from 50 to 200 ps (508 to 335 s at fs_hot, 125 C, the same
+errors, hold errors and search cycles).
+
+**A current pulse altered during the transient lost its edges.** The first
+form of the back-to-back dac deck set the pulses' timing after its first
+read, in the stopped transient: the table of the stand-in column came out
+up to 0.5 mV off its known offsets, scattered from read to read. A pulse's
+edges are the solver's breakpoints only if its timing is set when the
+analysis starts. Fix: one short transient finds the window, a reset, and the
+pulses take their timing before the reads' transient starts; only their
+height changes at the stops.
+
+**A split read at se's 10% point hung on the solver's steps** (dac, sf_hot,
+extracted). A pulse's width is its top, between its edges, so the window's
+last 20 ps held the pulse's falling edge and the split was still moving at
+se's 10% point. At 5 ps steps the interpolated reading was close; at 50 ps
+it was up to 0.6 mV off from read to read, the bisection's last splits
+stood 1.1 mV in the wrong order, and the deck stopped. Fix: the pulse,
+edges included, ends 20 ps before se's 10% point.
+
+**Reads back to back remember the decision before.** Near the offset a
+larger split can lose where a smaller one won, by up to the decision_memory
+row's 0.3 mV; the decks now allow that much disorder in a bisection's last
+splits and no more. Back to back, the trim table is also «wider» than with
+every trial from the operating point (dac bench at tt: spans +40.1 and
+-40.2 mV against +39.2 and -39.1 mV, largest step 2.85 against 2.79 mV):
+the amplifier's internal nodes do not start each read from their DC
+levels. Decision times at ss_cold, 125 C came out within 5 ps of the
+separate transients at 2 ps steps («dec_step»).
