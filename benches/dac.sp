@@ -175,7 +175,7 @@ let tstart = tstart + 20e-12
 let width = $tse10v - 20e-12 - tstart - 40e-12
 let widthps = 1e12*width
 if width lt 40e-12
-  echo "dac: error: $&widthps ps between precharge off and se, less than 40"
+  echo "dac: error: a pulse top of $&widthps ps between precharge off and se, less than 40"
   quit 1
 end
 let tstartps = 1e12*tstart

@@ -187,7 +187,7 @@ let tstart = tstart + 20e-12
 let width = $tse10v - 20e-12 - tstart - 40e-12
 let widthps = 1e12*width
 if width lt 40e-12
-  echo "decide: error: $&widthps ps between precharge off and se, less than 40"
+  echo "decide: error: a pulse top of $&widthps ps between precharge off and se, less than 40"
   quit 1
 end
 let tstartps = 1e12*tstart
@@ -258,9 +258,9 @@ echo "decide split s0_mv $&s0mv mv_per_ua $&kpmv $&knmv"
 * ---- Each code: its offset, then a decision 50 mV either side ---------------
 * Code 0's offset is sought over +/-16 mV, +15's from 20 to 60 mV above it and
 * -15's as far below (the span is 32 to 48 mV), each bracket halved six
-* times, to 0.625 mV or less: an overdrive 0.3 mV off its 50 mV moves the
-* decision by about 0.3 ps. An offset within 1 mV of its bracket's edge may
-* be the edge. The offset is the mean of the splits read at se's 10% point in
+* times, to 0.625 mV or less: the decision goes with the log of its
+* overdrive, so 0.3 mV off 50 mV moves it by under 1%. An offset within 1 mV
+* of its bracket's edge may be the edge. The offset is the mean of the splits read at se's 10% point in
 * the last trials either side of it. Reads back to back remember the decision
 * before by up to the decision_memory row's 0.3 mV, so those two splits may
 * stand that far in the wrong order, and no further. A trial's sign is read

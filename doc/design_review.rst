@@ -8,13 +8,13 @@ circuits and the read bench's waveforms (DR11 to DR16), and the drawn core was
 reviewed once more (DR17 to DR25), which led to the sense amplifier's second
 arrangement; DR26 to DR28 come from building the model and the third attempt
 on the calibration-to-read term, and DR29 from deciding on floating data
-lines. Each line gives the failing case, its
+lines, DR30 from CI's time limit. Each line gives the failing case, its
 severity, the fix or the reason for none, and the test or run that guards it,
 with that guard's result. DR17 to DR25 give their result in the sign-off run
 of 2026-12-26 on the second arrangement; DR26 and DR27 in the release run of
 the same day (the logic-cell, model and flow benches) and in the working
-runs that they name; DR28 and DR29 in the clean-clone CI run of the README,
-on the 2.6/0.7 um input pair; DR1 to DR16 and R1 give theirs in the
+runs that they name; DR2, DR28, DR29 and DR30 in the clean-clone CI run of
+the README, on the 2.6/0.7 um input pair; DR1 to DR16 and R1 give theirs in the
 sign-off run of 2026-12-25 on the first (``make test``'s two configurations;
 sa_core extracted in every row, the other blocks schematic), and the README
 and datasheet give the second arrangement's figures for the same rows. "Open"
@@ -51,8 +51,10 @@ the main function.
      - Binary cells of a switch and a short current device biased by a
        replica; every bit's cell on both sides.
      - dac bench at every corner (trim_span_positive, trim_span_negative,
-       trim_step), in transient; planted fault trim_bias_half_mirror.
-     - met at every corner: span 35.5 and -35.5 mV at ss_cold, largest step 4.25 mV at fs_hot (codes held from the operating point); the fault is caught (6.88 mV step)
+       trim_step), reads back to back; dac_cal bench (own row
+       trim_step_calibration); planted fault trim_bias_half_mirror, aimed at
+       that row.
+     - met at every corner: spans 35.7 mV (ff_hot) to 45.3 mV (ss_cold), largest step 3.22 mV (ss_cold) in the read table and 3.125 mV in the calibration table; the fault is caught (calibration step 4.91 to 6.31 mV)
    * - DR3
      - The foundry cell's netlist names special_pfet_pass.
      - medium
@@ -290,7 +292,7 @@ the main function.
      - high
      - Made moot by DR23: with the trim's history under 1 mV at every
        corner, a single decision from the operating point stands for a
-       read.
+       read. The dac and decide decks now read back to back (DR30).
      - the trim_history row; trim_span and trim_step rows.
      - met: trim_history 0.41 mV worst; trim_span 39.9 mV and trim_step 3.31 mV worst
    * - DR26
@@ -348,7 +350,16 @@ the main function.
      - high
      - Input pair 2.6/0.7 um.
      - decide and dac in the column, floating; decision_time_supply.
-     - met: 523.7 ps
+     - met: 525.0 ps
+   * - DR30
+     - CI ran out of its 120 minutes: each column trial rebuilt the circuit
+       (2.8 s) and stepped 2 to 5 ps; the trim-bias fault reran the column's
+       dac bench on two cores.
+     - high
+     - One transient a deck, reads back to back, steps of at most 20 ps; the
+       fault aimed at own row trim_step_calibration (sa_core alone).
+     - .ci/run prints its time; the decks' tests around stand-ins.
+     - met: .ci/run 5670 s on a clean clone, 8 cores; column.toml's faults 522 s (2628 s before)
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

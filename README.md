@@ -46,7 +46,7 @@ does not take it.
 ## 2. Results
 
 The table below gives every binding row of `signoff run signoff/column.toml`,
-from the clean-clone CI run of 2026-12-26 on this machine (`.ci/run`, which
+from the clean-clone CI run of 2026-12-27 on this machine (`.ci/run`, which
 calls `make test`; 8 cores, section 4). Every transistor row simulates sa_core's extracted netlist
 (section 6); the other blocks are schematics. The model, logic and flow rows
 come from their command benches in the same run. The worst value over the
@@ -57,12 +57,12 @@ row with its margin, the timing diagram and the main curves.
 |---|---|---|---|---|
 | access_time | at most 3.0 ns | 1.093 ns | ss_cold, 125 C | met |
 | access_time_stretch | at most 2.2 ns | 1.093 ns | ss_cold, 125 C | met (stretch) |
-| decision_time | at most 600 ps | 523.7 ps | ss_cold, 125 C | met |
+| decision_time | at most 600 ps | 525.0 ps | ss_cold, 125 C | met |
 | offset_sigma | at most 10 mV | 8.13 mV | tt, 30 seeds | met |
 | residual_offset | +/-5 mV | +2.55 mV | ss_cold, seed 2 (50 seeds, -2.20 to +2.55 mV) | met |
-| trim_span_positive | at least 32 mV | 34.58 mV | ff_hot | met |
-| trim_span_negative | at most -32 mV | -34.56 mV | ff_hot | met |
-| trim_step | at most 4.5 mV | 3.06 mV | ss_cold | met |
+| trim_span_positive | at least 32 mV | 35.72 mV | ff_hot | met |
+| trim_span_negative | at most -32 mV | -35.72 mV | ff_hot | met |
+| trim_step | at most 4.5 mV | 3.22 mV | ss_cold | met |
 | pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
 | calibration_cycles | at most 40 | 11 | every corner | met |
 | supply_current | at most 80 uA | 77.50 uA | tt, code 0 | met |
@@ -77,8 +77,9 @@ row with its margin, the timing diagram and the main curves.
 
 Every binding row is met. The project's own rows in signoff/column.toml are
 met in the same run but one: the decision time at both supply ends as well as
-both temperature ends of every corner at most 523.7 ps, at ss_cold, 125 C, 1.62 V (decision_time_supply, at most
-600 ps), read margin 189.5 mV at fs_hot, -40 C (at least 125), low bitline swing 1.54 V at sf_hot, -40 C (at
+both temperature ends of every corner at most 525.0 ps, at ss_cold, 125 C, 1.62 V (decision_time_supply, at most
+600 ps), the calibration table's largest step at most 3.125 mV, at ss_cold (trim_step_calibration,
+at most 4.5 mV), read margin 189.5 mV at fs_hot, -40 C (at least 125), low bitline swing 1.54 V at sf_hot, -40 C (at
 most 1.6 V), pattern_hold 0 bits, decision memory 0.02 mV at tt, 125 C (at most 0.3), the
 trim's history 0.29 mV at sf_hot, 125 C (trim_history, at most 1 mV), the model's t(wle to se)
 483.2 ps with sa_core on se (sense_enable_delay, at most 500 ps, tt), and the
@@ -139,12 +140,15 @@ The trim bench bisects the offset left at the chosen code twice: at vdd -
 search decided. Their difference, the calibration-to-read term at the chosen
 code (trim.cm_mv), stays within -1.35 to +0.76 mV at every corner over the 50
 seeds of the same run; the rest is rounding. The dac bench's read table, on
-the column with the data lines floating as a read leaves them, gives the
-step between adjacent codes from 2.13 mV (ff_hot) to 3.06 mV (ss_cold) over the corners and
-the span from 34.6 mV (ff_hot) to 42.9 mV (ss_cold) (codes held from the operating point as
-sar_trim holds them). The half units shift the offset by 1.21 to
-1.73 mV at every corner, about half a step, so the search rounds rather
-than truncates.
+the column with the data lines floating as a read leaves them and the reads
+back to back at 100 MHz, gives the largest step between adjacent codes from
+2.51 mV (ff_hot) to 3.22 mV (ss_cold) over the corners and the span from 35.7 mV (ff_hot) to
+45.3 mV (ss_cold) (each code set about 6 ns before its first read). The
+calibration table (dac_cal bench, inputs at vdd and floating, as while the
+search runs) gives the largest step from 2.375 mV (fs_hot) to 3.125 mV (ss_cold)
+(own row trim_step_calibration, at most 4.5 mV). The half units shift the
+offset by 1.30 to 1.84 mV at every corner, about half a step, so the
+search rounds rather than truncates.
 
 The residual offset holds at the supply and temperature at which the search
 ran. A later change of either moves the offset, and a die trimmed at 27 C can
@@ -154,12 +158,13 @@ change.
 The trim has no history: the rate bench's flip point at codes +15 and -15
 after ten back-to-back decisions at the read's timing differs from the
 first decision after 1 us with se low by at most 0.29 mV at sf_hot, 125 C at every corner
-at -40 and 125 C. The dac, decide, offset and budget decks,
-which decide once from the operating point, therefore stand for reads.
+at -40 and 125 C. The offset and budget decks, which decide once from the
+operating point, therefore stand for reads; the dac and decide decks read
+back to back, as reads come.
 
 The offset before trim has a sigma of 8.13 mV over the 30 seeds (offset
-bench, tt). The narrowest span, 34.6 mV, less the 5 mV that the residual
-row allows, covers 29.6 mV, that is 3.64 sigma: about 28 parts in 100,000 would
+bench, tt). The narrowest span, 35.7 mV (ff_hot), less the 5 mV that the residual
+row allows, covers 30.7 mV, that is 3.78 sigma: about 16 parts in 100,000 would
 keep more than 5 mV after trim, at a sigma that 30 seeds know to about
 13%.
 
@@ -216,7 +221,7 @@ OpenROAD flow scripts under $FLOW_HOME with yosys, openroad and sta, and
 | `make` | installs the Python test package, builds the search logic for co-simulation, draws build/layout/sa_core.gds, and runs the column bench at tt, printing its figures |
 | `make test` | the tests of the project's own measurement code, then `signoff run` on signoff/column.toml and signoff/sa_core.toml, then prints signoff/pending |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
-| `make plots` | redraws the datasheet's plots from build/signoff/column, the last sign-off run; the calibration tables need spec/dac_cal in it, which `make test` does not make (no row runs dac_cal), so a `signoff sim signoff/column.toml dac_cal` run's spec/dac_cal is copied in first |
+| `make plots` | redraws the datasheet's plots from build/signoff/column, the last sign-off run of `make test` |
 | `make flow` | sar_trim through the kit's stock OpenROAD flow into build/flow, printing its figures (the flow bench of `make test` runs the same script) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge
@@ -224,19 +229,21 @@ every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
 and calls `make test`, and prints its own time at the end. On a clean clone
-of the tree of section 2 with an empty HOME, run alone on the 8 cores,
-`.ci/run` ran every row of section 2, 256 tests passed and the listed
-miss, and sa_core.toml gave SIGNOFF PASS. It exited 1: the planted fault
-trim_bias_half_mirror no longer applied, because its context still held the
-trim bias's former 1:1.46 mirror line (column.toml SIGNOFF FAIL on faults,
-its spec OPEN on calibration_common_mode alone). The patch was brought up to
-date; under `signoff run signoff/column.toml --only faults` on the fixed
-tree the patch applies and trim_step fails with it at every corner (4.93 to
-6.02 mV against 4.5), and the other two column faults were caught in the CI
-run. `.ci/run` was not run again on the fixed tree. The whole `.ci/run` took 4651 s (77.5 minutes, clone to last line; its own timer line did not print, because `make test` failed). It misses
-the 30 minutes aimed at: the column bench's fifteen runs (8279 s), the decide
-bench's thirty on the column (6989 s), the trim bench's fifty (5559 s) and
-the dac bench's five (4539 s) take most of it (section 5).
+of the tree whose figures section 2 gives (since then only documents, two
+error messages and the benches' time allowances changed), with an empty
+HOME and run alone on the 8 cores, `.ci/run` ran every row of section 2, 256
+tests passed and the listed miss, and it ended with SIGNOFF OPEN for
+column.toml (its spec OPEN on calibration_common_mode alone, its three
+planted faults caught) and SIGNOFF PASS for sa_core.toml, exit 0. It took
+5670 s, 94.5 minutes (column.toml's rows 4592 s, its faults 522 s,
+sa_core.toml about 300 s). That misses the 30 minutes aimed at: the column
+bench's fifteen runs (11232 s), the trim bench's fifty (6547 s), the decide
+bench's forty on the column (5257 s for column.toml's thirty) and the dac
+bench's five (4453 s) take most of it (section 5). The planted faults run
+last, column.toml's three on two of the eight cores each; the trim-bias
+fault is aimed at the calibration table's row, on sa_core alone, so that
+none reruns a bench of the whole column. On a machine of 2 cores the same
+run would take about four times as long, past CI's 120 minutes.
 
 ## 5. Verification
 
@@ -250,23 +257,23 @@ extracted in every bench.
 
 | bench | what it simulates | figures | runs, time |
 |---|---|---|---|
-| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits | errors, hold_errors, cal_cycles | 15, 8279 s |
-| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 468 s |
-| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 5559 s |
-| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 842 s |
-| dac | whole column as in a read: no row selected, bitlines precharged, released and floating, the split made before se by a current pulse on one bitline and read at se's 10% point; V_os bisected in that split at all 31 codes and each half unit, each code's bracket from the code before, each trial reset and ended once an output falls | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, half_pos_mv, half_neg_mv | 5, 4539 s |
-| dac_cal | sa_core with trim_bias and outlatch, inputs at vdd floating behind 1 Mohm as in calibration: V_os at all 31 codes and each half unit | the calibration table (the model's search runs on it), span, step and half-unit figures | - (the model bench runs its deck at tt) |
-| decide | whole column as in a read, as the dac bench feeds it: V_os bisected at codes 0, +15 and -15, then the split set 50 mV above and below it; se 50% to the falling output 50% | decision_ps | 30, 6989 s |
-| memory | sa_core with trim_bias and outlatch, code 0: the shift of the flip point with the sign of the decision before, inputs driven and floating at vdd | memory_mv | 10, 1297 s |
-| rate | sa_core, codes +15 and -15: flip point on the first decision after 1 us with se low (a transient a trial) and back to back, se every 10 ns for 4.5 ns, bisected one step a cycle after 10 settling decisions | idle_pos_mv, b2b_pos_mv, shift_pos_mv, the same at -15, shift_mv | 10, 704 s |
-| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 1037 s |
-| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 437 s |
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits; steps of at most 200 ps | errors, hold_errors, cal_cycles | 15, 11232 s |
+| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 476 s |
+| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 6547 s |
+| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 1024 s |
+| dac | whole column as in a read: no row selected, bitlines precharged, released and floating, the split made before se by a current pulse on one bitline and read at se's 10% point; reads back to back at 100 MHz in one transient (steps of at most 20 ps), stopped in each cycle to set the next read; V_os bisected in that split at all 31 codes and each half unit, each code's bracket from its neighbours | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, half_pos_mv, half_neg_mv | 5, 4453 s |
+| dac_cal | sa_core with trim_bias and outlatch, inputs at vdd floating behind 1 Mohm as in calibration: V_os at all 31 codes and each half unit, each code's bracket from its neighbours | the calibration table (the model's search runs on it), span, step_max_mv and half-unit figures | 5, 1255 s |
+| decide | whole column as in a read, as the dac bench feeds it, reads back to back: V_os bisected at codes 0, +15 and -15, then the split set 50 mV above and below it, each timed read after a full decision the other way; se 50% to the falling output 50% | decision_ps | 30, 5257 s |
+| memory | sa_core with trim_bias and outlatch, code 0: the shift of the flip point with the sign of the decision before, inputs driven and floating at vdd | memory_mv | 10, 1770 s |
+| rate | sa_core, codes +15 and -15: flip point on the first decision after 1 us with se low (a transient a trial) and back to back, se every 10 ns for 4.5 ns, bisected one step a cycle after 10 settling decisions | idle_pos_mv, b2b_pos_mv, shift_pos_mv, the same at -15, shift_mv | 10, 862 s |
+| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 1613 s |
+| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 480 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_ff, csa_ff, cka_ff, cma_ff, cdn_ff, cdnb_ff and the differences of the mirrored pairs | 1 |
 | budget | outside CI as a bench of its own (the model bench runs its deck at tt): each device's weight at the input in a read and in calibration, by a 10 mV threshold shift, and its Pelgrom sigma; devices named as in the schematic and found in the run's netlist (the extracted core's renumbered fingers) by their nets and size (benches/budget_map.py) | sigma a matched group in both conditions, its share of the calibration-to-read term and its common-mode weight | - |
-| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 32 s |
-| model | command bench benches/model.py: the dac, dac_cal, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 1032 s |
+| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 37 s |
+| model | command bench benches/model.py: the dac, dac_cal, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 1312 s |
 | logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, 1 s |
-| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 157 s |
+| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 199 s |
 
 Each whole-column deck starts its work on the search's `done` rather than at
 its 40-cycle limit: the trim deck moves its injection source once done has
@@ -312,10 +319,12 @@ transient of trim_bias and sa_core, schematic, with the earlier 1:1.46
 mirror). It stays a schematic; its static current is 3.96 uA (power
 bench, tt, in the run of section 2).
 
-Four faults are planted as patches in tests/faults/. The run of section 2
-caught three; the fourth's patch no longer applied there (section 4). The trim bias's mirror input with one half missing
-doubled every step; on the fixed patch, trim_step fails with it at every
-corner (4.93 to 6.02 mV, sa_core extracted, `--only faults`). One internal-node wire of the drawn core 3 um longer
+Four faults are planted as patches in tests/faults/, and the run of section
+2 caught all four. The trim bias's mirror input with one half missing
+doubles every step, in both tables; the calibration table's row
+trim_step_calibration, on sa_core alone, catches it at every corner
+(4.91 to 6.31 mV against 4.5, 5 corners), and costs the fault's two cores minutes where the read table
+on the column cost most of an hour. One internal-node wire of the drawn core 3 um longer
 on one side was caught by systematic_offset_drawn (+11.91 mV, extracted).
 The sense-enable driver at minimum width, which moves the model's t(wle to se)
 and with it the model's access time, was caught by the short row beside the
@@ -363,7 +372,7 @@ section 2, all from the extracted layout.
 | systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | -0.22 mV | met |
 | C(x), C(sa), C(ka), C(ma) in total | | 5.81, 5.07, 0.31, 8.70 fF | printed |
 | C(x) - C(xb), C(sa) - C(sab), C(ka) - C(kb), C(ma) - C(mb) | | -0.0008, +0.0004, +0.0000, -0.0037 fF | printed |
-| decision_time_drawn | at most 600 ps | 523.7 ps (ss_cold, 125 C) | met |
+| decision_time_drawn | at most 600 ps | 525.0 ps (ss_cold, 125 C) | met |
 
 The cascode holds the trim summing node ma, so its 8.8 fF of wiring does
 not follow x, and each latch device's fingers sit in their own half. The

@@ -146,7 +146,7 @@ change.
 
 The whole search takes 11 cycles against the specification's 40 (column
 bench at every corner and the model). The half units move the offset by
-0.53 to 0.65 of the mean step at every corner (dac bench), so the search
+0.51 to 0.62 of the mean step at every corner (dac bench), so the search
 rounds to the nearest code. After a supply ramp of 10 ns, the trim bias vbt
 is within 4.2 mV of its level at 60 ns (ff_hot; 1.6 mV at tt, 0.9 mV at
 ss_cold), before the search's first magnitude trial at 70 ns in the column
@@ -193,7 +193,7 @@ sa_core's extracted netlist with the other blocks as schematics.
 
 | run | what it is | folder of its figures |
 |---|---|---|
-| C | clean-clone CI run of 2026-12-26: `.ci/run` on a fresh clone, which calls `make test` (`signoff run` on signoff/column.toml and signoff/sa_core.toml), with the model, logic and flow command benches inside it | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
+| C | clean-clone CI run of 2026-12-27: `.ci/run` on a fresh clone, which calls `make test` (`signoff run` on signoff/column.toml and signoff/sa_core.toml), with the model, logic and flow command benches inside it | build/signoff/column, build/signoff/sa_core (report.json, spec/values.csv, each bench run's run.log and post.log) |
 | M | the model bench of run C at tt: block decks at tt (sa_core extracted), the real-number model with sar_trim in Icarus, one transistor read | build/signoff/column/spec/model/tt |
 | L | the logic bench and reset test of run C: sar_trim around the real-number model, Icarus | build/signoff/column/spec/logic |
 | F | the flow bench of run C: sar_trim through the stock sky130hd OpenROAD flow, OpenSTA with a 5% derate; slow = ss_n40C_1v60, fast = ff_n40C_1v95 Liberty | build/signoff/column/spec/flow, build/flow |
@@ -207,12 +207,12 @@ limit.
 |---|---|---|---|---|---|
 | access_time, wordline 50% to dout 50% | at most 3.0 ns | 1.093 ns | 1.907 ns | ss_cold, 125 C | extracted, C (read) |
 | access_time_stretch | at most 2.2 ns | 1.093 ns | 1.107 ns | ss_cold, 125 C | extracted, C (read) |
-| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15, data lines floating as in a read | at most 600 ps | 523.7 ps | 76.3 ps | ss_cold, 125 C | extracted, C (decide) |
+| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15, data lines floating as in a read | at most 600 ps | 525.0 ps | 75.0 ps | ss_cold, 125 C | extracted, C (decide) |
 | offset_sigma, code 0 | at most 10 mV | 8.13 mV | 1.87 mV | tt, 30 seeds | extracted, C (offset) |
 | residual_offset after the search | within +/-5 mV | +2.55 mV | 2.45 mV | ss_cold, seed 2 (50 seeds, -2.20 to +2.55 mV) | extracted, C (trim) |
-| trim_span_positive | at least 32 mV | 34.58 mV | 2.58 mV | ff_hot | extracted, C (dac) |
-| trim_span_negative | at most -32 mV | -34.56 mV | 2.56 mV | ff_hot | extracted, C (dac) |
-| trim_step, largest between adjacent codes | at most 4.5 mV | 3.06 mV | 1.44 mV | ss_cold | extracted, C (dac) |
+| trim_span_positive | at least 32 mV | 35.72 mV | 3.72 mV | ff_hot | extracted, C (dac) |
+| trim_span_negative | at most -32 mV | -35.72 mV | 3.72 mV | ff_hot | extracted, C (dac) |
+| trim_step, largest between adjacent codes | at most 4.5 mV | 3.22 mV | 1.28 mV | ss_cold | extracted, C (dac) |
 | pattern, wrong bits | 0 | 0 | | every corner, -40 and 125 C | extracted, C (column) |
 | calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, C (column) |
 | calibration_cycles_model | at most 40 | 11 | 29 cycles | tt | model, M |
@@ -233,16 +233,15 @@ The drawn core's own rows are given in the table below.
 |---|---|---|---|---|---|
 | DRC (KLayout deck and Magic) | 0 errors | 0 | | | layout, C |
 | LVS | match | 148 devices and 18 ports match | | | layout, C |
-| decision_time_drawn | at most 600 ps | 523.7 ps | 76.3 ps | ss_cold, 125 C | extracted, C (decide) |
+| decision_time_drawn | at most 600 ps | 525.0 ps | 75.0 ps | ss_cold, 125 C | extracted, C (decide) |
 | systematic_offset_drawn, nominal devices | within +/-1.5 mV | -0.22 mV | 1.28 mV | tt | extracted, C (offset) |
 | C(x) - C(xb), C(sa) - C(sab) | within +/-0.06 fF (stretch) | -0.0008, +0.0004 fF | | | extracted, C (caps) |
 
-Every row of the specification is met (`make test`, run C: the column's
-rows OPEN on calibration_common_mode alone, SIGNOFF PASS for the
-drawn core; run C's column verdict was FAIL only because the planted fault
-trim_bias_half_mirror no longer applied, see the README, section 4). The project's own
+Every row of the specification is met (`make test`, run C: the column's rows OPEN on calibration_common_mode alone, its three planted faults caught; SIGNOFF PASS for the drawn core). The project's own
 decision_time_supply row holds the decision time at both supply ends as well
-as both temperature ends of every corner (at most 523.7 ps, at ss_cold, 125 C, 1.62 V). The project's own
+as both temperature ends of every corner (at most 525.0 ps, at ss_cold, 125 C,
+1.62 V), and its trim_step_calibration row the calibration table's largest
+step (3.125 mV at ss_cold, at most 4.5 mV). The project's own
 calibration_common_mode row is open, out of reach in this arrangement after
 three recorded attempts: the offset with the inputs floating at vdd less the
 offset at vdd - 50 mV at code 0 reads -1.44 to +0.44 mV (the low end at fs_hot, seed 4) against its 1 mV budget (offset
@@ -253,20 +252,20 @@ offset row is met.
 The dac bench measures the trim's table as a read leaves the amplifier's
 inputs: no row selected, the bitlines precharged, released and floating, the
 split made before se by a current pulse on one bitline, as a cell makes it,
-and read at se's 10% point. The trim covers the untrimmed offset as follows.
-The narrowest span is 34.6 mV (ff_hot); less the 5 mV that the residual may keep, it
-covers 29.6 mV, which is 3.64 times the measured sigma of 8.13 mV.
-For a normal spread, about 28 parts in 100,000 would keep more than 5 mV after trim. A
-sigma from 30 seeds is itself uncertain by about 13%; at a sigma 13% higher
-the coverage is 3.22 sigma, about 129 parts in 100,000.
+and read at se's 10% point, in reads back to back at 100 MHz. The trim
+covers the untrimmed offset as follows. The narrowest span is 35.7 mV (ff_hot);
+less the 5 mV that the residual may keep, it covers 30.7 mV, which is
+3.78 times the measured sigma of 8.13 mV. For a normal spread, about
+16 parts in 100,000 would keep more than 5 mV after trim. A sigma from 30 seeds is
+itself uncertain by about 13%; at a sigma 13% higher the coverage is
+3.34 sigma, about 82 parts in 100,000.
 
 The plot below gives V_os against the trim code at every corner (extracted):
 solid lines from the dac bench's read table in run C (data lines floating in
 the column as above), dashed lines from the dac_cal bench's calibration table
-(sa_core alone, inputs at vdd floating behind 1 Mohm, as the equalized
-bitlines float), run alone on the same tree (`signoff sim
-signoff/column.toml dac_cal`), because no row of `make test` runs it. In the read table the span from code 0 to
-code +15 is 34.6 mV at ff_hot, 36.8 mV at fs_hot, 37.1 mV at sf_hot, 39.2 mV at tt, 42.8 mV at ss_cold.
+in the same run (sa_core alone, inputs at vdd floating behind 1 Mohm, as the
+equalized bitlines float). In the read table the span from code 0 to code
++15 is 35.7 mV at ff_hot, 37.8 mV at fs_hot, 38.1 mV at sf_hot, 41.0 mV at tt, 44.8 mV at ss_cold.
 
 ![V_os against code](vos_code.png)
 
@@ -369,4 +368,4 @@ core from layout/sa_core.py.
 
 The curves of sections 6 and 8 are drawn by `python3 doc/plots.py RUN`,
 where RUN is the column configuration's run folder (build/signoff/column
-after `make test`, with a dac_cal run's spec/dac_cal copied in).
+after `make test`).

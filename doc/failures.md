@@ -672,11 +672,25 @@ files again: 2.8 s a trial before any simulation, 336 trials in a dac run
 and 53 in a decide run, at a step of at most 5 ps (2 ps for the timed
 decisions). Fix: both decks hold their reads in one transient, back to back
 at 100 MHz as reads come, stopped 5 ns into each cycle to set the next
-read's current and code and resumed; the step is at most 50 ps, as in the
-column's other benches. A dac run at tt went from 908 s to «dac_tt» s, a
-decide run at ss_cold, 125 C from 233 s to «dec_ss» s. The column bench's
-step went from 50 to 200 ps (508 to 335 s at fs_hot, 125 C, the same
-errors, hold errors and search cycles).
+read's current and code and resumed, and the planted fault is aimed at a new
+own row on the calibration table (trim_step_calibration, sa_core alone),
+which it fails as the read table's trim_step does. The column faults took
+522 s and the whole `.ci/run` 5670 s. The reads' step is at most 20 ps
+(below): a dac run at tt went from 908 to 926 s (179 reads in place of 336
+trials), a decide run at ss_cold, 125 C from 233 to 144 s. The column
+bench's step went from 50 to 200 ps (508 to 335 s at fs_hot, 125 C, three
+runs side by side; the same errors, hold errors and search cycles). In the
+CI run the column bench's fifteen runs took 11232 s against 8279 s before,
+while benches that did not change took 18 to 55% longer than in that run:
+the machine ran slower, and the gain of the longer step did not show there.
+
+**50 ps steps read the column's decisions short.** The first back-to-back
+decks stepped at most 50 ps, as the column's other benches do. The
+solver's error control weighs a node's error against its level, not
+against the few mV between dl and dlb: at ss_cold, 125 C the six decision
+times came out 3 to 9 ps shorter than with steps of at most 10 ps, and the
+dac table at tt 3% wider than at 20 ps. At 20 ps the decisions are within
+0.3 ps of 10 ps but one (2.6 ps). Fix: both decks step at most 20 ps.
 
 **A current pulse altered during the transient lost its edges.** The first
 form of the back-to-back dac deck set the pulses' timing after its first
@@ -698,9 +712,20 @@ edges included, ends 20 ps before se's 10% point.
 **Reads back to back remember the decision before.** Near the offset a
 larger split can lose where a smaller one won, by up to the decision_memory
 row's 0.3 mV; the decks now allow that much disorder in a bisection's last
-splits and no more. Back to back, the trim table is also «wider» than with
-every trial from the operating point (dac bench at tt: spans +40.1 and
--40.2 mV against +39.2 and -39.1 mV, largest step 2.85 against 2.79 mV):
-the amplifier's internal nodes do not start each read from their DC
-levels. Decision times at ss_cold, 125 C came out within 5 ps of the
-separate transients at 2 ps steps («dec_step»).
+splits and no more. A timed decision also took 3 ps more or less with the
+sign of the read before it (ss_cold, 125 C); each now follows a full
+decision the other way, as the read bench's reads follow a read of the
+opposite bit.
+
+The tables and times the decks now give differ from those of separate
+transients at 5 and 2 ps steps (the run of the README before this change),
+in the direction of use: at tt the read table's spans are +40.99 and
+-41.18 mV against +39.21 and -39.13 mV and its largest step 2.94 against
+2.79 mV; the worst decision is 525.0 against 523.7 ps (ss_cold, 125 C).
+Seen apart at tt: the first back-to-back deck (50 ps steps, the old pulse)
+read the table about 2% wider than separate transients at 5 ps; ending the
+pulse 20 ps before se's 10% point widened it by about 5% more (50 ps steps
+both), because the data line, behind the mux,
+was still catching up with the bitline at se's 10% point, so the split read
+there was smaller than the one the amplifier then saw; and 20 ps steps
+narrowed it by about 3%.
