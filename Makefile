@@ -75,15 +75,15 @@ plots: setup
 # ---- crossings, outside CI ---------------------------------------------------
 # Each block's shortest bench once at the crossings of the ranges; every
 # corner runs even after a failure, and the record keeps what each printed.
-CROSSINGS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+CROSSINGS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high ff_hot_rc_high_low_vdd
 
 crossings: setup rtl layout
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	@status=0; for corner in $(CROSSINGS); do \
-	  command="$(SIGNOFF) sim benches/crossings.toml cell dac decide read --corner $$corner"; \
+	  command="$(SIGNOFF) sim benches/crossings.toml cell dac dac_cal decide read --corner $$corner"; \
 	  echo "---- $$corner: $$command" | tee -a $(BUILD)/crossings/record.txt; \
 	  $$command --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
-	  grep -v "^dac read entry" $(BUILD)/crossings/$$corner.log | tee -a $(BUILD)/crossings/record.txt; \
+	  grep -v -E "^dac (read|cal) entry" $(BUILD)/crossings/$$corner.log | tee -a $(BUILD)/crossings/record.txt; \
 	done; exit $$status
 
 clean:

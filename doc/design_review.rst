@@ -8,19 +8,19 @@ circuits and the read bench's waveforms (DR11 to DR16), and the drawn core was
 reviewed once more (DR17 to DR25), which led to the sense amplifier's second
 arrangement; DR26 to DR28 come from building the model and the third attempt
 on the calibration-to-read term, and DR29 from deciding on floating data
-lines, DR30 from CI's time limit. Each line gives the failing case, its
-severity, the fix or the reason for none, and the test or run that guards it,
-with that guard's result. DR17 to DR25 give their result in the sign-off run
-of 2026-12-26 on the second arrangement; DR26 and DR27 in the release run of
-the same day (the logic-cell, model and flow benches) and in the working
-runs that they name; DR2, DR28, DR29 and DR30 in the clean-clone CI run of
-the README, on the 2.6/0.7 um input pair; DR1 to DR16 and R1 give theirs in the
-sign-off run of 2026-12-25 on the first (``make test``'s two configurations;
-sa_core extracted in every row, the other blocks schematic), and the README
-and datasheet give the second arrangement's figures for the same rows. "Open"
-means the guard runs and still fails, and the row stands in signoff/pending
-with its best figure. Severity is high where the case breaks a binding row or
-the main function.
+lines, DR30 from CI's time limit, DR31 from the crossings of the ranges. Each
+line gives the failing case, its severity, the fix or the reason for none, and
+the test or run that guards it, with that guard's result. DR17 to DR25 give
+their result in the sign-off run of 2026-12-26 on the second arrangement; DR26
+and DR27 in the release run of the same day (the logic-cell, model and flow
+benches) and in the working runs that they name; DR2 and DR28 to DR31 in the
+clean-clone CI run of the README, on the 2.6/0.7 um input pair; DR1 to DR16
+and R1 give theirs in the sign-off run of 2026-12-25 on the first (``make
+test``'s two configurations; sa_core extracted in every row, the other blocks
+schematic), and the README and datasheet give the second arrangement's figures
+for the same rows. "Open" means the guard runs and still fails, and the row
+stands in signoff/pending with its best figure. Severity is high where the
+case breaks a binding row or the main function.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +360,14 @@ the main function.
        fault aimed at own row trim_step_calibration (sa_core alone).
      - .ci/run prints its time; the decks' tests around stand-ins.
      - met: .ci/run 5670 s on a clean clone, 8 cores; column.toml's faults 522 s (2628 s before)
+   * - DR31
+     - Trim span 26.4 mV at ff, 1.62 V, 125 C, high resistors: the unit
+       current followed resistor, heat and supply.
+     - high
+     - Stack of high-density regular diodes under a low-density lvt
+       follower; mirror 1:1.155.
+     - own rows trim_span_crossing_*; ``make crossings``.
+     - met: 34.98 mV at that crossing
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

@@ -127,10 +127,9 @@ fails.
 | array, colmux | below 0.001 |
 | total | 77.50 |
 
-Of sa_core's share, the trim units' static current was about 8.5 uA with
-trim_bias's earlier 1:1.46 mirror (31.5 units of 0.27 uA at tt, from an
-operating point of trim_bias and sa_core's schematic); the 1:1.68 mirror
-raises it in proportion. The rest is the charge of x/xb, sa/sab and the
+Of sa_core's share, the trim units' static current is about 10.6 uA (30
+units and two half units, 31 x 0.341 uA at tt, from an operating point of
+trim_bias with one unit device). The rest is the charge of x/xb, sa/sab and the
 tail, which is precharged to vdd in every cycle.
 
 ### 2.2 Residual offset
@@ -311,12 +310,16 @@ because ngspice 45's Icarus shim deadlocks in about one run in three (see
 doc/failures.md).
 
 There is no feedback amplifier and no self-biased block: trim_bias is a
-threshold across a poly resistor (a stack of lvt diodes and an lvt follower)
-into one mirror, with no loop, so no stability or start-up row applies. Each
+threshold across a poly resistor (a stack of two narrow regular-Vt diodes at
+high density and a wide lvt follower at low density) into one mirror, with no
+loop, so no stability or start-up row applies. The unit current is nearly flat
+over process and temperature: 235 nA at ff, 1.62 V, 125 C with high resistors
+to 380 nA at ff_hot (operating point of trim_bias with one unit device). Each
 of its nodes is lifted near its level as the supply ramps, and vbt is within
-0.3 mV of its level 100 ns after a 10 ns supply ramp starts (a power-up
-transient of trim_bias and sa_core, schematic, with the earlier 1:1.46
-mirror). It stays a schematic; its static current is 3.96 uA (power
+2.9 mV of its level 70 ns after a 10 ns supply ramp starts and within 0.2 mV
+at 200 ns (a power-up transient of trim_bias with 32 unit gates, schematic,
+every sign-off corner and crossing). It stays a schematic; its static current
+is 4.03 uA (power
 bench, tt, in the run of section 2).
 
 Four faults are planted as patches in tests/faults/, and the run of section
@@ -372,7 +375,9 @@ section 2, all from the extracted layout.
 | systematic_offset_drawn (offset bench, nominal, tt) | +/-1.5 mV | -0.22 mV | met |
 | C(x), C(sa), C(ka), C(ma) in total | | 5.81, 5.07, 0.31, 8.70 fF | printed |
 | C(x) - C(xb), C(sa) - C(sab), C(ka) - C(kb), C(ma) - C(mb) | | -0.0008, +0.0004, +0.0000, -0.0037 fF | printed |
-| decision_time_drawn | at most 600 ps | 525.0 ps (ss_cold, 125 C) | met |
+| decision_time_drawn | at most 600 ps | 526.2 ps (ss_cold, 125 C) | met |
+| trim_span_crossing_positive (dac bench, ff, 125 C, high resistors, 1.62 and 1.98 V) | at least 32 mV | 35.15 mV (1.62 V) | met |
+| trim_span_crossing_negative (same runs) | at most -32 mV | -34.98 mV (1.62 V) | met |
 
 The cascode holds the trim summing node ma, so its 8.8 fF of wiring does
 not follow x, and each latch device's fingers sit in their own half. The

@@ -729,3 +729,53 @@ both), because the data line, behind the mux,
 was still catching up with the bitline at se's 10% point, so the split read
 there was smaller than the one the amplifier then saw; and 20 ps steps
 narrowed it by about 3%.
+
+## 9. Trim span at the crossings
+
+**Trim span 26.4 mV at ff, 1.62 V, 125 C with high resistors** (limit
+32 mV; 29.4 mV at 1.98 V; dac bench, read table on the column, sa_core
+extracted, run on the tree of the 2.6/0.7 um pair and the 1:1.68 mirror).
+The crossings record still gave 36.6 mV there: it had been made before the
+input pair and the mirror changed, `make crossings` was not run again
+after either change, and no sign-off corner pairs fast, hot devices with
+high resistors (ff_hot has low ones). Cause: the unit current was a
+threshold over a poly resistor, set by a stack of wide lvt diodes at low
+density and a narrow long lvt follower. It fell with the resistor's
+corner (+/-14% sheet resistance), with heat and with supply (the stack's
+feed comes from vdd), and rose at slow devices: 181 nA at that crossing
+against 410 nA at ss, 1.62 V, -40 C with low resistors (operating point of
+trim_bias with one unit device). Per nA of unit current the read table's
+span moved far less, 0.127 to 0.165 mV/nA over the five sign-off corners
+and the five crossings. So the spread was the current's. A larger mirror
+alone would have taken the step at ss, -40 C with low resistors
+(3.96 mV) past 4.5 mV before the crossing reached 32 mV, and the supply
+current had about 1.4 uA to spare (77.50 uA plus sar_trim's 1.1 uA,
+against 80).
+
+The search for a flatter current ran on operating points. Each candidate
+bias gave its unit current at the ten conditions in seconds; times each
+condition's mV per nA from the dac runs, that predicted the spans and the
+calibration table's steps. Then dac runs checked the candidates kept.
+- First cut: narrow regular-Vt diodes at high density (0.42/4 um), a wide
+  lvt follower at low density (4/0.5 um), 12 x 84 um of resistor, a
+  0.42/8 um feed and a 1:2.5 mirror. The crossing's spans were 35.2 mV at
+  1.62 V and 38.5 mV at 1.98 V, but the calibration table's largest step
+  was 4.59 mV at sf_hot (limit 4.5). At sf_hot that table is 11% wider
+  than the read table, and its step per nA is the largest of the corners.
+- A stack fed partly from the mirror, with a leak from vdd, spread less.
+  But vbt was still 6 mV short of its level 100 ns after a 10 ns supply
+  ramp, against 1.8 mV before. A long nfet in series with the resistor
+  also spread less, but cost up to 1.6 uA of supply.
+- Kept: diodes 0.42/2 um, 6 x 84 um of resistor and a 1:1.155 mirror, with
+  the same follower and feed. The unit current runs from 235 nA (ff,
+  1.62 V, 125 C, high resistors) to 380 nA (ff_hot), 341 nA at tt. The
+  crossing's spans are 34.98 mV at 1.62 V and 36.90 mV at 1.98 V. The
+  calibration table's largest step is 4.00 mV at sf_hot. The read table's
+  largest step is 3.73 mV at sf_hot and 3.46 mV at ss, -40 C with low
+  resistors. vbt is within 2.9 mV of its level 70 ns after a 10 ns supply
+  ramp starts, 1.9 mV at 100 ns and 0.2 mV at 200 ns, at every sign-off
+  corner and crossing (trim_bias with 32 unit gates, schematic).
+
+The crossing is now an own row, trim_span_crossing_positive and _negative
+in signoff/sa_core.toml. Its corner, ff_hot_rc_high, is run at both supply
+ends.
