@@ -54,7 +54,7 @@ case breaks a binding row or the main function.
        trim_step), reads back to back; dac_cal bench (own row
        trim_step_calibration); planted fault trim_bias_half_mirror, aimed at
        that row.
-     - met at every corner: spans 35.7 mV (ff_hot) to 45.3 mV (ss_cold), largest step 3.22 mV (ss_cold) in the read table and 3.125 mV in the calibration table; the fault is caught (calibration step 4.91 to 6.31 mV)
+     - met at every corner: spans 37.2 mV (ss_cold) to 52.7 mV (sf_hot), largest step 3.73 mV (sf_hot) in the read table and 4.00 mV (sf_hot) in the calibration table; the fault is caught (calibration step 4.69 to 8.13 mV)
    * - DR3
      - The foundry cell's netlist names special_pfet_pass.
      - medium
@@ -342,15 +342,15 @@ case breaks a binding row or the main function.
        budget deck's split by group in both conditions; the model bench's
        cm_min_mv and cm_max_mv.
      - open: -1.44 to +0.44 mV with the 2.6/0.7 um pair (offset bench,
-       extracted); budget split 0.75 mV sigma, 0.54 mV of it the NMOS latch;
-       the model's draws -1.71 to +0.79 mV
+       extracted); budget split 0.59 mV sigma, 0.54 mV of it the NMOS latch;
+       the model's draws -1.74 to +0.77 mV
    * - DR29
      - Driven data lines hid the split that the pair's channel charge takes
        from floating ones: 694 ps at ss, 1.62 V, 125 C.
      - high
      - Input pair 2.6/0.7 um.
      - decide and dac in the column, floating; decision_time_supply.
-     - met: 525.0 ps
+     - met: 526.2 ps
    * - DR30
      - CI ran out of its 120 minutes: each column trial rebuilt the circuit
        (2.8 s) and stepped 2 to 5 ps; the trim-bias fault reran the column's
@@ -359,7 +359,7 @@ case breaks a binding row or the main function.
      - One transient a deck, reads back to back, steps of at most 20 ps; the
        fault aimed at own row trim_step_calibration (sa_core alone).
      - .ci/run prints its time; the decks' tests around stand-ins.
-     - met: .ci/run 5670 s on a clean clone, 8 cores; column.toml's faults 522 s (2628 s before)
+     - met: .ci/run 4717 s on a clean clone, 8 cores; column.toml's faults 488 s (2628 s before)
    * - DR31
      - Trim span 26.4 mV at ff, 1.62 V, 125 C, high resistors: the unit
        current followed resistor, heat and supply.
@@ -367,7 +367,7 @@ case breaks a binding row or the main function.
      - Stack of high-density regular diodes under a low-density lvt
        follower; mirror 1:1.155.
      - own rows trim_span_crossing_*; ``make crossings``.
-     - met: 34.98 mV at that crossing
+     - met: 34.98 mV at 1.62 V, 36.90 mV at 1.98 V
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

@@ -55,20 +55,20 @@ row with its margin, the timing diagram and the main curves.
 
 | row | limit | worst, sa_core extracted | where | status |
 |---|---|---|---|---|
-| access_time | at most 3.0 ns | 1.093 ns | ss_cold, 125 C | met |
-| access_time_stretch | at most 2.2 ns | 1.093 ns | ss_cold, 125 C | met (stretch) |
-| decision_time | at most 600 ps | 525.0 ps | ss_cold, 125 C | met |
-| offset_sigma | at most 10 mV | 8.13 mV | tt, 30 seeds | met |
-| residual_offset | +/-5 mV | +2.55 mV | ss_cold, seed 2 (50 seeds, -2.20 to +2.55 mV) | met |
-| trim_span_positive | at least 32 mV | 35.72 mV | ff_hot | met |
-| trim_span_negative | at most -32 mV | -35.72 mV | ff_hot | met |
-| trim_step | at most 4.5 mV | 3.22 mV | ss_cold | met |
+| access_time | at most 3.0 ns | 1.091 ns | ss_cold, 125 C | met |
+| access_time_stretch | at most 2.2 ns | 1.091 ns | ss_cold, 125 C | met (stretch) |
+| decision_time | at most 600 ps | 526.2 ps | ss_cold, 125 C | met |
+| offset_sigma | at most 10 mV | 8.14 mV | tt, 30 seeds | met |
+| residual_offset | +/-5 mV | -2.10 mV | sf_hot, seed 8 (50 seeds, -2.10 to +1.81 mV) | met |
+| trim_span_positive | at least 32 mV | 37.17 mV | ss_cold | met |
+| trim_span_negative | at most -32 mV | -37.58 mV | ss_cold | met |
+| trim_step | at most 4.5 mV | 3.73 mV | sf_hot | met |
 | pattern | 0 bits | 0 | every corner, -40 and 125 C | met |
 | calibration_cycles | at most 40 | 11 | every corner | met |
-| supply_current | at most 80 uA | 77.50 uA | tt, code 0 | met |
+| supply_current | at most 80 uA | 78.29 uA | tt, code 0 | met |
 | function_typical | 0 bits | 0 | tt | met |
 | calibration_cycles_model | at most 40 | 11 (model) | tt, 8 offsets and 50 draws of the group terms | met |
-| model_agreement | at most 15 % | 4.12 % (model 0.658 ns, transistors 0.686 ns) | tt | met |
+| model_agreement | at most 15 % | 4.08 % (model 0.658 ns, transistors 0.686 ns) | tt | met |
 | logic_bench | 0 checks | 0 | no corner | met |
 | logic_reset | 0 outputs | 0 | no corner | met |
 | flow_routing | 0 violations | 0 | sky130hd stock flow | met |
@@ -77,11 +77,11 @@ row with its margin, the timing diagram and the main curves.
 
 Every binding row is met. The project's own rows in signoff/column.toml are
 met in the same run but one: the decision time at both supply ends as well as
-both temperature ends of every corner at most 525.0 ps, at ss_cold, 125 C, 1.62 V (decision_time_supply, at most
-600 ps), the calibration table's largest step at most 3.125 mV, at ss_cold (trim_step_calibration,
+both temperature ends of every corner at most 526.2 ps, at ss_cold, 125 C, 1.62 V (decision_time_supply, at most
+600 ps), the calibration table's largest step at most 4.00 mV, at sf_hot (trim_step_calibration,
 at most 4.5 mV), read margin 189.5 mV at fs_hot, -40 C (at least 125), low bitline swing 1.54 V at sf_hot, -40 C (at
-most 1.6 V), pattern_hold 0 bits, decision memory 0.02 mV at tt, 125 C (at most 0.3), the
-trim's history 0.29 mV at sf_hot, 125 C (trim_history, at most 1 mV), the model's t(wle to se)
+most 1.6 V), pattern_hold 0 bits, decision memory 0.02 mV at fs_hot, 125 C (at most 0.3), the
+trim's history 0.21 mV at sf_hot, 125 C (trim_history, at most 1 mV), the model's t(wle to se)
 483.2 ps with sa_core on se (sense_enable_delay, at most 500 ps, tt), and the
 bit cell's rows at both supply and temperature ends of every corner (write
 trip 0.409 V at fs_hot, 125 C, 1.62 V; read current 17.4 uA at fs_hot, 125 C, 1.62 V; read disturb 354 mV at ff_hot, 125 C, 1.98 V; precharge recovery
@@ -90,12 +90,17 @@ at most 1 mV, 5 seeds at every corner) reads -1.44 to +0.44 mV (the low end at f
 (signoff/pending): three recorded attempts (doc/attempts/, Design failures,
 section 6) show it out of reach in this arrangement, and the row names them
 as out_of_reach. At the code that the search picks the same term stays
-within -1.35 to +0.76 mV (trim bench), and the residual row is met. With the
+within -1.25 to +0.84 mV (trim bench), and the residual row is met. With the
 pending list, column.toml's rows are OPEN on that row alone; section 4 gives
-the run's verdicts.
+the run's verdicts. The trim's span is narrowest at a crossing of the
+ranges that no sign-off corner takes, fast devices at 125 C with high
+resistors: 34.98 mV at 1.62 V and 36.90 mV at 1.98 V, met in the same run
+by the own rows trim_span_crossing_positive and _negative of
+signoff/sa_core.toml (section 6); doc/crossings.md gives every block at the
+five crossings.
 
 sar_trim's SDC takes dec at most 1.8 ns after the clock and at least 0.5 ns.
-In this run the slowest wle-to-dout read is 1.446 ns at ss_cold, 125 C and the fastest
+In this run the slowest wle-to-dout read is 1.443 ns at ss_cold, 125 C and the fastest
 0.648 ns at ff_hot, -40 C (extracted). The flow
 bench run alone with that budget gives the slacks above unchanged; the worst
 paths from dec keep 5.455 ns of setup slack (slow Liberty) and 0.808 ns of
@@ -105,7 +110,7 @@ hold slack (fast Liberty).
 
 The power bench meters each block through its own supply. The table below
 gives the shares at tt, code 0 (sa_core extracted, same run); the total is
-77.50 uA at code 0 and 77.42 uA at codes +15 and -15. The other fifteen
+78.29 uA at code 0 and 78.21 uA at codes +15 and -15. The other fifteen
 columns are present only as wordline load, as the specification defines
 them: their pass devices load every wordline, but they have no bitlines,
 precharge or current. The pair's own unselected column is precharged and
@@ -117,18 +122,18 @@ fails.
 
 | block | current (uA) |
 |---|---|
-| sa_core (amplifier, trim units static) | 32.89 |
+| sa_core (amplifier, trim units static) | 33.62 |
 | ctrl | 15.29 |
 | sae_chain | 15.32 |
 | wldrv x16 | 4.26 |
-| trim_bias (static) | 3.96 |
+| trim_bias (static) | 4.03 |
 | precharge x2 | 3.51 |
 | outlatch | 2.26 |
 | array, colmux | below 0.001 |
-| total | 77.50 |
+| total | 78.29 |
 
 Of sa_core's share, the trim units' static current is about 10.6 uA (30
-units and two half units, 31 x 0.341 uA at tt, from an operating point of
+units and two half units, 31 x 0.341 uA at tt, from an operating point, run on its own on 2026-12-27, of
 trim_bias with one unit device). The rest is the charge of x/xb, sa/sab and the
 tail, which is precharged to vdd in every cycle.
 
@@ -137,16 +142,16 @@ tail, which is precharged to vdd in every cycle.
 The trim bench bisects the offset left at the chosen code twice: at vdd -
 50 mV, as in a read (residual_mv, the row's figure), and at vdd, where the
 search decided. Their difference, the calibration-to-read term at the chosen
-code (trim.cm_mv), stays within -1.35 to +0.76 mV at every corner over the 50
+code (trim.cm_mv), stays within -1.25 to +0.84 mV at every corner over the 50
 seeds of the same run; the rest is rounding. The dac bench's read table, on
 the column with the data lines floating as a read leaves them and the reads
 back to back at 100 MHz, gives the largest step between adjacent codes from
-2.51 mV (ff_hot) to 3.22 mV (ss_cold) over the corners and the span from 35.7 mV (ff_hot) to
-45.3 mV (ss_cold) (each code set about 6 ns before its first read). The
+2.73 mV (ss_cold) to 3.73 mV (sf_hot) over the corners and the span from 37.2 mV (ss_cold) to
+52.7 mV (sf_hot) (each code set about 6 ns before its first read). The
 calibration table (dac_cal bench, inputs at vdd and floating, as while the
-search runs) gives the largest step from 2.375 mV (fs_hot) to 3.125 mV (ss_cold)
+search runs) gives the largest step from 2.5625 mV (ss_cold) to 4.00 mV (sf_hot)
 (own row trim_step_calibration, at most 4.5 mV). The half units shift the
-offset by 1.30 to 1.84 mV at every corner, about half a step, so the
+offset by 1.45 to 2.07 mV at every corner, about half a step, so the
 search rounds rather than truncates.
 
 The residual offset holds at the supply and temperature at which the search
@@ -156,16 +161,17 @@ change.
 
 The trim has no history: the rate bench's flip point at codes +15 and -15
 after ten back-to-back decisions at the read's timing differs from the
-first decision after 1 us with se low by at most 0.29 mV at sf_hot, 125 C at every corner
+first decision after 1 us with se low by at most 0.21 mV at sf_hot, 125 C at every corner
 at -40 and 125 C. The offset and budget decks, which decide once from the
 operating point, therefore stand for reads; the dac and decide decks read
 back to back, as reads come.
 
-The offset before trim has a sigma of 8.13 mV over the 30 seeds (offset
-bench, tt). The narrowest span, 35.7 mV (ff_hot), less the 5 mV that the residual
-row allows, covers 30.7 mV, that is 3.78 sigma: about 16 parts in 100,000 would
+The offset before trim has a sigma of 8.14 mV over the 30 seeds (offset
+bench, tt). The narrowest span at the sign-off corners, 37.2 mV (ss_cold), less the 5 mV that the residual
+row allows, covers 32.2 mV, that is 3.95 sigma: about 8 parts in 100,000 would
 keep more than 5 mV after trim, at a sigma that 30 seeds know to about
-13%.
+13%. At the narrowest crossing (35.0 mV, ff, 1.62 V, 125 C, high resistors)
+it is 3.68 sigma, about 23 parts in 100,000.
 
 ### 2.3 Release
 
@@ -228,21 +234,22 @@ every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason. `.ci/run` installs what the project uses
 and calls `make test`, and prints its own time at the end. On a clean clone
-of the tree whose figures section 2 gives (since then only documents, two
-error messages and the benches' time allowances changed), with an empty
-HOME and run alone on the 8 cores, `.ci/run` ran every row of section 2, 256
-tests passed and the listed miss, and it ended with SIGNOFF OPEN for
-column.toml (its spec OPEN on calibration_common_mode alone, its three
-planted faults caught) and SIGNOFF PASS for sa_core.toml, exit 0. It took
-5670 s, 94.5 minutes (column.toml's rows 4592 s, its faults 522 s,
-sa_core.toml about 300 s). That misses the 30 minutes aimed at: the column
-bench's fifteen runs (11232 s), the trim bench's fifty (6547 s), the decide
-bench's forty on the column (5257 s for column.toml's thirty) and the dac
-bench's five (4453 s) take most of it (section 5). The planted faults run
-last, column.toml's three on two of the eight cores each; the trim-bias
-fault is aimed at the calibration table's row, on sa_core alone, so that
-none reruns a bench of the whole column. On a machine of 2 cores the same
-run would take about four times as long, past CI's 120 minutes.
+of the tree whose figures section 2 gives (since then only documents
+changed), with an empty HOME and run alone on the 8 cores, `.ci/run` ran
+every row of section 2, 256 tests passed and the listed miss, and it ended
+with SIGNOFF OPEN for column.toml (its spec OPEN on calibration_common_mode
+alone, its three planted faults caught) and SIGNOFF PASS for sa_core.toml,
+exit 0. It took 4717 s, 78.6 minutes (the tests 240 s, column.toml's rows
+3159 s, its faults 488 s, sa_core.toml's rows 786 s, among them the dac
+bench at the crossing ff_hot_rc_high). That misses the 30 minutes aimed at:
+the column bench's fifteen runs (6415 s), the trim bench's fifty (5916 s),
+the decide bench's forty-two (3047 s for column.toml's thirty) and the dac
+bench's seven (2961 s for column.toml's five) take most of it (section 5).
+The planted faults run last, column.toml's three on two of the eight cores
+each; the trim-bias fault is aimed at the calibration table's row, on
+sa_core alone, so that none reruns a bench of the whole column. On a machine
+of 2 cores the same run would take about four times as long, past CI's 120
+minutes.
 
 ## 5. Verification
 
@@ -256,23 +263,23 @@ extracted in every bench.
 
 | bench | what it simulates | figures | runs, time |
 |---|---|---|---|
-| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits; steps of at most 200 ps | errors, hold_errors, cal_cycles | 15, 11232 s |
-| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 476 s |
-| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 6547 s |
-| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 1024 s |
-| dac | whole column as in a read: no row selected, bitlines precharged, released and floating, the split made before se by a current pulse on one bitline and read at se's 10% point; reads back to back at 100 MHz in one transient (steps of at most 20 ps), stopped in each cycle to set the next read; V_os bisected in that split at all 31 codes and each half unit, each code's bracket from its neighbours | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, half_pos_mv, half_neg_mv | 5, 4453 s |
-| dac_cal | sa_core with trim_bias and outlatch, inputs at vdd floating behind 1 Mohm as in calibration: V_os at all 31 codes and each half unit, each code's bracket from its neighbours | the calibration table (the model's search runs on it), span, step_max_mv and half-unit figures | 5, 1255 s |
-| decide | whole column as in a read, as the dac bench feeds it, reads back to back: V_os bisected at codes 0, +15 and -15, then the split set 50 mV above and below it, each timed read after a full decision the other way; se 50% to the falling output 50% | decision_ps | 30, 5257 s |
-| memory | sa_core with trim_bias and outlatch, code 0: the shift of the flip point with the sign of the decision before, inputs driven and floating at vdd | memory_mv | 10, 1770 s |
-| rate | sa_core, codes +15 and -15: flip point on the first decision after 1 us with se low (a transient a trial) and back to back, se every 10 ns for 4.5 ns, bisected one step a cycle after 10 settling decisions | idle_pos_mv, b2b_pos_mv, shift_pos_mv, the same at -15, shift_mv | 10, 862 s |
-| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 1613 s |
-| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 480 s |
+| column | whole column with sar_trim co-simulated (Verilator, ngspice's d_cosim): supply ramp, reset, calibration with wle clocking (the amplifier decides in every cycle) and `we` high, then from cycle 14 checkerboard and inverse written and read on both columns, inputs moved exactly at the setup and hold limits; steps of at most 200 ps | errors, hold_errors, cal_cycles | 15, 6415 s |
+| read | whole column, code 0, victim row opposite to all others on its bitlines, each measured read after a read of the opposite bit | access_ns, margin_mv, swing_mv | 10, 406 s |
+| trim | whole column, search co-simulated with every row idle; from the second cycle after done, the offset left bisected in read-like cycles through 500 ohm about vdd - 50 mV and again about vdd | residual_mv, residual_cal_mv, cm_mv, code | 50, 5916 s |
+| offset | sa_core with trim_bias and outlatch, code 0, bisection about vdd - 50 mV and with the inputs floating at vdd | offset_mv, cal_offset_mv, cm_mv | 50, 860 s |
+| dac | whole column as in a read: no row selected, bitlines precharged, released and floating, the split made before se by a current pulse on one bitline and read at se's 10% point; reads back to back at 100 MHz in one transient (steps of at most 20 ps), stopped in each cycle to set the next read; V_os bisected in that split at all 31 codes and each half unit, each code's bracket from its neighbours | span_pos_mv, span_neg_mv, step_max_mv, step_min_mv, half_pos_mv, half_neg_mv | 5, 2961 s; 2 in sa_core.toml at the crossing ff_hot_rc_high, 1289 s |
+| dac_cal | sa_core with trim_bias and outlatch, inputs at vdd floating behind 1 Mohm as in calibration: V_os at all 31 codes and each half unit, each code's bracket from its neighbours | the calibration table (the model's search runs on it), span, step_max_mv and half-unit figures | 5, 925 s |
+| decide | whole column as in a read, as the dac bench feeds it, reads back to back: V_os bisected at codes 0, +15 and -15, then the split set 50 mV above and below it, each timed read after a full decision the other way; se 50% to the falling output 50% | decision_ps | 30, 3047 s; 12 in sa_core.toml, 1390 s |
+| memory | sa_core with trim_bias and outlatch, code 0: the shift of the flip point with the sign of the decision before, inputs driven and floating at vdd | memory_mv | 10, 1413 s |
+| rate | sa_core, codes +15 and -15: flip point on the first decision after 1 us with se low (a transient a trial) and back to back, se every 10 ns for 4.5 ns, bisected one step a cycle after 10 settling decisions | idle_pos_mv, b2b_pos_mv, shift_pos_mv, the same at -15, shift_mv | 10, 727 s |
+| power | whole column, 20 back-to-back reads of alternating data at codes 0, +15 and -15, each block on its own supply | idd_ua and one figure a block | 1, 956 s |
+| cell | one bit cell through the mux and write driver at both supply and temperature ends | write, read, disturb and recovery figures | 50, 416 s |
 | caps | extracted sa_core (sa_core.toml): wiring capacitance of the mirrored nets | cx_ff, csa_ff, cka_ff, cma_ff, cdn_ff, cdnb_ff and the differences of the mirrored pairs | 1 |
 | budget | outside CI as a bench of its own (the model bench runs its deck at tt): each device's weight at the input in a read and in calibration, by a 10 mV threshold shift, and its Pelgrom sigma; devices named as in the schematic and found in the run's netlist (the extracted core's renumbered fingers) by their nets and size (benches/budget_map.py) | sigma a matched group in both conditions, its share of the calibration-to-read term and its common-mode weight | - |
-| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 37 s |
-| model | command bench benches/model.py: the dac, dac_cal, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 1312 s |
+| logic_cells | ctrl alone through its 32 input states; ctrl and sae_chain in their loop, se loaded by sa_core and trim_bias held as in a read, ctrl's other outputs by estimated loads (a calibration decision, two reads, a write); outlatch set and reset | ctrl_errors, wle_se_ps (the model's t(wle to se)), wle_wl_en_ps, latch_set_ps and other delays | 1, 36 s |
+| model | command bench benches/model.py: the dac, dac_cal, budget, cell, logic-cell and read decks and its own t_sa deck (benches/model_tsa.sp) at tt, three at a time; writes the model's parameters, runs sar_trim with model/column_model.sv in Icarus over eight fixed offsets and 50 fixed-seed draws of the matched groups' terms | cal_cycles, residual_mv, cm_min_mv, cm_max_mv, access_ns (all from the model), transistor_access_ns (the read deck's), access_error_pct | 1, 802 s |
 | logic | command bench benches/logic.py: tb/sar_trim_tb.sv (311 offsets: every code, both sides of each rounding boundary, beyond the span, a reset in each cycle of a search, done at 11 cycles, code held after) and tb/sar_trim_reset_tb.sv (every output X or Z from reset on) in Icarus around the model | failures, checks, unknown_outputs | 1, 1 s |
-| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 199 s |
+| flow | command flow/run.sh: sar_trim through the kit's stock OpenROAD flow (sky130hd) into build/flow, then OpenSTA at the slow and the fast corner with a 5% derate | route_violations, setup and hold slack a corner | 1, 161 s |
 
 Each whole-column deck starts its work on the search's `done` rather than at
 its 40-cycle limit: the trim deck moves its injection source once done has
@@ -291,16 +298,16 @@ block deck prints at the same corner: V_sys and the tables from the dac deck,
 each group's sigma and k_g from the budget deck, which weighs every listed
 device in both conditions. The model bench draws the group terms over 50 fixed
 seeds and prints the calibration-to-read term at code 0: in the run of
-section 2 (model, parameters from tt with sa_core extracted) -1.71 to +0.79 mV over
+section 2 (model, parameters from tt with sa_core extracted) -1.74 to +0.77 mV over
 the draws, where the transistors' offset bench in the same run gives -1.44 to +0.44 mV (the low end at fs_hot, seed 4)
 over 5 seeds at each of five corners (own row calibration_common_mode,
 +/-1 mV, open). The budget deck of the same model bench (tt, sa_core
-extracted) puts the term's sigma at 0.75 mV, of which the NMOS latch pair
-takes 0.54 mV (k = 0.92), the trim units 0.48 mV (k = 0.75) and the input
+extracted) puts the term's sigma at 0.59 mV, of which the NMOS latch pair
+takes 0.54 mV (k = 0.92), the trim units 0.17 mV (k = 0.89) and the input
 pair 0.14 mV (k = 0.98). The logic-cell deck, from which the model takes
 t(wle to se), loads se with the amplifier itself and its trim bias, held as
 in a read. In the same model bench the model's access time is
-0.6579 ns against the transistors' 0.6862 ns (4.12 %); its
+0.6577 ns against the transistors' 0.6857 ns (4.08 %); its
 t(wle to se) is 483.2 ps. The model's dV at se, I_cell x t / C_bl, does not
 predict the read bench's differential at se: the model's access time holds,
 but it does not predict the read margin.
@@ -311,22 +318,23 @@ doc/failures.md).
 
 There is no feedback amplifier and no self-biased block: trim_bias is a
 threshold across a poly resistor (a stack of two narrow regular-Vt diodes at
-high density and a wide lvt follower at low density) into one mirror, with no
-loop, so no stability or start-up row applies. The unit current is nearly flat
-over process and temperature: 235 nA at ff, 1.62 V, 125 C with high resistors
-to 380 nA at ff_hot (operating point of trim_bias with one unit device). Each
-of its nodes is lifted near its level as the supply ramps, and vbt is within
-2.9 mV of its level 70 ns after a 10 ns supply ramp starts and within 0.2 mV
-at 200 ns (a power-up transient of trim_bias with 32 unit gates, schematic,
-every sign-off corner and crossing). It stays a schematic; its static current
-is 4.03 uA (power
-bench, tt, in the run of section 2).
+high density and a wide lvt follower at low density) into one mirror, with
+no loop, so no stability or start-up row applies. The unit current is nearly
+flat over process and temperature: 235 nA at ff, 1.62 V, 125 C with high
+resistors to 380 nA at ff_hot (operating point of trim_bias with one unit
+device). Each of its nodes is lifted near its level as the supply ramps, and
+vbt is within 2.9 mV of its level 70 ns after a 10 ns supply ramp starts and
+within 0.2 mV at 200 ns (a power-up transient of trim_bias with 32 unit
+gates, schematic, every sign-off corner and crossing, run on its own on
+2026-12-27). The operating points above were run on their own on the same
+day. It stays a schematic; its static current is 4.03 uA (power bench, tt,
+in the run of section 2).
 
 Four faults are planted as patches in tests/faults/, and the run of section
 2 caught all four. The trim bias's mirror input with one half missing
 doubles every step, in both tables; the calibration table's row
 trim_step_calibration, on sa_core alone, catches it at every corner
-(4.91 to 6.31 mV against 4.5, 5 corners), and costs the fault's two cores minutes where the read table
+(4.69 to 8.13 mV against 4.5, 5 corners), and costs the fault's two cores minutes where the read table
 on the column cost most of an hour. One internal-node wire of the drawn core 3 um longer
 on one side was caught by systematic_offset_drawn (+11.91 mV, extracted).
 The sense-enable driver at minimum width, which moves the model's t(wle to se)

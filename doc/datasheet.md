@@ -68,7 +68,7 @@ flips, and a positive code moves V_os up.
 
 sar_trim's constraints (flow/sar_trim.sdc) take dec at most 1.8 ns after the
 clock and at least 0.5 ns after it. The slowest wle-to-dout of section 8 is
-1.446 ns at ss_cold, 125 C and the fastest 0.648 ns at ff_hot, -40 C (run C, extracted). The worst paths from
+1.443 ns at ss_cold, 125 C and the fastest 0.648 ns at ff_hot, -40 C (run C, extracted). The worst paths from
 dec keep 5.455 ns of setup and 1.742 ns of hold slack on the slow Liberty,
 7.322 and 0.808 ns on the fast one (run G; with the former 1.5 ns budget the
 setup slacks were 0.3 ns larger). The flow rows' worst slacks, on output
@@ -98,7 +98,7 @@ hold limits (pattern and pattern_hold rows, 0 errors at every corner).
 The diagram below shows one read cycle. The delays are typical values at tt,
 1.8 V, 27 C: wordline and se from the model's parameters (logic-cell deck
 with sa_core extracted on se, the other cells schematics, run M), dout
-0.6862 ns after the wordline from the model bench's transistor read (sa_core
+0.6857 ns after the wordline from the model bench's transistor read (sa_core
 extracted).
 The time axis is not to scale, and X marks where a signal may change (dout
 keeps the previous read's bit until the new one arrives).
@@ -146,12 +146,13 @@ change.
 
 The whole search takes 11 cycles against the specification's 40 (column
 bench at every corner and the model). The half units move the offset by
-0.51 to 0.62 of the mean step at every corner (dac bench), so the search
+0.51 to 0.64 of the mean step at every corner (dac bench), so the search
 rounds to the nearest code. After a supply ramp of 10 ns, the trim bias vbt
-is within 4.2 mV of its level at 60 ns (ff_hot; 1.6 mV at tt, 0.9 mV at
-ss_cold), before the search's first magnitude trial at 70 ns in the column
-and trim benches, and within 0.3 mV at 100 ns (a power-up transient of
-trim_bias and sa_core, schematic).
+is within 2.9 mV of its level at 70 ns (fs_hot; 0.6 mV at tt), the search's
+first magnitude trial in the column and trim benches, within 1.9 mV at
+100 ns and within 0.2 mV at 200 ns, at every sign-off corner and crossing (a
+power-up transient of trim_bias with 32 unit gates, schematic, run on its
+own on 2026-12-27 outside run C).
 
 The search decides with the inputs equalized and floating at vdd, where a
 read decides about vdd - 50 mV, and each mismatch term of the amplifier is
@@ -160,12 +161,12 @@ calibration less the offset in a read runs from -1.44 to +0.44 mV (the low end a
 at every corner, extracted, C), against the 1 mV that the residual budget
 gives it: this own row, calibration_common_mode, is open. Its split by
 matched group (budget deck at tt, extracted, run M) puts the term's sigma at
-0.75 mV, of which the NMOS latch pair takes 0.54 mV (its calibration term is
-0.92 of its read term), the trim units 0.48 mV (0.75) and the input pair
+0.59 mV, of which the NMOS latch pair takes 0.54 mV (its calibration term is
+0.92 of its read term), the trim units 0.17 mV (0.89) and the input pair
 0.14 mV (0.98). The real-number model carries each group's term with that
-common-mode weight, and over 50 fixed-seed draws at tt it gives -1.71 to +0.79 mV
+common-mode weight, and over 50 fixed-seed draws at tt it gives -1.74 to +0.77 mV
 (model, M). At the code that the search picks, the trim's own shift cancels
-part of the term (-1.35 to +0.76 mV, trim bench, C), and the residual offset row is
+part of the term (-1.25 to +0.84 mV, trim bench, C), and the residual offset row is
 met.
 
 ### 5.2 Read
@@ -205,19 +206,19 @@ limit.
 
 | row | limit | worst | margin | where | source, run |
 |---|---|---|---|---|---|
-| access_time, wordline 50% to dout 50% | at most 3.0 ns | 1.093 ns | 1.907 ns | ss_cold, 125 C | extracted, C (read) |
-| access_time_stretch | at most 2.2 ns | 1.093 ns | 1.107 ns | ss_cold, 125 C | extracted, C (read) |
-| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15, data lines floating as in a read | at most 600 ps | 525.0 ps | 75.0 ps | ss_cold, 125 C | extracted, C (decide) |
-| offset_sigma, code 0 | at most 10 mV | 8.13 mV | 1.87 mV | tt, 30 seeds | extracted, C (offset) |
-| residual_offset after the search | within +/-5 mV | +2.55 mV | 2.45 mV | ss_cold, seed 2 (50 seeds, -2.20 to +2.55 mV) | extracted, C (trim) |
-| trim_span_positive | at least 32 mV | 35.72 mV | 3.72 mV | ff_hot | extracted, C (dac) |
-| trim_span_negative | at most -32 mV | -35.72 mV | 3.72 mV | ff_hot | extracted, C (dac) |
-| trim_step, largest between adjacent codes | at most 4.5 mV | 3.22 mV | 1.28 mV | ss_cold | extracted, C (dac) |
+| access_time, wordline 50% to dout 50% | at most 3.0 ns | 1.091 ns | 1.909 ns | ss_cold, 125 C | extracted, C (read) |
+| access_time_stretch | at most 2.2 ns | 1.091 ns | 1.109 ns | ss_cold, 125 C | extracted, C (read) |
+| decision_time, se 50% to output 50%, 50 mV beyond V_os, codes 0 and +/-15, data lines floating as in a read | at most 600 ps | 526.2 ps | 73.8 ps | ss_cold, 125 C | extracted, C (decide) |
+| offset_sigma, code 0 | at most 10 mV | 8.14 mV | 1.86 mV | tt, 30 seeds | extracted, C (offset) |
+| residual_offset after the search | within +/-5 mV | -2.10 mV | 2.90 mV | sf_hot, seed 8 (50 seeds, -2.10 to +1.81 mV) | extracted, C (trim) |
+| trim_span_positive | at least 32 mV | 37.17 mV | 5.17 mV | ss_cold | extracted, C (dac) |
+| trim_span_negative | at most -32 mV | -37.58 mV | 5.58 mV | ss_cold | extracted, C (dac) |
+| trim_step, largest between adjacent codes | at most 4.5 mV | 3.73 mV | 0.77 mV | sf_hot | extracted, C (dac) |
 | pattern, wrong bits | 0 | 0 | | every corner, -40 and 125 C | extracted, C (column) |
 | calibration_cycles | at most 40 | 11 | 29 cycles | every corner | extracted, C (column) |
 | calibration_cycles_model | at most 40 | 11 | 29 cycles | tt | model, M |
-| supply_current, 100 MHz reads | at most 80 uA | 77.50 uA | 2.50 uA | tt, code 0 | extracted, C (power) |
-| model_agreement, access time | within 15% | 4.12 % | 10.88 points | tt: model 0.6579 ns, transistors 0.6862 ns | model, M; the transistor figure extracted, M |
+| supply_current, 100 MHz reads | at most 80 uA | 78.29 uA | 1.71 uA | tt, code 0 | extracted, C (power) |
+| model_agreement, access time | within 15% | 4.08 % | 10.92 points | tt: model 0.6577 ns, transistors 0.6857 ns | model, M; the transistor figure extracted, M |
 | function_typical, wrong bits | 0 | 0 | | tt | extracted, C (column) |
 | logic_bench, failed checks | 0 | 0 | | 311 cases | model, L |
 | logic_reset, unknown outputs | 0 | 0 | | after reset | model, L |
@@ -233,46 +234,51 @@ The drawn core's own rows are given in the table below.
 |---|---|---|---|---|---|
 | DRC (KLayout deck and Magic) | 0 errors | 0 | | | layout, C |
 | LVS | match | 148 devices and 18 ports match | | | layout, C |
-| decision_time_drawn | at most 600 ps | 525.0 ps | 75.0 ps | ss_cold, 125 C | extracted, C (decide) |
+| decision_time_drawn | at most 600 ps | 526.2 ps | 73.8 ps | ss_cold, 125 C | extracted, C (decide) |
+| trim_span_crossing_positive, ff, 125 C, high resistors and capacitors, 1.62 and 1.98 V | at least 32 mV | 35.15 mV | 3.15 mV | ff_hot_rc_high, 1.62 V | extracted, C (dac) |
+| trim_span_crossing_negative, the same runs | at most -32 mV | -34.98 mV | 2.98 mV | ff_hot_rc_high, 1.62 V | extracted, C (dac) |
 | systematic_offset_drawn, nominal devices | within +/-1.5 mV | -0.22 mV | 1.28 mV | tt | extracted, C (offset) |
 | C(x) - C(xb), C(sa) - C(sab) | within +/-0.06 fF (stretch) | -0.0008, +0.0004 fF | | | extracted, C (caps) |
 
 Every row of the specification is met (`make test`, run C: the column's rows OPEN on calibration_common_mode alone, its three planted faults caught; SIGNOFF PASS for the drawn core). The project's own
 decision_time_supply row holds the decision time at both supply ends as well
-as both temperature ends of every corner (at most 525.0 ps, at ss_cold, 125 C,
+as both temperature ends of every corner (at most 526.2 ps, at ss_cold, 125 C,
 1.62 V), and its trim_step_calibration row the calibration table's largest
-step (3.125 mV at ss_cold, at most 4.5 mV). The project's own
+step (4.00 mV at sf_hot, at most 4.5 mV). The project's own
 calibration_common_mode row is open, out of reach in this arrangement after
 three recorded attempts: the offset with the inputs floating at vdd less the
 offset at vdd - 50 mV at code 0 reads -1.44 to +0.44 mV (the low end at fs_hot, seed 4) against its 1 mV budget (offset
 bench, 5 seeds at every corner, extracted, C). At the code that the search
-picks, the same term stays within -1.35 to +0.76 mV (trim bench, C), and the residual
+picks, the same term stays within -1.25 to +0.84 mV (trim bench, C), and the residual
 offset row is met.
 
 The dac bench measures the trim's table as a read leaves the amplifier's
 inputs: no row selected, the bitlines precharged, released and floating, the
 split made before se by a current pulse on one bitline, as a cell makes it,
 and read at se's 10% point, in reads back to back at 100 MHz. The trim
-covers the untrimmed offset as follows. The narrowest span is 35.7 mV (ff_hot);
-less the 5 mV that the residual may keep, it covers 30.7 mV, which is
-3.78 times the measured sigma of 8.13 mV. For a normal spread, about
-16 parts in 100,000 would keep more than 5 mV after trim. A sigma from 30 seeds is
+covers the untrimmed offset as follows. The narrowest span at the sign-off corners is 37.2 mV (ss_cold);
+less the 5 mV that the residual may keep, it covers 32.2 mV, which is
+3.95 times the measured sigma of 8.14 mV. For a normal spread, about
+8 parts in 100,000 would keep more than 5 mV after trim. A sigma from 30 seeds is
 itself uncertain by about 13%; at a sigma 13% higher the coverage is
-3.34 sigma, about 82 parts in 100,000.
+3.50 sigma, about 47 parts in 100,000. At the narrowest crossing of the
+ranges, ff, 1.62 V, 125 C with high resistors (34.98 mV, sa_core.toml's
+trim_span_crossing rows, run C), the coverage is 3.68 sigma, about 23 parts
+in 100,000.
 
 The plot below gives V_os against the trim code at every corner (extracted):
 solid lines from the dac bench's read table in run C (data lines floating in
 the column as above), dashed lines from the dac_cal bench's calibration table
 in the same run (sa_core alone, inputs at vdd floating behind 1 Mohm, as the
 equalized bitlines float). In the read table the span from code 0 to code
-+15 is 35.7 mV at ff_hot, 37.8 mV at fs_hot, 38.1 mV at sf_hot, 41.0 mV at tt, 44.8 mV at ss_cold.
++15 is 37.2 mV at ss_cold, 44.3 mV at tt, 48.2 mV at fs_hot, 49.0 mV at ff_hot, 52.7 mV at sf_hot.
 
 ![V_os against code](vos_code.png)
 
 The plot below gives the offset before trim (offset bench, code 0, 30 seeds
 at tt) and the offset left after the search (trim bench, 10 seeds at each
-corner), both from run C, extracted. The residual runs from -2.20 to
-+2.55 mV over the 50 seeds.
+corner), both from run C, extracted. The residual runs from -2.10 to
++1.81 mV over the 50 seeds.
 
 ![Offset before and after trim](offset_trim.png)
 
@@ -281,7 +287,7 @@ corner), both from run C, extracted. The residual runs from -2.20 to
 The power bench meters each block through its own supply over 20
 back-to-back reads of alternating data at 100 MHz. The table below gives the
 shares simulated at tt, 1.8 V, code 0 (run C, extracted). The total is
-77.50 uA at code 0 and 77.42 uA at codes +15 and -15.
+78.29 uA at code 0 and 78.21 uA at codes +15 and -15.
 
 The figures count the column's blocks, with sar_trim's clock stopped after
 done. With its clock left running through reads, the supply-current row
@@ -289,15 +295,15 @@ fails.
 
 | block | current (uA) |
 |---|---|
-| sa_core (amplifier, trim units static) | 32.89 |
+| sa_core (amplifier, trim units static) | 33.62 |
 | sae_chain | 15.32 |
 | ctrl | 15.29 |
 | wldrv x16 | 4.26 |
-| trim_bias (static) | 3.96 |
+| trim_bias (static) | 4.03 |
 | precharge x2 | 3.51 |
 | outlatch | 2.26 |
 | array, colmux | below 0.001 |
-| total | 77.50 |
+| total | 78.29 |
 
 The fifteen other columns of the specification are wordline load only, so
 their share is already in the wldrv figure. A wider array adds real
@@ -335,19 +341,19 @@ opposite bit, so dout moves).
 | corner | vdd (V) | temperature (C) | wordline to dout (ns) | wle to dout (ns) |
 |---|---|---|---|---|
 | ff_hot | 1.98 | -40 | 0.463 | 0.648 |
-| ff_hot | 1.98 | 125 | 0.587 | 0.790 |
+| ff_hot | 1.98 | 125 | 0.586 | 0.789 |
 | sf_hot | 1.98 | -40 | 0.530 | 0.746 |
-| sf_hot | 1.98 | 125 | 0.662 | 0.888 |
-| tt | 1.80 | -40 | 0.623 | 0.873 |
-| tt | 1.80 | 125 | 0.772 | 1.031 |
-| fs_hot | 1.62 | -40 | 0.785 | 1.094 |
-| fs_hot | 1.62 | 125 | 0.939 | 1.250 |
-| ss_cold | 1.62 | -40 | 0.934 | 1.308 |
-| ss_cold | 1.62 | 125 | 1.093 | 1.446 |
+| sf_hot | 1.98 | 125 | 0.661 | 0.887 |
+| tt | 1.80 | -40 | 0.623 | 0.874 |
+| tt | 1.80 | 125 | 0.769 | 1.028 |
+| fs_hot | 1.62 | -40 | 0.787 | 1.097 |
+| fs_hot | 1.62 | 125 | 0.937 | 1.248 |
+| ss_cold | 1.62 | -40 | 0.936 | 1.310 |
+| ss_cold | 1.62 | 125 | 1.091 | 1.443 |
 
 Simulated at tt, 1.8 V, 27 C in the model bench's own transistor read (run
-M, extracted), the wordline-to-dout figure is 0.6862 ns. From wle, the worst
-access is 1.446 ns at ss_cold, 125 C, so data is valid well inside
+M, extracted), the wordline-to-dout figure is 0.6857 ns. From wle, the worst
+access is 1.443 ns at ss_cold, 125 C, so data is valid well inside
 the 5 ns high half of wle at every corner. The wle-to-dout figure includes
 the source resistance's delay at the wle pin. It is not a row of the
 specification, no bench measures it against a limit, and it was not

@@ -209,11 +209,13 @@ the column 77.48 uA (power bench, sa_core extracted, the release run of
 Floating data lines, as a read leaves them, lose part of their split to the
 pair's channel charge when se rises, and the decision slowed to 690 ps at
 ss, 1.62 V, 125 C with the 2.6/1 um pair (Design failures, section 7). The
-pair is now 2.6/0.7 um, and trim_bias's mirror 1:1.68 so that the trim keeps
-its span. In the budget deck of the README's run (model bench, tt, sa_core
-extracted) the input pair's read term is 6.04 mV and the NMOS latch pair's
-6.73 mV, the RSS 9.36 mV against 8.13 mV from the offset bench's 30 seeds.
-The calibration-to-read term's sigma is 0.75 mV (NMOS latch 0.54 mV, k =
-0.92; trim units 0.48 mV, k = 0.75; input pair 0.14 mV, k = 0.98), and
-the offset bench gives -1.44 to +0.44 mV (fs_hot, seed 4 at -1.44 mV) over 5 seeds at every corner. sa_core draws
-32.89 uA at tt, code 0, and the column 77.50 uA (power bench).
+pair is now 2.6/0.7 um, and trim_bias sets a unit current nearly flat over
+process and temperature so that the trim keeps its span at every corner and
+crossing (Design failures, section 9). In the budget deck of the README's
+run (model bench, tt, sa_core extracted) the input pair's read term is 6.04
+mV and the NMOS latch pair's 6.75 mV, the RSS 9.37 mV against 8.14 mV from
+the offset bench's 30 seeds. The calibration-to-read term's sigma is 0.59 mV
+(NMOS latch 0.54 mV, k = 0.92; trim units 0.17 mV, k = 0.89; input pair 0.14
+mV, k = 0.98), and the offset bench gives -1.44 to +0.44 mV (fs_hot, seed 4
+at -1.44 mV) over 5 seeds at every corner. sa_core draws 33.62 uA at tt,
+code 0, and the column 78.29 uA (power bench).
