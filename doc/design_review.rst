@@ -361,13 +361,12 @@ case breaks a binding row or the main function.
      - .ci/run prints its time; the decks' tests around stand-ins.
      - met: .ci/run 4717 s on a clean clone, 8 cores; column.toml's faults 488 s (2628 s before)
    * - DR31
-     - Trim span 26.4 mV at ff, 1.62 V, 125 C, high resistors: the unit
-       current followed resistor, heat and supply.
+     - Trim span 26.4 mV at ff, 1.62 V, 125 C, high resistors.
      - high
-     - Stack of high-density regular diodes under a low-density lvt
-       follower; mirror 1:1.155.
+     - Unit current flat over process and heat: high-density diodes, a
+       low-density lvt follower.
      - own rows trim_span_crossing_*; ``make crossings``.
-     - met: 34.98 mV at 1.62 V, 36.90 mV at 1.98 V
+     - met: 34.98 mV (1.62 V), 36.90 mV (1.98 V)
    * - R1
      - Inputs may change the instant wle falls while the wordline and the
        write driver are still on, and can overwrite a neighbouring cell.

@@ -3,9 +3,9 @@
 * ==============================================================================
 * The step is 2 x I_unit over the input pair's transconductance. Per nA of
 * unit current, the read table's span moves little with process, temperature
-* and the passives (0.127 to 0.134 mV/nA at tt, ss_cold, ff_hot and the
+* and the passives (0.126 to 0.134 mV/nA at tt, ss_cold, ff_hot and the
 * crossings at 1.98 V or at -40 C) and is larger at 1.62 V, 125 C and at
-* sf_hot (0.145 to 0.165): dac bench, sa_core extracted, against this block's
+* sf_hot (0.149 to 0.167): dac bench, sa_core extracted, against this block's
 * operating point. So the unit current is made flat over process and
 * temperature, rising a little with supply: 235 nA (ff, 1.62 V, 125 C, high
 * resistors) to 380 nA (ff_hot), 341 nA at tt. It is a threshold over a poly
@@ -18,10 +18,10 @@
 .subckt trim_bias vbt vdd vss
 
 * ---- Threshold over a resistor ------------------------------------------------
-* Less feed current gave a flatter unit current, but below ~0.5 uA the stack
-* was 5 to 18 mV short of its level 100 ns after the supply ramp.
-xfd1  fd   vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8.00 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ stack feed, ~0.5 uA
-xfd2  st2  vss  fd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8.00 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ stack feed, ~0.5 uA
+* Less feed current gave a flatter unit current, but with half this feed or
+* less vbt was 4 to 18 mV short of its level 100 ns after the supply ramp.
+xfd1  fd   vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8.00 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ stack feed, ~0.4 uA at tt
+xfd2  st2  vss  fd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8.00 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ stack feed, ~0.4 uA at tt
 xst2  st2  st2  st1  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.122 as=0.088 pd=1.42 ps=1.26  $ diode, W/L 0.21: high density
 xst1  st1  st1  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.00 ad=0.088 as=0.122 pd=1.26 ps=1.42  $ diode, W/L 0.21: high density
 xfol  rm   st2  fs   vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.50 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ follower, W/L 8: low density, lvt

@@ -745,7 +745,7 @@ corner (+/-14% sheet resistance), with heat and with supply (the stack's
 feed comes from vdd), and rose at slow devices: 181 nA at that crossing
 against 410 nA at ss, 1.62 V, -40 C with low resistors (operating point of
 trim_bias with one unit device). Per nA of unit current the read table's
-span moved far less, 0.127 to 0.165 mV/nA over the five sign-off corners
+span moved far less, 0.125 to 0.165 mV/nA over the five sign-off corners
 and the five crossings. So the spread was the current's. A larger mirror
 alone would have taken the step at ss, -40 C with low resistors
 (3.96 mV) past 4.5 mV before the crossing reached 32 mV, and the supply
