@@ -763,8 +763,8 @@ calibration table's steps. Then dac runs checked the candidates kept.
   was 4.59 mV at sf_hot (limit 4.5). At sf_hot that table is 11% wider
   than the read table, and its step per nA is the largest of the corners.
 - A stack fed partly from the mirror, with a leak from vdd, spread less.
-  But vbt was still 6 mV short of its level 100 ns after a 10 ns supply
-  ramp, against 1.8 mV before. A long nfet in series with the resistor
+  But vbt was still up to 7.4 mV short of its level 100 ns after a 10 ns
+  supply ramp, against 1.8 mV before. A long nfet in series with the resistor
   also spread less, but cost up to 1.6 uA of supply.
 - Kept: diodes 0.42/2 um, 6 x 84 um of resistor and a 1:1.155 mirror, with
   the same follower and feed. The unit current runs from 235 nA (ff,
